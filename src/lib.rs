@@ -1,0 +1,15 @@
+// ============================================================================
+// lib.rs  lutile: precharged DCVS cells for SKY130
+// ============================================================================
+
+pub mod gds;
+pub mod generate;
+pub mod geom;
+pub mod lef;
+pub mod liberty;
+pub mod mag;
+pub mod netlist;
+pub mod source;
+pub mod template;
+pub mod verilog;
+pub mod views;

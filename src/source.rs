@@ -1,0 +1,452 @@
+// ============================================================================
+// source.rs  Cell source files: reading and checking
+// ============================================================================
+
+use serde::Deserialize;
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+pub const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
+pub const KIT: &str = "sky130";
+
+// ----------------------------------------------------------------------------
+// Errors
+// ----------------------------------------------------------------------------
+
+#[derive(Debug)]
+pub struct SourceError {
+    pub file: PathBuf,
+    pub message: String,
+}
+
+impl fmt::Display for SourceError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}: {}", self.file.display(), self.message)
+    }
+}
+
+impl std::error::Error for SourceError {}
+
+// ----------------------------------------------------------------------------
+// File format
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellSource {
+    pub cell: CellHeader,
+    #[serde(default)]
+    pub circuit: Circuit,
+    pub layout: Recipe,
+}
+
+#[derive(Debug, Clone, Default, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Circuit {
+    #[serde(default)]
+    pub nets: Vec<String>,
+    #[serde(default)]
+    pub devices: Vec<Device>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum CellKind {
+    Static,
+    Dcvs,
+    Tap,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellHeader {
+    pub name: String,
+    pub kit: String,
+    pub kind: CellKind,
+    pub sites: u32,
+    #[serde(default)]
+    pub inputs: Vec<String>,
+    #[serde(default)]
+    pub outputs: Vec<String>,
+    #[serde(default)]
+    pub clock: Option<String>,
+    #[serde(default)]
+    pub function: BTreeMap<String, String>,
+    #[serde(default)]
+    pub description: String,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+pub enum Model {
+    #[serde(rename = "nfet_01v8")]
+    Nfet,
+    #[serde(rename = "pfet_01v8")]
+    Pfet,
+}
+
+impl Model {
+    pub fn spice_name(self) -> &'static str {
+        match self {
+            Model::Nfet => "sky130_fd_pr__nfet_01v8",
+            Model::Pfet => "sky130_fd_pr__pfet_01v8",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Device {
+    pub name: String,
+    pub model: String,
+    pub d: String,
+    pub g: String,
+    pub s: String,
+    pub b: String,
+    pub w: f64,
+    pub l: f64,
+}
+
+impl Device {
+    pub fn kind(&self) -> Model {
+        match self.model.as_str() {
+            "nfet_01v8" => Model::Nfet,
+            _ => Model::Pfet,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Default, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Recipe {
+    #[serde(default)]
+    pub strips: Vec<Strip>,
+    #[serde(default)]
+    pub taps: Vec<TapSpec>,
+    #[serde(default)]
+    pub pc: Vec<Point>,
+    #[serde(default)]
+    pub mcon: Vec<Point>,
+    #[serde(default)]
+    pub li: Vec<Wire>,
+    #[serde(default)]
+    pub m1: Vec<Wire>,
+    #[serde(default)]
+    pub poly: Vec<Wire>,
+    #[serde(default)]
+    pub pins: Vec<Point>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum StripType {
+    N,
+    P,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Strip {
+    #[serde(rename = "type")]
+    pub kind: StripType,
+    pub items: Vec<String>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TapSpec {
+    #[serde(rename = "type")]
+    pub kind: StripType,
+    pub net: String,
+    pub at: [f64; 2],
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Point {
+    pub net: String,
+    pub at: [f64; 2],
+    #[serde(default)]
+    pub orient: Option<String>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Wire {
+    pub net: String,
+    pub path: Vec<[f64; 2]>,
+    #[serde(default)]
+    pub width: Option<f64>,
+}
+
+/// One parsed strip item: a contact (or a bare diffusion when the net is "-") or a gate.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Item {
+    Contact { net: Option<String>, x: f64, y: Option<f64> },
+    Gate { device: String, x: f64 },
+}
+
+// ----------------------------------------------------------------------------
+// Reading
+// ----------------------------------------------------------------------------
+
+impl CellSource {
+    pub fn read(path: &Path) -> Result<CellSource, SourceError> {
+        let fail = |message: String| SourceError { file: path.to_path_buf(), message };
+        let text = std::fs::read_to_string(path).map_err(|e| fail(format!("cannot read: {e}")))?;
+        let source: CellSource = toml::from_str(&text).map_err(|e| fail(format!("bad TOML: {e}")))?;
+        source.check().map_err(fail)?;
+        Ok(source)
+    }
+
+    pub fn parse(text: &str, path: &Path) -> Result<CellSource, SourceError> {
+        let fail = |message: String| SourceError { file: path.to_path_buf(), message };
+        let source: CellSource = toml::from_str(text).map_err(|e| fail(format!("bad TOML: {e}")))?;
+        source.check().map_err(fail)?;
+        Ok(source)
+    }
+
+    /// Port order of every view: inputs, outputs, then the supplies.  The tap cell has
+    /// VPWR and VGND only, as the kit's tap cell has, because it ties the wells to them.
+    pub fn ports(&self) -> Vec<String> {
+        let mut ports: Vec<String> = self.cell.inputs.clone();
+        ports.extend(self.cell.outputs.iter().cloned());
+        ports.extend(self.supplies().iter().map(|s| s.to_string()));
+        ports
+    }
+
+    pub fn supplies(&self) -> &'static [&'static str] {
+        if self.cell.kind == CellKind::Tap {
+            &SUPPLIES[..2]
+        } else {
+            &SUPPLIES[..]
+        }
+    }
+
+    pub fn all_nets(&self) -> BTreeSet<String> {
+        let mut nets: BTreeSet<String> = self.ports().into_iter().collect();
+        nets.extend(self.circuit.nets.iter().cloned());
+        nets
+    }
+
+    pub fn device(&self, name: &str) -> Option<&Device> {
+        self.circuit.devices.iter().find(|d| d.name == name)
+    }
+
+    pub fn width_um(&self) -> f64 {
+        self.cell.sites as f64 * crate::template::SITE_W as f64 / 1000.0
+    }
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+
+    fn check(&self) -> Result<(), String> {
+        let cell = &self.cell;
+        if cell.kit != KIT {
+            return Err(format!("unknown kit '{}': lutile draws for '{}' only", cell.kit, KIT));
+        }
+        if cell.name.is_empty() || !cell.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            return Err(format!("bad cell name '{}'", cell.name));
+        }
+        if cell.sites == 0 {
+            return Err("a cell is at least one site wide".into());
+        }
+
+        // nets
+        let nets = self.all_nets();
+        let mut seen = BTreeSet::new();
+        for net in self.ports().iter().chain(self.circuit.nets.iter()) {
+            if !seen.insert(net.clone()) {
+                return Err(format!("net '{net}' is declared twice"));
+            }
+        }
+        if let Some(clock) = &cell.clock {
+            if !cell.inputs.contains(clock) {
+                return Err(format!("clock '{clock}' is not an input"));
+            }
+        }
+        for (output, expr) in &cell.function {
+            if !cell.outputs.contains(output) {
+                return Err(format!("function given for '{output}', which is not an output"));
+            }
+            for word in expression_names(expr) {
+                if !cell.inputs.contains(&word) {
+                    return Err(format!("function of '{output}' names '{word}', which is not an input"));
+                }
+            }
+        }
+        for output in &cell.outputs {
+            if !cell.function.contains_key(output) {
+                return Err(format!("output '{output}' has no function"));
+            }
+        }
+
+        // devices
+        let mut names = BTreeSet::new();
+        for device in &self.circuit.devices {
+            if !names.insert(device.name.clone()) {
+                return Err(format!("device '{}' is declared twice", device.name));
+            }
+            if nets.contains(&device.name) {
+                return Err(format!("device '{}' has the name of a net", device.name));
+            }
+            if device.model != "nfet_01v8" && device.model != "pfet_01v8" {
+                return Err(format!(
+                    "device '{}' has unknown model '{}' (known: nfet_01v8, pfet_01v8)",
+                    device.name, device.model
+                ));
+            }
+            for (terminal, net) in [("d", &device.d), ("g", &device.g), ("s", &device.s), ("b", &device.b)] {
+                if !nets.contains(net) {
+                    return Err(format!("device '{}' terminal {terminal} is on undefined net '{net}'", device.name));
+                }
+            }
+            let body = if device.kind() == Model::Nfet { "VNB" } else { "VPB" };
+            if device.b != body {
+                return Err(format!("device '{}' body must be {body}", device.name));
+            }
+            if !(0.42..=crate::template::max_width_um(device.kind())).contains(&device.w) {
+                return Err(format!(
+                    "device '{}' W = {} um is outside 0.42 to {} um",
+                    device.name,
+                    device.w,
+                    crate::template::max_width_um(device.kind())
+                ));
+            }
+            if !(0.15..=1.0).contains(&device.l) {
+                return Err(format!("device '{}' L = {} um is outside 0.15 to 1.0 um", device.name, device.l));
+            }
+        }
+
+        // layout recipe
+        let mut placed = BTreeMap::new();
+        for strip in &self.layout.strips {
+            let items = strip_items(&strip.items, self)?;
+            let mut last = f64::NEG_INFINITY;
+            for item in &items {
+                let x = match item {
+                    Item::Contact { net, x, .. } => {
+                        if let Some(net) = net {
+                            if !nets.contains(net) {
+                                return Err(format!("strip item '{net}' is neither a device nor a defined net"));
+                            }
+                        }
+                        *x
+                    }
+                    Item::Gate { device, x } => {
+                        let Some(dev) = self.device(device) else {
+                            return Err(format!("strip names '{device}', which is neither a device nor a net"));
+                        };
+                        let want = if strip.kind == StripType::N { Model::Nfet } else { Model::Pfet };
+                        if dev.kind() != want {
+                            return Err(format!("device '{device}' is placed in a strip of the other type"));
+                        }
+                        if placed.insert(device.clone(), *x).is_some() {
+                            return Err(format!("device '{device}' is placed twice"));
+                        }
+                        *x
+                    }
+                };
+                if x <= last {
+                    return Err(format!("strip items must go left to right (at x = {x})"));
+                }
+                last = x;
+            }
+            for pair in items.windows(2) {
+                let gates = pair.iter().filter(|i| matches!(i, Item::Gate { .. })).count();
+                if gates != 1 {
+                    return Err("strip items must alternate between contacts and gates".into());
+                }
+            }
+        }
+        for device in &self.circuit.devices {
+            if !placed.contains_key(&device.name) {
+                return Err(format!("device '{}' is not placed in any strip", device.name));
+            }
+        }
+        let wires = self.layout.li.iter().chain(&self.layout.m1).chain(&self.layout.poly);
+        for wire in wires {
+            if !nets.contains(&wire.net) {
+                return Err(format!("wire on undefined net '{}'", wire.net));
+            }
+            if wire.path.is_empty() {
+                return Err(format!("wire of net '{}' has no points", wire.net));
+            }
+        }
+        let points = self.layout.pc.iter().chain(&self.layout.mcon).chain(&self.layout.pins);
+        for point in points {
+            if !nets.contains(&point.net) {
+                return Err(format!("contact or pin on undefined net '{}'", point.net));
+            }
+        }
+        for tap in &self.layout.taps {
+            if !nets.contains(&tap.net) {
+                return Err(format!("tap on undefined net '{}'", tap.net));
+            }
+        }
+        for pin in cell.inputs.iter().chain(&cell.outputs) {
+            if !self.layout.pins.iter().any(|p| &p.net == pin) {
+                return Err(format!("signal '{pin}' has no pin in the layout"));
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Names used in a Liberty-style boolean expression.
+pub fn expression_names(expr: &str) -> Vec<String> {
+    let mut names = Vec::new();
+    let mut word = String::new();
+    for c in expr.chars().chain(std::iter::once(' ')) {
+        if c.is_ascii_alphanumeric() || c == '_' {
+            word.push(c);
+        } else if !word.is_empty() {
+            if !(word == "0" || word == "1") {
+                names.push(std::mem::take(&mut word));
+            }
+            word.clear();
+        }
+    }
+    names
+}
+
+/// Items are written "NET@x", "NET@x:y" (contact, licon centre at y), "-@x" (bare diffusion)
+/// or "DEVICE@x" (gate).  Whether a name is a device is decided by the caller's device list.
+pub fn parse_items(raw: &[String]) -> Result<Vec<Item>, String> {
+    raw.iter().map(|s| parse_item(s)).collect()
+}
+
+fn parse_item(text: &str) -> Result<Item, String> {
+    let (name, place) = text.split_once('@').ok_or_else(|| format!("strip item '{text}' has no '@x'"))?;
+    let (x, y) = match place.split_once(':') {
+        Some((x, y)) => (x, Some(y)),
+        None => (place, None),
+    };
+    let x: f64 = x.parse().map_err(|_| format!("strip item '{text}' has a bad x"))?;
+    let y: Option<f64> = match y {
+        Some(y) => Some(y.parse().map_err(|_| format!("strip item '{text}' has a bad y"))?),
+        None => None,
+    };
+    // Gates are told from contacts by classify(), against the device list.
+    if name == "-" {
+        return Ok(Item::Contact { net: None, x, y });
+    }
+    Ok(Item::Contact { net: Some(name.to_string()), x, y })
+}
+
+/// Parses a strip and turns items named after a device into gates.
+pub fn strip_items(raw: &[String], source: &CellSource) -> Result<Vec<Item>, String> {
+    parse_items(raw)?
+        .into_iter()
+        .map(|item| match item {
+            Item::Contact { net: Some(name), x, y } if source.device(&name).is_some() => {
+                if y.is_some() {
+                    return Err(format!("gate '{name}' cannot take a contact height"));
+                }
+                Ok(Item::Gate { device: name, x })
+            }
+            other => Ok(other),
+        })
+        .collect()
+}
