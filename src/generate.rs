@@ -154,6 +154,16 @@ pub fn generate(source: &CellSource) -> Result<CellLayout, String> {
         }
     }
 
+    for patch in &source.layout.rects {
+        let layer = match patch.layer.as_str() {
+            "li" => Layer::Li,
+            "m1" => Layer::Met1,
+            _ => Layer::Poly,
+        };
+        let [x0, y0, x1, y1] = patch.rect;
+        b.add(layer, Rect::new(nm(x0)?, nm(y0)?, nm(x1)?, nm(y1)?), Some(&patch.net));
+    }
+
     // ------------------------------------------------------------------
     // Labels and pins
     // ------------------------------------------------------------------

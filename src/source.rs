@@ -134,7 +134,12 @@ pub struct Recipe {
     #[serde(default)]
     pub poly: Vec<Wire>,
     #[serde(default)]
+    pub rects: Vec<Patch>,
+    #[serde(default)]
     pub pins: Vec<Point>,
+    /// Pairs of names exchanged by the mirror about the cell's vertical centre line.
+    #[serde(default)]
+    pub swap: Vec<[String; 2]>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
@@ -150,6 +155,8 @@ pub struct Strip {
     #[serde(rename = "type")]
     pub kind: StripType,
     pub items: Vec<String>,
+    #[serde(default)]
+    pub mirror: bool,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -168,6 +175,8 @@ pub struct Point {
     pub at: [f64; 2],
     #[serde(default)]
     pub orient: Option<String>,
+    #[serde(default)]
+    pub mirror: bool,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -177,6 +186,19 @@ pub struct Wire {
     pub path: Vec<[f64; 2]>,
     #[serde(default)]
     pub width: Option<f64>,
+    #[serde(default)]
+    pub mirror: bool,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Patch {
+    pub layer: String,
+    pub net: String,
+    #[serde(rename = "box")]
+    pub rect: [f64; 4],
+    #[serde(default)]
+    pub mirror: bool,
 }
 
 /// One parsed strip item: a contact (or a bare diffusion when the net is "-") or a gate.
@@ -194,16 +216,96 @@ impl CellSource {
     pub fn read(path: &Path) -> Result<CellSource, SourceError> {
         let fail = |message: String| SourceError { file: path.to_path_buf(), message };
         let text = std::fs::read_to_string(path).map_err(|e| fail(format!("cannot read: {e}")))?;
-        let source: CellSource = toml::from_str(&text).map_err(|e| fail(format!("bad TOML: {e}")))?;
+        let mut source: CellSource = toml::from_str(&text).map_err(|e| fail(format!("bad TOML: {e}")))?;
+        source.expand_mirror().map_err(fail)?;
         source.check().map_err(fail)?;
         Ok(source)
     }
 
     pub fn parse(text: &str, path: &Path) -> Result<CellSource, SourceError> {
         let fail = |message: String| SourceError { file: path.to_path_buf(), message };
-        let source: CellSource = toml::from_str(text).map_err(|e| fail(format!("bad TOML: {e}")))?;
+        let mut source: CellSource = toml::from_str(text).map_err(|e| fail(format!("bad TOML: {e}")))?;
+        source.expand_mirror().map_err(fail)?;
         source.check().map_err(fail)?;
         Ok(source)
+    }
+
+    // ------------------------------------------------------------------------
+    // Mirror
+    // ------------------------------------------------------------------------
+
+    fn swapped(&self, name: &str) -> String {
+        for [a, b] in &self.layout.swap {
+            if name == a {
+                return b.clone();
+            }
+            if name == b {
+                return a.clone();
+            }
+        }
+        name.to_string()
+    }
+
+    /// Adds the mirror image of every element marked `mirror = true`, about the cell's vertical
+    /// centre line, with the names of `swap` exchanged.
+    fn expand_mirror(&mut self) -> Result<(), String> {
+        let width = self.width_um();
+        let flip = |x: f64| ((width - x) * 1000.0).round() / 1000.0;
+        let mut seen = BTreeSet::new();
+        for [a, b] in &self.layout.swap {
+            if a == b || !seen.insert(a.clone()) || !seen.insert(b.clone()) {
+                return Err(format!("swap pair {a}:{b} repeats a name"));
+            }
+        }
+        let mut strips = Vec::new();
+        for strip in self.layout.strips.iter().filter(|s| s.mirror) {
+            let mut items = Vec::new();
+            for raw in strip.items.iter().rev() {
+                let (name, place) = raw.split_once('@').ok_or_else(|| format!("strip item '{raw}' has no '@x'"))?;
+                let (x, y) = match place.split_once(':') {
+                    Some((x, y)) => (x, format!(":{y}")),
+                    None => (place, String::new()),
+                };
+                let x: f64 = x.parse().map_err(|_| format!("strip item '{raw}' has a bad x"))?;
+                items.push(format!("{}@{}{}", self.swapped(name), flip(x), y));
+            }
+            strips.push(Strip { kind: strip.kind, items, mirror: false });
+        }
+        let point = |p: &Point, me: &Self| Point { net: me.swapped(&p.net), at: [flip(p.at[0]), p.at[1]], orient: p.orient.clone(), mirror: false };
+        let wire = |w: &Wire, me: &Self| Wire {
+            net: me.swapped(&w.net),
+            path: w.path.iter().map(|p| [flip(p[0]), p[1]]).collect(),
+            width: w.width,
+            mirror: false,
+        };
+        let l = &self.layout;
+        let pc: Vec<Point> = l.pc.iter().filter(|p| p.mirror).map(|p| point(p, self)).collect();
+        let mcon: Vec<Point> = l.mcon.iter().filter(|p| p.mirror).map(|p| point(p, self)).collect();
+        let pins: Vec<Point> = l.pins.iter().filter(|p| p.mirror).map(|p| point(p, self)).collect();
+        let li: Vec<Wire> = l.li.iter().filter(|w| w.mirror).map(|w| wire(w, self)).collect();
+        let m1: Vec<Wire> = l.m1.iter().filter(|w| w.mirror).map(|w| wire(w, self)).collect();
+        let poly: Vec<Wire> = l.poly.iter().filter(|w| w.mirror).map(|w| wire(w, self)).collect();
+        let rects: Vec<Patch> = l
+            .rects
+            .iter()
+            .filter(|r| r.mirror)
+            .map(|r| Patch {
+                layer: r.layer.clone(),
+                net: self.swapped(&r.net),
+                rect: [flip(r.rect[2]), r.rect[1], flip(r.rect[0]), r.rect[3]],
+                mirror: false,
+            })
+            .collect();
+        let l = &mut self.layout;
+        l.strips.extend(strips);
+        l.pc.extend(pc);
+        l.mcon.extend(mcon);
+        l.pins.extend(pins);
+        l.li.extend(li);
+        l.m1.extend(m1);
+        l.poly.extend(poly);
+        l.rects.extend(rects);
+        Ok(())
     }
 
     /// Port order of every view: inputs, outputs, then the supplies.  The tap cell has
@@ -372,6 +474,14 @@ impl CellSource {
             }
             if wire.path.is_empty() {
                 return Err(format!("wire of net '{}' has no points", wire.net));
+            }
+        }
+        for patch in &self.layout.rects {
+            if !nets.contains(&patch.net) {
+                return Err(format!("rectangle on undefined net '{}'", patch.net));
+            }
+            if !["li", "m1", "poly"].contains(&patch.layer.as_str()) {
+                return Err(format!("rectangle on layer '{}' (known: li, m1, poly)", patch.layer));
             }
         }
         let points = self.layout.pc.iter().chain(&self.layout.mcon).chain(&self.layout.pins);
