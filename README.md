@@ -1,0 +1,59 @@
+# lutile
+
+lutile is a standard-cell library for SKY130 and the Rust tool that draws it. The cells are
+precharged differential cascode voltage switch (DCVS) gates, a return-to-zero flip-flop and
+support cells, meant for a pipelined adder whose supply current repeats every clock cycle
+whatever the data. Each cell is generated from one source file under `cells/`, and every view
+(Magic, GDS, LEF, CDL, Verilog, Liberty) is written from it.
+
+## Set-up
+
+On a fresh machine, from the repository's root:
+
+| step                 | command        |
+|----------------------|----------------|
+| build the library    | `make`         |
+| pass the tests       | `make check`   |
+
+`make` builds the tool and writes every view into `build/`. `make check` runs the unit tests
+and then `signoff run signoff/lutile.toml`. `.ci/run` installs what is missing and runs
+`make check`.
+
+## Tools
+
+The project needs the following on the machine.
+
+| tool                          | use                                                    |
+|-------------------------------|--------------------------------------------------------|
+| `signoff`                     | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and the specification rows |
+| cargo and rustc               | the lutile tool                                        |
+| Magic, Netgen, KLayout, ngspice | run by `signoff`                                     |
+| the SKY130 kit in `$PDK_ROOT` | rules, device models and the comparison cells          |
+
+Only the last line of `signoff run`, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending` with its reason.
+
+The tool uses the crates `gds21` (GDS), `lef21` (LEF), `serde`, `toml` and `chrono`.
+
+## Layout of the repository
+
+| path           | contents                                                      |
+|----------------|---------------------------------------------------------------|
+| `src/`         | the lutile crate                                              |
+| `cells/`       | one source per cell: circuit and layout recipe                |
+| `lef/`, `verilog/`, `lib/` | committed views, written by `make views`          |
+| `benches/`     | ngspice decks                                                 |
+| `signoff/`     | sign-off configuration, locked limits and the pending list    |
+| `tests/`       | unit tests, test inputs (`cases/`) and fault patches (`faults/`) |
+| `doc/`         | specification, sizing and design review                       |
+
+## Commands
+
+```
+lutile cell NAME -o DIR      every view of one cell, and lu_site.lef
+lutile cell all -o DIR       every cell that has a source
+lutile lib -o DIR            Liberty files of the three corners
+```
+
+A bad cell source stops with a message that names the file and the fault, and nothing is
+written for that cell.
