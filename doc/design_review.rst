@@ -1,0 +1,239 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst    Plan review findings and their cover
+.. ----------------------------------------------------------------------
+
+=====================
+lutile design review
+=====================
+
+This document holds the project's table of the findings against the lutile
+plan. Rows 1 to 10 are the findings of the plan's review. Rows 11 to 14 are
+cases found by a second reading of the plan, in which nothing was simulated,
+and none of their rules is built yet. Each row gives the case in which the
+plan as first written fails, its severity, the fix now in the plan or the
+rule that the later part must follow, and the test, bench row, fault or run
+that covers it. Where that cover belongs to a later step of the order of
+work (architecture 14), the step is named. Section numbers in parentheses
+refer to the architecture plan.
+
+
+1. Findings
+===========
+
+The findings and cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 27 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - MUX tree charge depends on the data
+     - With the select pair next to the foot, S = 1 and A1 = 1, the
+       unselected intermediate node reaches D_N through A0 and discharges
+       only when A0 = 1, so the charge per cycle follows the data well
+       beyond the 2% row. The clean MUX then fails its own row and leaves
+       the precharge_removed fault nothing to break, and plain AND2, AO21
+       and OA21 trees fail the same way.
+     - high
+     - Data pairs next to the foot, the select pair above them, and four
+       precharged intermediate nodes (C1 to C4), so every cycle discharges
+       the same nodes. AND2, AO21 and OA21 follow the same rule
+       (architecture 3.1).
+     - The charge_mux row at every corner and the precharge_removed fault
+       on it (step 4).
+   * - 2
+     - Select pair cannot be mirrored
+     - The mirror that swaps D and D_N maps S and S_N each onto itself, so
+       their straps differ by at least 0.92 um (about 0.05 to 0.1 fF).
+       Net P drives the select pair of two MUXes, which puts P and P_N
+       about 3% apart on a 3 fF net against the 1% pair_cap_mismatch row.
+     - high
+     - Select straps drawn to equal length and layer mix, with a dummy
+       extension on the shorter one, and the extracted wiring capacitance
+       of every pin pair held to the cell_pair_mismatch row
+       (architecture 3.1 and 11).
+     - The cell_pair_mismatch row (step 4), then pair_cap_mismatch on the
+       macro (step 5).
+   * - 3
+     - CI time over budget
+     - The macro runs of the first plan (sine and PRBS at three corners,
+       ten mismatch samples, a second fault on the macro row and a speed
+       search) came to about 84 CPU minutes by estimate, and the cell
+       benches with 50 mismatch samples to about 20 more. With
+       characterisation and signoff's own checks, CI cannot end within
+       60 minutes on 2 cores.
+     - high
+     - The speed search moves out of CI into ``make speed`` and is
+       reported. The PRBS and macro mismatch rows run at tt only, the
+       precharge fault is judged on the cell row only, and each cell has
+       one bench with 20 mismatch samples, against 5 on the macro
+       (architecture 9, 11 and 12).
+     - The time of each stage printed by ``.ci/run`` (from step 1). The
+       first macro landing times one macro run on the CI machine and
+       corrects the budget table (steps 5 and 6).
+   * - 4
+     - Same neighbours impossible on adjacent tracks
+     - With P0 on track k and P0_N on track k+1, the outer neighbour of
+       one net is never that of the other, so the first bound is unsat and
+       every placement fails. Adjacency terms over about 220 segments
+       would also give about 24,000 disjunctions.
+     - high
+     - The tracks beside a pair, other than the partner, are empty or
+       carry a VGND shield over the pair's span. Channel capacity (three
+       tracks per pair plus one) is checked before z3 is called, and
+       adjacency terms are written only within a channel (architecture 6).
+     - ``tests/cases/add4.toml`` solving within its rlimit, and a case
+       with too small a channel that must fail before z3 with a message
+       naming the channel (step 5).
+   * - 5
+     - Unknown z3 answer passes
+     - Bounds L0 and L1 are sat and L2 answers unknown on its rlimit. The
+       first plan stopped there, wrote the tile of L1 and exited 0,
+       although the requirements count an unknown answer as a failure.
+     - high
+     - The bound is lowered in a fixed number of steps and the descent
+       stops only on unsat. Unknown or resource-out at any step exits
+       non-zero and writes no tile (architecture 6).
+     - A test case with a tiny rlimit that must fail (step 5).
+   * - 6
+     - Pending rows miss signoff items
+     - At the first landing the locked limits list every cell, the macro
+       and every specification row, so the checks of all unbuilt parts
+       fail. Rows under the project key "unbuilt" cover none of those
+       items, and the verdict would be SIGNOFF FAIL.
+     - high
+     - Every open signoff item has a pending row under its own key
+       (lutile:CHECK or lutile:CHECK:ITEM). Rows under "unbuilt" name
+       only the parts that signoff has no item for (architecture 10).
+     - The first landing's CI verdict (SIGNOFF OPEN).
+   * - 7
+     - Macro latency is three cycles
+     - An input captured at 0.5T crosses the stage boundary at 1.5T and
+       reaches the output flip-flops at 2.5T, so its sum is valid in
+       cycle 3. A bench that compares sum(k) with the inputs of cycle k-2
+       reports wrong sums.
+     - medium
+     - The latency is three cycles, and the benches read it from the adder
+       description (architecture 6).
+     - The charge_sine_errors and charge_prbs_errors rows (step 6).
+   * - 8
+     - First OpenROAD block lacks cells
+     - lu_inv_1 appeared only in the compare tail, which needs AND2, AO21
+       and OA21, and the clock used lu_buf_4. All of these arrive with
+       step 7, so the first block could not use every first cell.
+     - medium
+     - Until step 7 the block is the adder alone, with its clock driven
+       through pairs of lu_inv_1. The routed item stays pending for the
+       cells that the block cannot use yet (architecture 7).
+     - The routed check's DRC and LVS on the four-cell block (step 3).
+   * - 9
+     - Rust re-check stops the pair_length_removed fault
+     - With the equal-length constraint deleted from the SMT model, a Rust
+       re-check of every constraint rejects the model and ``lutile place``
+       exits non-zero. The crash counts as no catch in signoff.
+     - medium
+     - The Rust re-check covers legality only (overlap, rows, tracks, tap
+       reach and connectivity). Pair symmetry is judged on the extracted
+       netlist by the paircap bench (architecture 6).
+     - The pair_length_removed fault entry failing spec:pair_cap_mismatch
+       (step 5).
+   * - 10
+     - Tap reach at row ends
+     - A row with one tap column at its left end, followed by a full adder
+       and a flip-flop column, leaves diffusion about 25 um from the ptap,
+       beyond the 14.9 um of Magic's LU.2 and LU.3. The rule on the
+       spacing of tap columns holds trivially for such a row.
+     - medium
+     - Every non-tap slice lies within 13.8 um of a tap column in its own
+       row, row ends included, in the z3 model and in the Rust re-check
+       (architecture 6).
+     - The macro's DRC in signoff with Magic's full rules, and a placement
+       case with a slice out of reach that must be rejected (step 5).
+   * - 11
+     - No hold limit for return-to-zero data
+     - A bit passed directly from one flip-flop to the next returns to
+       zero about one precharge and one inverter delay after CLK falls,
+       while the receiving master starts only after its own clock
+       inverter. A receiving clock later than that margin leaves the
+       master with D = D_N = 0, and the bit is lost whatever the clock
+       period.
+     - high
+     - Not built yet. Hold time plus clock skew at every flip-flop input
+       must not exceed the earliest return to zero, checked at every
+       corner in the macro and in the routed block, and lu_rzdff_1 must
+       be sized for a stated skew (architecture 3.2, 4, 6 and 7).
+     - lu_rzdff_1 sized for a stated skew (step 2), its hold arcs and the
+       hold check of the routed block at every corner (step 3), and the
+       same check on the macro (step 5).
+   * - 12
+     - Charge rows miss a moving current waveform
+     - A carry that arrives one MUX delay later draws the same charge
+       later in the cycle, so every spread row can read near 0% while the
+       current waveform still follows the data. Only the reported spur
+       rows would show it.
+     - high
+     - Not built yet. A gated figure must hold the largest
+       cycle-to-cycle difference of the supply-current waveform at equal
+       clock phase, relative to its peak, at every corner and in the
+       mismatch samples, beside the charge rows (architecture 9 and 11).
+     - The waveform figure of charge_sine and charge_prbs at every corner
+       and in their mismatch samples (step 6).
+   * - 13
+     - Macro bench operands undefined
+     - The plan gives each macro bench one input and leaves the second
+       operand and the carry-in open. A sine on A with B = 0 and CI = 0
+       never raises a true carry rail, and one PRBS on both operands holds
+       P at 0, so the carry path is never exercised.
+     - high
+     - Not built yet. Both benches must set A, B and CI in every cycle,
+       every full adder must see all eight input combinations within the
+       measured period, and the bench must fail otherwise
+       (architecture 9).
+     - An input coverage check in charge_sine and charge_prbs that fails
+       the bench (step 6).
+   * - 14
+     - CLK low time ignores the flip-flop master
+     - The master of lu_rzdff_1 evaluates while CLK is low, but the
+       minimum low time counts only precharge and return to zero. A 500 ps
+       low phase can then pass min_precharge before the master has
+       resolved, and Q is wrong.
+     - medium
+     - Not built yet. For lu_rzdff_1, min_precharge and min_evaluate must
+       be the shortest phase that still gives correct Q and Q_N in the
+       following cycles for both data values, and master evaluation joins
+       the T_low condition (architecture 4).
+     - Master evaluation in the T_low condition with lu_rzdff_1 (step 2),
+       and the min_precharge and min_evaluate rows on lu_rzdff_1 at every
+       corner (step 4).
+
+
+2. Status at the first landing
+==============================
+
+The first landing is step 1 of the order of work. It brings the row
+template, lu_inv_1, lu_tap_1 and lu_dcvsmux2_1 through layout and
+``signoff run`` in CI, with the mux_rails_swapped fault.
+
+Of the fourteen rows, only row 6 is covered by what exists after step 1,
+by the first landing's CI verdict (SIGNOFF OPEN). Row 3 is covered in part,
+because ``.ci/run`` prints the time of each stage from the first landing
+on. The budget itself can only be judged once the macro runs of steps 5
+and 6 exist.
+
+lu_dcvsmux2_1 carries the fixes of rows 1 and 2. Its data pairs sit next to
+the clocked feet, its select pair next to D and D_N, and C1 to C4 each have
+a precharge pfet. Its S and S_N straps run the same lengths of li1 and met1,
+S with a dummy extension past its own pads (specification 4.2). The rows
+that measure these fixes (charge_mux with the precharge_removed fault, and
+cell_pair_mismatch) arrive with step 4, so neither fix has been measured on
+the layout yet. The mux_rails_swapped fault guards the logic check and
+covers none of the rows. Every other row waits for the step named in its
+last column, and rows 11 to 14 stay open until their rules are built. The
+pending rows of the parts that rows 11 to 14 bind name those rows in their
+reasons.
