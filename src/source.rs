@@ -234,7 +234,8 @@ impl CellSource {
     // Mirror
     // ------------------------------------------------------------------------
 
-    fn swapped(&self, name: &str) -> String {
+    /// The name that the mirror gives to `name`.
+    pub fn swapped(&self, name: &str) -> String {
         for [a, b] in &self.layout.swap {
             if name == a {
                 return b.clone();

@@ -281,15 +281,7 @@ fn mag_and_gds_differ_when_a_shape_is_dropped() {
 // ----------------------------------------------------------------------------
 
 fn partner(source: &CellSource, name: &str) -> String {
-    for [a, b] in &source.layout.swap {
-        if name == a {
-            return b.clone();
-        }
-        if name == b {
-            return a.clone();
-        }
-    }
-    name.to_string()
+    source.swapped(name)
 }
 
 #[test]
