@@ -131,6 +131,9 @@ device every branch ends at a VGND contact, so no foot node needs wiring. In eve
 evaluate phase exactly one data device of each pair conducts, so two of the four feet
 carry current, one in each half, whatever the data.
 
+Every true/complement pair device is drawn at W = 0.55 um and L = 0.18 um or wider and
+longer. The device sizes and the reasons for them are given in ``doc/sizing.rst``.
+
 4.2 Layout
 ----------
 
