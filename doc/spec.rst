@@ -131,8 +131,11 @@ device every branch ends at a VGND contact, so no foot node needs wiring. In eve
 evaluate phase exactly one data device of each pair conducts, so two of the four feet
 carry current, one in each half, whatever the data.
 
-Every true/complement pair device is drawn at W = 0.55 um and L = 0.18 um or wider and
-longer. The device sizes and the reasons for them are given in ``doc/sizing.rst``.
+A pair device is one whose gate is a rail of a true/complement pair (A0 and A0_N, A1 and
+A1_N, S and S_N, D and D_N). Every pair device is drawn at W = 0.55 um or more and
+L = 0.18 um or more. The clocked devices (feet and precharge pfets) have CLK on their
+gates and are drawn at L = 0.15 um. The device sizes and the reasons for them are given in
+``doc/sizing.rst``.
 
 4.2 Layout
 ----------
