@@ -150,8 +150,33 @@ The select pair cannot be mirrored onto itself: S and S_N each gate one device i
 half. Both select straps therefore run on met1 from x = 2.34 to 9.16 um, S_N on the
 track at y = 0.51 and S at y = 0.85, the S strap past its own pads as a dummy extension.
 Both reach their gate pads through the same length of li1 and one mcon at each end.
-Their capacitance is not measured yet; the cellpair bench and its row belong to step 4.
 
 The keepers' gates cross between the halves. D crosses on li1 below the gate pads and
 D_N on met1 above them, so D and D_N differ in that crossing alone. The clock reaches
 the right half by poly under the keepers.
+
+4.3 Pair capacitance
+--------------------
+
+The wiring capacitance of each pair was read once from the netlist that
+``signoff extract signoff/lutile.toml lu_dcvsmux2_1`` writes, as the sum of the
+capacitors on each net. It is given in the following table in fF.
+
+==========  =====  =====  ==========
+pair        true   comp.  difference
+==========  =====  =====  ==========
+S, S_N      1.96   2.22   11.7 %
+D, D_N      2.10   1.87   10.9 %
+A0, A0_N    0.29   0.29   under 0.1 %
+A1, A1_N    0.36   0.36   under 0.1 %
+X, X_N      0.25   0.25   under 0.1 %
+C1, C2      0.34   0.34   under 0.1 %
+C3, C4      0.32   0.32   under 0.1 %
+==========  =====  =====  ==========
+
+The mirrored pairs agree, but S_N couples to the VGND rail from its track at y = 0.51,
+where S does not, and the keeper crossing puts more li1 on D than on D_N. Equal lengths
+alone therefore leave S and S_N about 12 % apart, against the 1 % of the
+cell_pair_mismatch row. That row and its bench belong to step 4, and the straps and the
+crossing must be balanced further before it can pass, for example by exchanging the
+tracks of S and S_N at the centre line.
