@@ -9,7 +9,8 @@ lutile design review
 This document holds the project's table of the findings against the lutile
 plan. Rows 1 to 10 are the findings of the plan's review. Rows 11 to 14 are
 cases found by a second reading of the plan, in which nothing was simulated,
-and none of their rules is built yet. Each row gives the case in which the
+and none of their rules is built yet. Row 15 was found by the schematic
+sizing runs of the MUX (``benches/sizing/run.sh``). Each row gives the case in which the
 plan as first written fails, its severity, the fix now in the plan or the
 rule that the later part must follow, and the test, bench row, fault or run
 that covers it. Where that cover belongs to a later step of the order of
@@ -212,6 +213,23 @@ The findings and cases are listed in the following table.
        and the min_precharge and min_evaluate rows on lu_rzdff_1 at every
        corner (step 4).
 
+   * - 15
+     - Foot nodes charge while an input stays high
+     - The foot nodes FA to FD are not precharged. A data input that is still
+       high after CLK falls joins its foot node to the precharging
+       intermediate node, and the foot node draws charge from VPWR until the
+       input returns to zero. At tt the schematic charge per cycle was
+       21.60 fC with the inputs falling with CLK, 24.79 fC 100 ps after it and
+       25.02 fC 200 ps after it (sizing 3.4). The effect is equal for every
+       vector of one cell, but in a chain a pair whose rails return to zero at
+       different times makes the charge follow the data.
+     - medium
+     - None yet. The charge benches must drive each cell through a driving
+       stage with the return-to-zero timing of a chain. A precharged or
+       clamped foot node is one possible fix, to be judged on the charge
+       rows.
+     - The charge_mux row with its inputs from a driving stage (step 4), and
+       charge_sine and charge_prbs (step 6).
 
 2. Status at the first landing
 ==============================
@@ -220,7 +238,7 @@ The first landing is step 1 of the order of work. It brings the row
 template, lu_inv_1, lu_tap_1 and lu_dcvsmux2_1 through layout and
 ``signoff run`` in CI, with the mux_rails_swapped fault.
 
-Of the fourteen rows, only row 6 is covered by what exists after step 1,
+Of the fifteen rows, only row 6 is covered by what exists after step 1,
 by the first landing's CI verdict (SIGNOFF OPEN). Row 3 is covered in part,
 because ``.ci/run`` prints the time of each stage from the first landing
 on. The budget itself can only be judged once the macro runs of steps 5
@@ -234,6 +252,6 @@ that measure these fixes (charge_mux with the precharge_removed fault, and
 cell_pair_mismatch) arrive with step 4, so neither fix has been measured on
 the layout yet. The mux_rails_swapped fault guards the logic check and
 covers none of the rows. Every other row waits for the step named in its
-last column, and rows 11 to 14 stay open until their rules are built. The
+last column, and rows 11 to 15 stay open until their rules are built. The
 pending rows of the parts that rows 11 to 14 bind name those rows in their
 reasons.

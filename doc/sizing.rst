@@ -1,0 +1,427 @@
+.. ----------------------------------------------------------------------
+.. sizing.rst    Schematic sizing of lu_dcvsmux2_1 and lu_inv_1
+.. ----------------------------------------------------------------------
+
+==============================================
+Schematic sizing of lu_dcvsmux2_1 and lu_inv_1
+==============================================
+
+lu_dcvsmux2_1 is the precharged DCVS multiplexer of architecture section 3.1. While
+CLK = 0 the dynamic nodes D and D_N and the intermediate nodes C1 to C4 are precharged
+to VPWR. While CLK = 1 four clocked feet enable the data pairs, each data device
+discharges its own intermediate node, and the select pair connects the selected one to
+D or D_N. X is driven from D_N and X_N from D, so both outputs are 0 during precharge.
+Cross-coupled pfets hold the dynamic node that stays high. lu_inv_1 is a static
+inverter.
+
+The sizes were first chosen on the schematic. The cell was then drawn with three
+changes, made for reasons of the layout and of the pair rule (section 4), and the
+benches now hold the drawn circuit of ``cells/lu_dcvsmux2_1.toml`` and
+``cells/lu_inv_1.toml``. The models are sky130_fd_pr__nfet_01v8 and
+sky130_fd_pr__pfet_01v8 from the combined sky130 model library. Every source and drain
+carries an estimated contacted diffusion 0.29 um long, and no wiring capacitance is
+included. The figures below are therefore schematic figures, and they will move once
+the extracted netlist replaces the schematic.
+
+
+1. Devices
+==========
+
+1.1 lu_dcvsmux2_1
+-----------------
+
+The devices of lu_dcvsmux2_1 are given in the following table, as drawn. Every device
+is one finger, W and L are in um, nfet bodies connect to VNB and pfet bodies to VPB. The
+instances in ``benches/sizing/mux_sizing.sp`` carry an X prefix (XPD for PD) and
+otherwise use the device and node names of the cell source.
+
+=====  =======================  ====  ====  ===============================================
+name   model                    W     L     role
+=====  =======================  ====  ====  ===============================================
+PD     sky130_fd_pr__pfet_01v8  0.61  0.15  precharge of D, gate CLK
+PDN    sky130_fd_pr__pfet_01v8  0.61  0.15  precharge of D_N, gate CLK
+PC1    sky130_fd_pr__pfet_01v8  0.42  0.15  precharge of C1, gate CLK
+PC2    sky130_fd_pr__pfet_01v8  0.42  0.15  precharge of C2, gate CLK
+PC3    sky130_fd_pr__pfet_01v8  0.42  0.15  precharge of C3, gate CLK
+PC4    sky130_fd_pr__pfet_01v8  0.42  0.15  precharge of C4, gate CLK
+PK     sky130_fd_pr__pfet_01v8  0.55  0.18  keeper, VPWR to D, gate D_N
+PKN    sky130_fd_pr__pfet_01v8  0.55  0.18  keeper, VPWR to D_N, gate D
+MFA    sky130_fd_pr__nfet_01v8  0.55  0.15  clocked foot, VGND to FA
+MFB    sky130_fd_pr__nfet_01v8  0.55  0.15  clocked foot, VGND to FB
+MFC    sky130_fd_pr__nfet_01v8  0.55  0.15  clocked foot, VGND to FC
+MFD    sky130_fd_pr__nfet_01v8  0.55  0.15  clocked foot, VGND to FD
+MA0N   sky130_fd_pr__nfet_01v8  0.55  0.18  data, FA to C4, gate A0_N
+MA1N   sky130_fd_pr__nfet_01v8  0.55  0.18  data, FB to C2, gate A1_N
+MA1    sky130_fd_pr__nfet_01v8  0.55  0.18  data, FC to C1, gate A1
+MA0    sky130_fd_pr__nfet_01v8  0.55  0.18  data, FD to C3, gate A0
+MSN0   sky130_fd_pr__nfet_01v8  0.55  0.18  select, C4 to D, gate S_N
+MS0    sky130_fd_pr__nfet_01v8  0.55  0.18  select, C2 to D, gate S
+MS1    sky130_fd_pr__nfet_01v8  0.55  0.18  select, C1 to D_N, gate S
+MSN1   sky130_fd_pr__nfet_01v8  0.55  0.18  select, C3 to D_N, gate S_N
+MX     sky130_fd_pr__nfet_01v8  0.55  0.18  output pull-down of X, gate D_N
+PX     sky130_fd_pr__pfet_01v8  0.61  0.18  output pull-up of X, gate D_N
+MXN    sky130_fd_pr__nfet_01v8  0.55  0.18  output pull-down of X_N, gate D
+PXN    sky130_fd_pr__pfet_01v8  0.61  0.18  output pull-up of X_N, gate D
+=====  =======================  ====  ====  ===============================================
+
+1.2 lu_inv_1
+------------
+
+The devices of lu_inv_1 are given in the following table, in the same units.
+
+=====  =======================  ====  ====  ===============================================
+name   model                    W     L     role
+=====  =======================  ====  ====  ===============================================
+MN     sky130_fd_pr__nfet_01v8  0.42  0.15  pull-down of Y, gate A
+MP     sky130_fd_pr__pfet_01v8  0.61  0.15  pull-up of Y, gate A
+=====  =======================  ====  ====  ===============================================
+
+
+2. Conditions
+=============
+
+The bench conditions are given in the following table. Delays are taken between 50 %
+points, and precharge times from the 50 % point of the CLK fall to 95 % of VDD.
+
+=====================  ===============================================================
+item                   value
+=====================  ===============================================================
+corners                tt 1.80 V 25 C, ss 1.60 V 100 C, ff 1.95 V 100 C
+clock                  250 MHz, 2 ns high, 2 ns low, 50 ps edges
+MUX inputs             ideal dual-rail return-to-zero sources with 50 ps edges
+inputs ready           select and data rise 200 ps before the CLK rise
+late select            data ready, select rises 200 ps after the CLK rise
+late data              select ready, data rise 200 ps after the CLK rise
+charge runs            select and data rise 100 ps after the CLK rise
+input return to zero   100 ps after the CLK fall unless stated
+MUX loads              3 fF on X and on X_N, 2 to 10 fF for the delay sweep
+inverter input         ideal ramp with 50 ps edges, 5 fF on Y
+=====================  ===============================================================
+
+Every delay run starts with one settling cycle and then applies the eight input vectors
+(S, A1, A0) = 0 to 7 once. The charge runs continue with a de Bruijn sequence of the
+vectors, so that each of the 64 transitions between vectors occurs once. The charge of
+a cycle is the integral of the current of the ideal VPWR source from one CLK rise to
+the next. It is counted over the 64 cycles of the sequence, after ten settling cycles.
+
+
+3. Measured figures
+===================
+
+The figures in this section were produced by one run of ``benches/sizing/run.sh`` on the
+drawn circuit, which ran ``benches/sizing/mux_sizing.sp`` and
+``benches/sizing/inv_sizing.sp`` at each corner in ``build/sizing/CORNER/``. Every figure
+is the worst over the eight input vectors unless stated. Times are in ps.
+
+3.1 Evaluate and return to zero
+-------------------------------
+
+The evaluate delay from the CLK rise to the rising output, with the inputs ready, and the
+return-to-zero delay from the CLK fall to the falling output are given in the following
+table for each load.
+
+=========  ========  ========  ========  =======  =======  =======
+load (fF)  eval tt   eval ss   eval ff   rtz tt   rtz ss   rtz ff
+=========  ========  ========  ========  =======  =======  =======
+2          146       234       112       90       133      65
+3          159       254       122       96       142      70
+4          172       272       132       102      151      74
+6          197       305       150       112      166      83
+8          221       337       166       121      181      91
+10         244       369       183       130      194      99
+=========  ========  ========  ========  =======  =======  =======
+
+3.2 Data arrival
+----------------
+
+The data-arrival delay, from the 50 % point of the last input to rise to the rising
+output, is given in the following table.
+
+==============================================  ====  ====  ====
+case                                            tt    ss    ff
+==============================================  ====  ====  ====
+late select, 3 fF                               136   212   104
+late select, 10 fF                              221   327   164
+late data, 3 fF                                 155   247   119
+late data, 10 fF                                240   362   179
+select and data 100 ps after CLK, 3 fF          159   254   123
+==============================================  ====  ====  ====
+
+3.3 Precharge
+-------------
+
+The time for each node to return to 95 % of VDD after the CLK fall is given in the
+following table. D and D_N are the last nodes to recover at every corner. Until the data
+input falls, 100 ps after the CLK fall in this bench, the high data device joins each
+intermediate node to its foot node, which the precharge device then charges as well. At
+tt and ss this sets the precharge time of C1 to C4.
+
+==========  ====  ====  ====
+node        tt    ss    ff
+==========  ====  ====  ====
+D           139   183   108
+D_N         139   183   108
+C1          126   140   70
+C2          126   140   70
+C3          126   140   70
+C4          126   140   70
+==========  ====  ====  ====
+
+3.4 Supply charge
+-----------------
+
+The mean VPWR charge per cycle of each input vector, with 3 fF on each output, and the
+spread of the charge are given in the following table. Charge is in fC and the spread is
+(max - min) / mean in percent.
+
+=============================================  =========  =========  =========
+vector (S A1 A0)                               tt         ss         ff
+=============================================  =========  =========  =========
+0 (0 0 0)                                      24.7885    22.5754    27.2152
+1 (0 0 1)                                      24.7889    22.5756    27.2174
+2 (0 1 0)                                      24.7890    22.5756    27.2174
+3 (0 1 1)                                      24.7884    22.5754    27.2153
+4 (1 0 0)                                      24.7885    22.5754    27.2153
+5 (1 0 1)                                      24.7889    22.5755    27.2174
+6 (1 1 0)                                      24.7889    22.5757    27.2174
+7 (1 1 1)                                      24.7884    22.5754    27.2154
+mean of all cycles                             24.7887    22.5755    27.2163
+lowest cycle                                   24.7866    22.5726    27.2125
+highest cycle                                  24.7905    22.5784    27.2202
+spread over all 64 cycles (%)                  0.016      0.026      0.028
+spread of the vector means (%)                 0.002      0.001      0.008
+mean, inputs fall with the CLK fall            21.6049    20.0650    23.8094
+mean, inputs fall 200 ps after the CLK fall    25.0190    22.9966    27.3783
+=============================================  =========  =========  =========
+
+The last two rows show that the charge per cycle depends on how long the inputs stay
+high after the CLK fall. During that time the high data device joins its foot node,
+which is not precharged, to the intermediate node, and the foot node is charged from
+VPWR. The dependence is the same for every vector, so it does not enter the spread of
+one cell. In a chain it will, if the two rails of a pair return to zero at different
+times.
+
+3.5 Droop and hold
+------------------
+
+The droop is how far the dynamic node that stays high falls below VDD during the
+evaluate phase, in percent of VDD. It is taken for each vector as the worst over every
+run and load, and the eight vectors differ by less than 0.01 % of VDD. The hold runs
+keep CLK high after one rising edge. The figures are given in the following table.
+
+======================================================================  ========  ========  ========
+figure                                                                  tt        ss        ff
+======================================================================  ========  ========  ========
+droop, worst vector (%)                                                 1.22      1.02      1.54
+droop, best vector (%)                                                  1.22      1.02      1.54
+all inputs 0, lowest level of floating D in 1 ms (% of VDD)             97.22     99.89     99.99
+all inputs 0, D reaches VDD/2 within 1 ms                               no        no        no
+legal vector held 1000 ns, lowest level of the held node (% of VDD)     100.00    100.00    100.00
+legal vector held 1000 ns, highest level of the low output (% of VDD)   < 0.001   < 0.001   < 0.001
+false evaluations in 1000 ns, all eight vectors                         0         0         0
+======================================================================  ========  ========  ========
+
+With all inputs 0 and CLK high, D settles above 97 % of VDD instead of leaking to VDD/2,
+so no hold time can be given. Each floating dynamic node leaks to VGND only through
+stacks of two off nfets, a select device above a data device, while its precharge pfet
+and its keeper leak to VPWR. The intermediate node of each stack has its own precharge
+pfet leaking to VPWR as well. The leakage to VGND therefore stays below the leakage to
+VPWR at every corner, and D settles where the two balance.
+
+3.6 lu_inv_1
+------------
+
+The delays and 20 % to 80 % transition times of lu_inv_1 with 5 fF on Y are given in the
+following table. The skew is (tplh - tphl) divided by their mean, in percent.
+
+=======================  ======  ======  ======
+figure                   tt      ss      ff
+=======================  ======  ======  ======
+tphl, A rise to Y fall   44.6    68.9    36.5
+tplh, A fall to Y rise   67.6    88.7    48.2
+tf                       38.4    65.4    32.8
+tr                       75.4    101.8   55.2
+skew (%)                 41.1    25.2    27.7
+=======================  ======  ======  ======
+
+
+4. Reasons for the sizes
+========================
+
+4.1 Pair devices
+----------------
+
+A pair device is one whose gate is a rail of a true/complement pair (A0 and A0_N, A1
+and A1_N, S and S_N, D and D_N). Architecture section 3.1 asks for W of at least 0.55 um
+and L of at least 0.18 um on every pair device, to limit mismatch. The data and select
+devices sit at W = 0.55 um, the widest nfet finger, and L = 0.18 um. MX and MXN are
+gated by D_N and D, and PK and PKN by D and D_N, so both pairs are drawn at
+W = 0.55 um and L = 0.18 um as well. PX and PXN are wider for the reason of section 4.5.
+
+4.2 Alternatives
+----------------
+
+The following table compares the drawn sizes with alternatives that each change one
+group of devices, at tt and ss. The drawn row comes from the run of section 3, and every
+other row was run for this revision with ``benches/sizing/mux_sizing.sp`` changed only
+in the devices named, each at tt and ss in its own folder under
+``build/sizing/alternatives/``. ``run.sh`` does not run them. Delays are in ps with the
+inputs ready, the droop is the worst over every run, and the charge is the mean per
+cycle at 3 fF.
+
+=================================  =========  ==========  =========  =========  ======  ===========  ==========
+sizes                              eval 3 fF  eval 10 fF  rtz 10 fF  precharge  droop   charge (fC)  spread (%)
+                                                                     of D
+                                   ss         ss          ss         ss         tt (%)  tt           ss
+=================================  =========  ==========  =========  =========  ======  ===========  ==========
+drawn                              254        369         194        183        1.22    24.79        0.026
+earlier schematic sizes            246        360         213        136        0.41    24.20        0.026
+feet L = 0.18                      261        377         195        184        1.21    24.89        0.030
+feet W = 0.42                      276        394         194        181        1.18    24.49        0.024
+PD and PDN, two 0.42 um fingers    261        376         177        153        0.79    25.21        0.025
+PD and PDN W = 0.42                248        363         233        255        1.81    24.47        0.026
+MX and MXN W = 0.42                245        360         235        168        1.31    24.19        0.026
+PX and PXN W = 0.42                277        434         188        174        1.30    24.08        0.027
+keepers W = 0.42                   247        362         190        175        0.70    24.38        0.025
+keepers W = 0.61                   256        372         196        189        1.44    24.97        0.026
+keepers L = 0.30                   261        378         200        197        2.50    25.35        0.026
+keepers L = 0.50                   270        389         209        212        4.92    26.16        0.024
+=================================  =========  ==========  =========  =========  ======  ===========  ==========
+
+The earlier schematic sizes are two 0.42 um precharge fingers on each of D and D_N and
+0.42 um for MX, MXN, PK and PKN. That row gives exactly the figures of the schematic
+pass before layout, so the renamed deck differs from the earlier one only in the three
+changes. The spread stays at or below 0.030 % for every row, so it does not decide
+between them. Every evaluated node discharges fully long before CLK falls, and the
+charge per cycle is then set by which nodes discharge, not by how fast they do.
+
+4.3 Precharge pfets
+-------------------
+
+D and D_N each have one precharge pfet, PD and PDN, at W = 0.61 um and L = 0.15 um. PD
+shares its gate column with the outer clocked foot MFA and its diffusion with the output
+pull-up PXN, which is 0.61 um wide. It is drawn at the same width to avoid a step in the
+diffusion height next to that gate, and PDN is its mirror image. Against two 0.42 um
+fingers this lengthens the precharge of D at ss from 153 ps to 183 ps, well inside the
+2 ns low phase, and the return to zero at ss and 10 fF from 177 ps to 194 ps. The lower
+capacitance on D and D_N shortens the evaluate delay at ss and 3 fF by 7 ps and saves
+0.4 fC per cycle at tt. A single 0.42 um pfet would take 255 ps at ss.
+
+PC1 to PC4 are drawn at W = 0.42 um. Each intermediate node carries only a data device,
+a select device and its own precharge pfet, and reaches 95 % of VDD at ss within 140 ps,
+before D and D_N do. Every precharge pfet has L = 0.15 um, the shortest length, which
+gives the fastest precharge and the smallest load on CLK.
+
+4.4 Clocked feet
+----------------
+
+The feet are drawn at the widest nfet finger, 0.55 um, and the shortest length, 0.15 um.
+A 0.42 um foot costs 23 ps at ss and 3 fF, and a length of 0.18 um costs 8 ps at ss and
+10 fF. The feet are not pair devices, and a mismatch between them moves the evaluate
+delay of one rail but not the charge, so they keep the shortest length.
+
+4.5 Output inverters
+--------------------
+
+X and X_N rise on the evaluate edge, which lies on the critical path of the high phase
+(architecture section 4), so PX and PXN take the widest pfet finger, 0.61 um. At
+0.42 um the evaluate delay at ss and 10 fF grows from 369 ps to 434 ps.
+
+MX and MXN only return the outputs to zero during the 2 ns low phase. They are pair
+devices and are drawn at W = 0.55 um and L = 0.18 um (section 4.1). MX and MXN also
+share their VGND contact with a 0.55 um foot, so the n diffusion keeps one height
+there. Against 0.42 um the return to zero at ss and 10 fF gains 40 ps, while the
+evaluate delay at ss grows by 8 to 9 ps and the charge per cycle at tt by 0.6 fC, because
+the wider devices load D and D_N and lower the switching point of the inverters.
+
+4.6 Keepers
+-----------
+
+The keepers are drawn at W = 0.55 um and L = 0.18 um, the smallest size allowed for a
+pair device. The keeper of the falling node is gated by the other dynamic node, which is
+still high, so it is off while its node discharges and never fights the evaluation.
+Weakening it with a longer channel therefore gains no speed. A longer or wider keeper
+adds capacitance to D and D_N, which slows the evaluation, raises the charge per cycle
+and raises the droop. Against 0.42 um the drawn keepers cost 6 ps at ss and 3 fF and
+0.4 fC per cycle at tt, and raise the droop at tt from 0.70 % to 1.22 %. They hold the
+high node above 99.99 % of VDD for 1000 ns at ff and 100 C (section 3.5).
+
+At the CLK rise both dynamic nodes are lifted above VDD through the gate-drain overlap
+of their precharge pfets. When one node falls, its fall couples into the held node
+through the keepers, and the keeper of the held node turns on and returns it to VDD.
+The droop figure is the dip below VDD that remains. The single 0.61 um precharge pfet
+has less overlap than two 0.42 um fingers, and the wider keepers add capacitance to D
+and D_N, so the drawn cell starts from a lower lift and its droop is about three times
+that of the earlier schematic sizes. A copy of the bench cut down to the inputs-ready
+run at tt and 3 fF, which also records the peak of the held node, gave a lift of 7.4 %
+of VDD for the drawn sizes, 8.8 % with two 0.42 um precharge fingers, 7.8 % with
+0.42 um keepers and 9.6 % with the earlier schematic sizes. These runs are kept in
+``build/sizing/droop_check/``.
+
+4.7 Mismatch of the pair devices
+--------------------------------
+
+The effect of mismatch on the supply charge was sampled at tt with the tt_mm section of
+the model library. Each sample is a copy of ``benches/sizing/mux_sizing.sp`` cut down to
+the charge_3f run, with ``.options seed=N`` for N = 1 to 20 added to the deck, and runs
+in its own folder under ``build/sizing/mismatch/``. ``run.sh`` does not run them. The
+seed must be set in the deck, because ``set rndseed`` in ``.spiceinit`` does not reach
+the agauss draws of the models, and a deck seeded that way gave a different sample on
+every run. Decks that differ only in W or L take the same draws for a given seed, so
+their samples can be compared one by one.
+
+The spread over all 64 cycles of each set of 20 samples is given in the following
+table, in percent of the mean charge per cycle.
+
+=================================  ======  ======  =======
+sizes                              lowest  median  highest
+=================================  ======  ======  =======
+drawn                              0.28    0.58    1.06
+MX and MXN W = 0.42                0.28    0.59    1.09
+keepers W = 0.42                   0.29    0.59    1.08
+PD and PDN, two 0.42 um fingers    0.14    0.39    0.92
+earlier schematic sizes            0.12    0.39    0.96
+=================================  ======  ======  =======
+
+With the same draws, the 0.55 um output pull-downs gave a lower spread than 0.42 um
+ones in 19 of the 20 samples, and the 0.55 um keepers in all 20, each by at most
+0.03 % of the charge. Two precharge fingers add devices, so those decks take other draws
+and their samples cannot be paired with the drawn ones. Their median is lower, but a
+difference of that size lies within the scatter of 20 unpaired samples, where a
+permutation test on the means gives p = 0.06. More samples are needed to tell whether
+the single precharge pfet raises the spread.
+
+4.8 lu_inv_1
+------------
+
+A balanced inverter cannot be drawn within the limits. The pfet is capped at 0.61 um,
+the nfet_01v8 model covers no width below 0.42 um, and L is fixed at 0.15 um. The
+narrowest nfet gives the best balance, with tplh 23 ps above tphl at tt and 5 fF, and
+MN is drawn at 0.42 um. The bench keeps two wider nfets beside the drawn one for
+comparison. The following table gives their figures at tt.
+
+==========  ======  ======  ========
+MN W (um)   tphl    tplh    skew (%)
+==========  ======  ======  ========
+0.42        44.6    67.6    41.1
+0.50        39.8    68.6    53.2
+0.55        37.7    69.2    59.0
+==========  ======  ======  ========
+
+
+5. Running the benches
+======================
+
+``benches/sizing/run.sh`` first compares each deck with its cell source. Every device of
+the cell must appear in the subcircuit of the deck as X followed by its name, with the
+same terminals, model, W and L, and the subcircuit may hold no other device. The script
+then copies both decks into ``build/sizing/tt``, ``ss`` and ``ff``, rewrites the
+``.lib`` section and the ``vdd`` and ``tempc`` parameters of each copy for its corner,
+and writes a ``.spiceinit`` that sets one ngspice thread. It runs at most two ngspice
+processes at a time and prints every figure per corner. It exits non-zero if a deck
+differs from its cell source, if an ngspice run fails, if a log reports an error or a
+failed measurement, or if a figure is missing. The full run takes 4 to 5 minutes with
+two processes.
+
+A deck can also be run by hand from a folder with such a ``.spiceinit``. The corner is
+selected on its ``.lib`` line and the ``.param vdd tempc`` line below it.
