@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==================================================================
-# run.sh - schematic sizing runs at tt, ss and ff
+# run.sh  Schematic sizing runs at tt, ss and ff
 # ==================================================================
 set -u
 
