@@ -216,10 +216,7 @@ impl CellSource {
     pub fn read(path: &Path) -> Result<CellSource, SourceError> {
         let fail = |message: String| SourceError { file: path.to_path_buf(), message };
         let text = std::fs::read_to_string(path).map_err(|e| fail(format!("cannot read: {e}")))?;
-        let mut source: CellSource = toml::from_str(&text).map_err(|e| fail(format!("bad TOML: {e}")))?;
-        source.expand_mirror().map_err(fail)?;
-        source.check().map_err(fail)?;
-        Ok(source)
+        CellSource::parse(&text, path)
     }
 
     pub fn parse(text: &str, path: &Path) -> Result<CellSource, SourceError> {
@@ -261,14 +258,11 @@ impl CellSource {
         let mut strips = Vec::new();
         for strip in self.layout.strips.iter().filter(|s| s.mirror) {
             let mut items = Vec::new();
-            for raw in strip.items.iter().rev() {
-                let (name, place) = raw.split_once('@').ok_or_else(|| format!("strip item '{raw}' has no '@x'"))?;
-                let (x, y) = match place.split_once(':') {
-                    Some((x, y)) => (x, format!(":{y}")),
-                    None => (place, String::new()),
-                };
-                let x: f64 = x.parse().map_err(|_| format!("strip item '{raw}' has a bad x"))?;
-                items.push(format!("{}@{}{}", self.swapped(name), flip(x), y));
+            for item in parse_items(&strip.items)?.into_iter().rev() {
+                let Item::Contact { net, x, y } = item else { unreachable!("gates are told apart later") };
+                let name = net.map(|n| self.swapped(&n)).unwrap_or_else(|| "-".into());
+                let height = y.map(|y| format!(":{y}")).unwrap_or_default();
+                items.push(format!("{name}@{}{height}", flip(x)));
             }
             strips.push(Strip { kind: strip.kind, items, mirror: false });
         }
