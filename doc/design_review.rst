@@ -8,9 +8,10 @@ lutile design review
 
 This document holds the project's table of the findings against the lutile
 plan. Rows 1 to 10 are the findings of the plan's review. Rows 11 to 14 are
-cases found by a second reading of the plan, in which nothing was simulated,
-and none of their rules is built yet. Row 15 was found by the schematic
-sizing runs of the MUX (``benches/sizing/run.sh``). Each row gives the case in which the
+cases found by a second reading of the plan, in which nothing was simulated.
+Row 15 was found by the schematic sizing runs of the MUX
+(``benches/sizing/run.sh``), row 16 by the first measurement of the
+extracted MUX, and rows 17 to 21 by a review of the changed plan. Each row gives the case in which the
 plan as first written fails, its severity, the fix now in the plan or the
 rule that the later part must follow, and the test, bench row, fault or run
 that covers it. Where that cover belongs to a later step of the order of
@@ -165,13 +166,15 @@ The findings and cases are listed in the following table.
        master with D = D_N = 0, and the bit is lost whatever the clock
        period.
      - high
-     - Not built yet. Hold time plus clock skew at every flip-flop input
-       must not exceed the earliest return to zero, checked at every
-       corner in the macro and in the routed block, and lu_rzdff_1 must
-       be sized for a stated skew (architecture 3.2, 4, 6 and 7).
-     - lu_rzdff_1 sized for a stated skew (step 2), its hold arcs and the
-       hold check of the routed block at every corner (step 3), and the
-       same check on the macro (step 5).
+     - The master of lu_rzdff_1 stores D in an input stage while CLK is
+       high and closes that stage two inverter delays after the CLK fall,
+       before it resets the stage (specification 5.2). The master then
+       needs no D after its own edge, and a late return to zero cannot
+       fight the reset. The tolerance to skew on both sides is still to
+       be measured (architecture 3.2, 4, 6 and 7).
+     - The dff_skew_tolerance row (rzhold bench) at every corner (step 4),
+       the hold arcs and the hold check of the routed block (step 3), and
+       the same check on the macro (step 5).
    * - 12
      - Charge rows miss a moving current waveform
      - A carry that arrives one MUX delay later draws the same charge
@@ -205,12 +208,13 @@ The findings and cases are listed in the following table.
        low phase can then pass min_precharge before the master has
        resolved, and Q is wrong.
      - medium
-     - Not built yet. For lu_rzdff_1, min_precharge and min_evaluate must
-       be the shortest phase that still gives correct Q and Q_N in the
-       following cycles for both data values, and master evaluation joins
-       the T_low condition (architecture 4).
-     - Master evaluation in the T_low condition with lu_rzdff_1 (step 2),
-       and the min_precharge and min_evaluate rows on lu_rzdff_1 at every
+     - For lu_rzdff_1, min_precharge and min_evaluate must be the shortest
+       phase that still gives correct Q and Q_N in the following cycles for
+       both data values, and master evaluation joins the T_low condition
+       (architecture 4). The drawn master resolves 230, 350 and 176 ps
+       after the CLK fall at tt, ss and ff on the schematic
+       (specification 5.5).
+     - The min_precharge and min_evaluate rows on lu_rzdff_1 at every
        corner (step 4).
 
    * - 15
@@ -230,6 +234,74 @@ The findings and cases are listed in the following table.
        rows.
      - The charge_mux row with its inputs from a driving stage (step 4), and
        charge_sine and charge_prbs (step 6).
+
+   * - 16
+     - Drawn MUX fails its own charge row
+     - The extracted lu_dcvsmux2_1 at tt, with 5 fF on each output, drew
+       31.04 to 32.07 fC per cycle, a spread of 3.26 % against the 2.0 %
+       of mux_charge_spread. D carries more wiring than D_N, and S couples
+       more strongly than S_N to both dynamic nodes.
+     - high
+     - Every true/complement net pair of a cell, inner nodes included,
+       carries equal total capacitance and couples equally to the other
+       pairs and the supplies (architecture 3.1).
+     - mux_charge_spread at every corner and cell_pair_mismatch (step 4).
+   * - 17
+     - Three delayed carry levels miss the ss high phase
+     - With P loaded by two select pins, a step of about 550 ps per level
+       at ss, and t_cq and setup of the flip-flop, a stage of three
+       delayed levels leaves no room for 50 ps of skew in a 2.0 ns high
+       phase.
+     - high
+     - Only the later carry MUXes get equal arrival. The budget is written
+       with real loads, skew and setup, and the macro may take a high
+       phase of up to 60 % at 250 MHz (architecture 6).
+     - charge_sine_errors at ss and the extracted two-bit stage run before
+       placement (step 5).
+   * - 18
+     - A gate's own return to zero breaks the 50 ps skew
+     - A MUX between two flip-flops returns X to zero 65 to 74 ps after
+       CLK falls at ff. A receiving master that reads D after its own
+       edge and runs 50 ps late sees D = D_N = 0.
+     - high
+     - The driver's return to zero is designed against the receiving
+       latch's window on both sides. lu_rzdff_1 stores D before its edge
+       and closes its input stage before resetting it (row 11), so neither
+       an early nor a late return to zero of the driver reaches the stored
+       bit. The rzhold bench must show it (architecture 4).
+     - dff_skew_tolerance at every corner (step 4) and the routed block's
+       hold report (step 3).
+   * - 19
+     - CI budget counted a macro of 600 devices
+     - 12 MUXes of 24 devices and 21 flip-flops of at least 24 devices
+       make about 850, and the 780 simulated ns of the macro rows cost
+       about 53 CPU minutes. The drawn lu_rzdff_1 has 52 devices, so the
+       macro holds about 1,380 before its equalising cells, which raises
+       that estimate to about 86 CPU minutes.
+     - high
+     - The budget is taken from the device count, and the first macro
+       landing measures a macro run on 2 cores. Where the total is over,
+       the runs are made faster, never fewer (architecture 12).
+     - The stage times of ``.ci/run`` on 2 cores at the first macro
+       landing (step 5).
+   * - 20
+     - min_evaluate never judged the shortened evaluation
+     - A 100 ps high phase at ss lets no output rise, and the following
+       precharge resets every node, so every later cycle is correct and
+       the search ends at its floor.
+     - medium
+     - The outputs evaluated in the shortened phase are judged in that
+       phase, at 90 % of VDD at its end with 5 fF on each output, and the
+       following cycles as well (architecture 9).
+     - The min_evaluate and min_precharge rows at every corner (step 4).
+   * - 21
+     - Spur rows of the plan disagreed with the locked file
+     - The plan named a spur figure with a maximum of -40 dB where the
+       locked row reads charge_sine.spur_below_clock_db with a minimum of
+       40.
+     - low
+     - The plan uses the locked name and sense (architecture 9 and 11).
+     - The spur rows once their bench exists (step 6).
 
 2. Status at the first landing
 ==============================
@@ -255,3 +327,16 @@ covers none of the rows. Every other row waits for the step named in its
 last column, and rows 11 to 15 stay open until their rules are built. The
 pending rows of the parts that rows 11 to 14 bind name those rows in their
 reasons.
+
+
+3. Status after step 2
+======================
+
+Step 2 brings lu_rzdff_1 through layout, and ``signoff run`` passes its drc,
+abutment, lvs, pex, lef, original and logic items at the three corners.
+Rows 11, 14 and 18 bind the flip-flop. Its master stores D in an input stage
+and closes that stage before resetting it, which is the design answer to rows
+11 and 18, and its master evaluation time is measured on the schematic for
+row 14. None of the three is covered yet, because the rzhold and margins
+benches that hold the rows arrive with step 4. Row 19 is made worse by the
+flip-flop's 52 devices, and its new estimate stands in the row.

@@ -21,7 +21,9 @@ benches now hold the drawn circuit of ``cells/lu_dcvsmux2_1.toml`` and
 sky130_fd_pr__pfet_01v8 from the combined sky130 model library. Every source and drain
 carries an estimated contacted diffusion 0.29 um long, and no wiring capacitance is
 included. The figures below are therefore schematic figures, and they will move once
-the extracted netlist replaces the schematic.
+the extracted netlist replaces the schematic. ``benches/sizing/run.sh`` also runs
+``benches/sizing/dff_sizing.sp`` on lu_rzdff_1, whose figures are given in section 5.5
+of the specification.
 
 
 1. Devices

@@ -9,9 +9,10 @@ lutile specification
 lutile is a library of precharged DCVS cells for SKY130. Every row cell is drawn on one
 template by ``lutile cell`` from its source under ``cells/``, and every number of the
 template below is set in ``src/template.rs``. The template was proved by the drc and
-abutment checks of ``signoff run signoff/lutile.toml``, which placed lu_inv_1, lu_tap_1
-and lu_dcvsmux2_1 between taps and side by side in every pair and flip, in rows that share
-rails, and found no violation in the kit's KLayout deck or in Magic's full rules.
+abutment checks of ``signoff run signoff/lutile.toml``, which placed lu_inv_1, lu_tap_1,
+lu_dcvsmux2_1 and lu_rzdff_1 between taps and side by side in every pair and flip, in
+rows that share rails, and found no violation in the kit's KLayout deck or in Magic's
+full rules.
 
 
 1. Row template
@@ -101,6 +102,7 @@ cell             sites  area um2    function
 ===============  =====  ==========  =============================================
 lu_dcvsmux2_1    25     27.37       X = S ? A1 : A0 while CLK = 1, X_N its complement
 lu_inv_1         3      3.2844      Y = !A
+lu_rzdff_1       59     64.593      D captured at the CLK fall, Q = CLK & D, Q_N likewise
 lu_tap_1         1      1.0948      nwell and substrate ties
 ===============  =====  ==========  =============================================
 
@@ -180,3 +182,184 @@ alone therefore leave S and S_N about 12 % apart, against the 1 % of the
 cell_pair_mismatch row. That row and its bench belong to step 4, and the straps and the
 crossing must be balanced further before it can pass, for example by exchanging the
 tracks of S and S_N at the centre line.
+
+
+5. lu_rzdff_1
+=============
+
+5.1 Operation
+-------------
+
+lu_rzdff_1 is a differential return-to-zero flip-flop of two latches in master-slave
+order, after Section III-B of the substrate-noise paper. D and D_N form a dual-rail pair
+that returns to zero while CLK = 0. The rail that rises while CLK = 1 is captured at the
+falling edge of CLK, and Q or Q_N is 1 in the next high phase. Both outputs are 0 while
+CLK = 0. A cycle in which neither rail rises stores neither, and both outputs stay 0 in
+the next high phase. The pins are given in the following table.
+
+===================  =========  ======================================================
+pin                  direction  function
+===================  =========  ======================================================
+CLK                  input      clock, master inverted inside the cell
+D, D_N               input      dual-rail data, both 0 while CLK = 0
+Q                    output     CLK & IQ, IQ the rail D at the last CLK fall
+Q_N                  output     CLK & IQN, IQN the rail D_N at the last CLK fall
+VPWR, VGND, VPB, VNB supply     as in the kit's cells
+===================  =========  ======================================================
+
+The Liberty view holds one ff group with clocked_on "!CLK" and next_state "D", so
+Liberty takes IQN as the complement of IQ and does not describe a cycle without data.
+The Verilog model stores each rail on its own and stores nothing on an edge from x.
+
+5.2 Circuit
+-----------
+
+The master runs on CLKB, the inverse of CLK made by MCB1, MCB2, PCB1 and PCB2 on the
+centre line, and the slave on CLK. Each latch has a precharged output stage, YM and YM_N
+in the master and YS and YS_N in the slave, precharged while its clock is low and
+discharged through a data nfet and a clocked foot when its clock rises. An output
+inverter drives M from YM and Q from YS, so the outputs return to zero with the
+precharge. A weak pfet gated by the stage's own output holds the high node, and an nfet
+gated by the same output, with a clocked foot of its own, holds the low node. Both keep
+their level for the 1000 ns of section 5.5 with the clock stopped in either phase.
+
+The master also has an input stage. The store node SM is pulled low by D through MIM and
+MEM, held high by the weak pfet PHM, and inverted to VM, which drives the data nfet MDM
+of the output stage. MEM is gated by CLKDT, CLK delayed by the inverter MCD and PCD of
+its own half, so the input stage is open only while the master's output stage is
+precharged. When CLKB rises, YM falls, and PRM, gated by YM, resets SM in the same
+phase, so every node of the cell returns to its initial level in each cycle.
+
+The delayed enable closes the input stage two inverter delays after the CLK fall. This
+is after the master's output stage has taken VM and before PRM resets SM, so a rail that
+returns to zero late cannot fight the reset, and one that returns to zero early leaves SM
+low. At the rising edge CLKDT opens the stage one inverter delay after CLKB has turned
+the master's feet off, so a rail that rises early cannot reach YM while it still
+evaluates.
+
+The slave reads M directly. M returns to zero only after CLKB has fallen and YM has been
+precharged, and MOM is drawn at L = 0.35 um to slow that return. This is the race at the
+rising edge of section 5.5.
+
+Each hold nfet has its own foot (MGM, MGS) instead of sharing the data foot. With a
+shared foot node, the hold nfet charged it partly while the output stage was precharged,
+and the data nfet of the next cycle charged it the rest of the way only when the data
+repeated, which made the charge per cycle follow the data.
+
+5.3 Phases
+----------
+
+One cycle of the flip-flop is given in the following table. Data k is the rail that
+rises in the high phase of cycle k.
+
+=================  ====  ====  =====  ====================  ======================  =====================  ===================
+phase              CLK   CLKB  CLKDT  D, D_N                SM, SM_N                M, M_N                 Q, Q_N
+=================  ====  ====  =====  ====================  ======================  =====================  ===================
+high, cycle k      1     0     1      data k rises          its node falls          0, returned to zero    data k-1
+falling edge       fall  rise  fall   returns to zero       reset after YM falls    data k rises           return to zero
+low                0     1     0      0, 0                  1, 1                    data k                 0, 0
+rising edge        rise  fall  rise   data k+1 may rise     open for data k+1       returns to zero late   data k rises
+=================  ====  ====  =====  ====================  ======================  =====================  ===================
+
+5.4 Devices
+-----------
+
+The devices of the true half are given in the following table, W and L in um. The
+complement half holds the same devices with N appended to the name, on the nets with
+_N appended, and on CLKDC instead of CLKDT. The clock inverter has two fingers, one on
+each side of the centre line.
+
+=====  =====  ====  ====  ==============================================================
+name   type   W     L     role
+=====  =====  ====  ====  ==============================================================
+MCB1   nfet   0.55  0.15  CLKB from CLK, with MCB2, PCB1 and PCB2 (PCB at W = 0.61)
+MCD    nfet   0.55  0.15  CLKDT from CLKB, with PCD
+PCD    pfet   0.55  0.15  CLKDT from CLKB
+MIM    nfet   0.55  0.18  data into the input stage, SM to EM, gate D
+MEM    nfet   0.55  0.15  input stage enable, EM to VGND, gate CLKDT
+PHM    pfet   0.55  0.50  holds SM high, gate VM
+PRM    pfet   0.55  0.27  resets SM after the master has evaluated, gate YM
+MVM    nfet   0.55  0.18  VM from SM, with PVM (W 0.55, L 0.18)
+MDM    nfet   0.55  0.18  master data device, YM to FM, gate VM
+MFM    nfet   0.55  0.15  master data foot, gate CLKB
+MHM    nfet   0.55  0.18  holds YM low, YM to GM, gate M
+MGM    nfet   0.55  0.15  foot of MHM, gate CLKB
+PPM    pfet   0.61  0.15  precharge of YM, gate CLKB
+PKM    pfet   0.61  0.50  holds YM high, gate M
+MOM    nfet   0.55  0.35  pull-down of M, slowed for the race at the rising edge
+POM    pfet   0.61  0.18  pull-up of M
+MDS    nfet   0.55  0.18  slave data device, YS to FS, gate M
+MFS    nfet   0.55  0.15  slave data foot, gate CLK
+MHS    nfet   0.55  0.18  holds YS low, YS to GS, gate Q
+MGS    nfet   0.55  0.15  foot of MHS, gate CLK
+PPS    pfet   0.61  0.15  precharge of YS, gate CLK
+PKS    pfet   0.61  0.50  holds YS high, gate Q
+MOS    nfet   0.55  0.18  pull-down of Q
+POS    pfet   0.61  0.18  pull-up of Q
+=====  =====  ====  ====  ==============================================================
+
+Every device whose gate is a rail of a pair (D, SM, VM, YM, M, YS, Q and their
+complements) is drawn at W = 0.55 um or more and L = 0.18 um or more. The hold pfets
+PHM, PKM and PKS are drawn long to keep them weak against the pull-downs. The pfets of
+one diffusion strip share one width, because a contact between gates of different
+widths leaves a step of diffusion beside the narrower gate that the poly spacing rule
+refuses.
+
+5.5 Schematic figures
+---------------------
+
+The figures below were produced by ``benches/sizing/run.sh``, which ran
+``benches/sizing/dff_sizing.sp`` on the drawn circuit at each corner. Every source and
+drain carries an estimated contacted diffusion 0.29 um long, and no wiring capacitance
+is included. The clock runs at 250 MHz with a 50 % duty cycle and 50 ps edges, each data
+rail rises 150 ps after the CLK rise and falls 70 ps after the CLK fall, as a chain
+delivers it, and Q and Q_N carry 5 fF each. The run holds 17 cycles, and its data hold
+every transition at least twice. Times are in ps, from the 50 % point of the CLK edge,
+and each is the worst over the run.
+
+==========================================================  ======  ======  ======
+figure                                                      tt      ss      ff
+==========================================================  ======  ======  ======
+CLK rise to Q or Q_N rise                                   193     290     146
+CLK fall to Q or Q_N return to zero                         119     175     91
+CLK fall to M or M_N rise (master evaluation)               230     350     176
+race at the rising edge, M below 50 % after YS below 10 %   55      58      27
+the same with MOM and MOMN at L = 0.15 um                   36      33      11
+race at the falling edge, VM below 50 % after YM below 10 % 86      112     53
+CLK rise to M or M_N return to zero                         158     232     124
+wrong bits in the run, as drawn and with MOM at 0.15 um     0       0       0
+highest level of the low output in a high phase (% VDD)     0.45    0.62    0.43
+charge per cycle from VPWR (fC)                             89.3    81.9    102.3
+spread of the charge per cycle, cycles 3 to 16 (%)          0.11    0.28    0.09
+Q held, CLK high for 1000 ns, lowest level (% VDD)          100     100     100
+M held, CLK low for 1000 ns, lowest level (% VDD)           100     100     100
+==========================================================  ======  ======  ======
+
+The race at the rising edge is the time from the slave node YS falling below 10 % of VDD
+to M falling below 50 %. Before that time the slave still needs M, and after it the hold
+nfet MHS, gated by Q, keeps YS low. The margin is smallest at ff, 27 ps. A second run
+shortens MOM and MOMN to 0.15 um, so that M returns to zero earlier. Its race figure is
+16 ps lower at ff and 25 ps lower at ss, and the flip-flop still captured every bit at
+every corner. The race
+at the falling edge is the time from YM falling below 10 % to VM falling below 50 %,
+after which PKM and MHM hold YM.
+
+The master resolves 350 ps after the CLK fall at ss, which the low phase of section 4 of
+the plan must include. These are schematic figures, and the extracted cell is judged by
+the benches of step 4.
+
+5.6 Layout
+----------
+
+The cell is 59 sites (27.14 um) wide. Its left half holds the true side in three groups
+from the cell's edge inward: the input stage with its CLKDT inverter, the master's output
+stage and the slave. The right half is its mirror image about x = 13.57 um, with every
+true and complement name exchanged, written by the generator from the left half. The
+clock inverter stands on the centre line, with CLKB on the centre contact.
+
+Each group holds its own wiring, and the met1 tracks carry the following nets: YM and YS
+at y = 0.51, CLKDT, SM and CLK at 0.85, VM, M and Q at 1.53 and CLKB at 1.87. A gate pad
+reaches its track through a stub of li1 where both neighbouring contacts are 0.34 um
+away, and through met1 from the 1.53 track elsewhere. D sits on the pad of MIM at
+x = 2.53 um, Q on its contact column at x = 12.19 um and CLK on the pads of the clock
+inverter at x = 13.11 and 14.03 um, each on the access grid of section 1.4.

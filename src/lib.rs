@@ -2,6 +2,7 @@
 // lib.rs  lutile: precharged DCVS cells for SKY130
 // ============================================================================
 
+pub mod cycles;
 pub mod gds;
 pub mod generate;
 pub mod geom;

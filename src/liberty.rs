@@ -81,6 +81,13 @@ fn cell(source: &CellSource) -> String {
         };
         t += &format!("        pg_pin ({s}) {{\n            pg_type : {kind};\n            voltage_name : {s};\n        }}\n");
     }
+    // Liberty holds IQN as !IQ, so this view leaves out a cycle with neither rail high.
+    if let Some(register) = &c.register {
+        t += "        ff (IQ, IQN) {\n";
+        t += &format!("            clocked_on : \"{}\";\n", register.clocked_on);
+        t += &format!("            next_state : \"{}\";\n", register.next_state);
+        t += "        }\n";
+    }
     for i in &c.inputs {
         t += &format!("        pin ({i}) {{\n            direction : input;\n");
         if c.clock.as_deref() == Some(i.as_str()) {

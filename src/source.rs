@@ -9,6 +9,7 @@ use std::path::{Path, PathBuf};
 
 pub const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
 pub const KIT: &str = "sky130";
+pub const STATES: [&str; 2] = ["IQ", "IQN"];
 
 // ----------------------------------------------------------------------------
 // Errors
@@ -74,7 +75,38 @@ pub struct CellHeader {
     #[serde(default)]
     pub function: BTreeMap<String, String>,
     #[serde(default)]
+    pub register: Option<Register>,
+    #[serde(default)]
     pub description: String,
+}
+
+/// A register's state IQ takes `next_state` at the edge of `clocked_on`.  IQN takes the
+/// `complement` rail rather than !IQ, so that a cycle with neither rail high stores neither.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Register {
+    pub clocked_on: String,
+    pub next_state: String,
+    pub complement: String,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Edge {
+    Rising,
+    Falling,
+}
+
+impl Register {
+    /// The clock pin and its edge, when `clocked_on` is one name or its inverse.
+    pub fn clock_edge(&self) -> Option<(String, Edge)> {
+        let text = self.clocked_on.trim();
+        let (name, edge) = match text.strip_prefix('!') {
+            Some(rest) => (rest.trim(), Edge::Falling),
+            None => (text, Edge::Rising),
+        };
+        let word = !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+        word.then(|| (name.to_string(), edge))
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
@@ -363,14 +395,41 @@ impl CellSource {
                 return Err(format!("clock '{clock}' is not an input"));
             }
         }
+
+        // register
+        if let Some(register) = &cell.register {
+            let Some((clock, _)) = register.clock_edge() else {
+                return Err(format!("register clocked_on '{}' is not one input or its inverse", register.clocked_on));
+            };
+            for (key, pin) in [("clocked_on", &clock), ("next_state", &register.next_state), ("complement", &register.complement)] {
+                if !cell.inputs.contains(pin) {
+                    return Err(format!("register {key} names '{pin}', which is not an input"));
+                }
+            }
+            if register.complement == register.next_state {
+                return Err(format!("register complement '{}' is its next_state too", register.complement));
+            }
+            for port in self.ports() {
+                if STATES.contains(&port.as_str()) {
+                    return Err(format!("pin '{port}' has the name of a register state"));
+                }
+            }
+        }
+
+        // functions
         for (output, expr) in &cell.function {
             if !cell.outputs.contains(output) {
                 return Err(format!("function given for '{output}', which is not an output"));
             }
             for word in expression_names(expr) {
-                if !cell.inputs.contains(&word) {
-                    return Err(format!("function of '{output}' names '{word}', which is not an input"));
+                let state = STATES.contains(&word.as_str());
+                if cell.inputs.contains(&word) || (state && cell.register.is_some()) {
+                    continue;
                 }
+                if state {
+                    return Err(format!("function of '{output}' names the state '{word}', but the cell has no [cell.register]"));
+                }
+                return Err(format!("function of '{output}' names '{word}', which is not an input"));
             }
         }
         for output in &cell.outputs {

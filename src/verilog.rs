@@ -2,7 +2,7 @@
 // verilog.rs  Behavioural Verilog view
 // ============================================================================
 
-use crate::source::{CellKind, CellSource};
+use crate::source::{CellKind, CellSource, Edge};
 
 pub fn render(source: &CellSource, origin: &str) -> String {
     let cell = &source.cell;
@@ -38,6 +38,20 @@ pub fn render(source: &CellSource, origin: &str) -> String {
         text += &format!("    {kind} {s};\n");
     }
     text += "`endif\n";
+    if let Some(register) = &cell.register {
+        let (clock, edge) = register.clock_edge().expect("clocked_on is checked when the source is read");
+        let (before, after) = if edge == Edge::Falling { ("1", "0") } else { ("0", "1") };
+        text += "\n    // IQN takes the complement rail, not !IQ, so a cycle with neither rail stores neither.\n";
+        text += "    // An edge from x, as at power-up, stores nothing, as in the circuit.\n";
+        text += "    reg IQ, IQN, CLOCK_WAS;\n";
+        text += &format!("    always @({clock}) begin\n");
+        text += &format!("        if (CLOCK_WAS === 1'b{before} && {clock} === 1'b{after}) begin\n");
+        text += &format!("            IQ  <= {};\n", register.next_state);
+        text += &format!("            IQN <= {};\n", register.complement);
+        text += "        end\n";
+        text += &format!("        CLOCK_WAS = {clock};\n");
+        text += "    end\n";
+    }
     if cell.kind == CellKind::Dcvs {
         text += "\n    // both rails are 0 while the clock is low\n";
     }

@@ -118,6 +118,55 @@ fn unknown_cell_is_refused() {
 }
 
 // ----------------------------------------------------------------------------
+// Registers
+// ----------------------------------------------------------------------------
+
+#[test]
+fn register_of_unknown_pin_is_refused() {
+    refused("bad_register_pin", &["register next_state names 'E'", "not an input"]);
+}
+
+#[test]
+fn register_clocked_on_an_output_is_refused() {
+    refused("bad_register_clock", &["register clocked_on names 'Y'", "not an input"]);
+}
+
+#[test]
+fn register_clocked_on_an_expression_is_refused() {
+    refused("bad_register_edge", &["register clocked_on 'CLK & A_N'", "not one input or its inverse"]);
+}
+
+#[test]
+fn register_complement_equal_to_next_state_is_refused() {
+    refused("bad_register_complement", &["register complement 'A'", "next_state too"]);
+}
+
+#[test]
+fn state_without_register_is_refused() {
+    refused("bad_register_missing", &["function of 'Y'", "state 'IQ'", "no [cell.register]"]);
+}
+
+#[test]
+fn register_is_written_to_verilog_and_liberty() {
+    let (cells, out) = scratch("register");
+    place(&case("register"), &cells);
+    let (ok, stderr) = run(&["cell", "register"], &cells, &out);
+    assert!(ok, "lutile cell failed on a good register:\n{stderr}");
+    let verilog = std::fs::read_to_string(out.join("register.v")).unwrap();
+    for line in ["reg IQ, IQN, CLOCK_WAS;", "always @(CLK) begin", "if (CLOCK_WAS === 1'b0 && CLK === 1'b1) begin", "IQ  <= A;", "IQN <= A_N;", "assign Y = CLK & IQN;"] {
+        assert!(verilog.contains(line), "register.v has no '{line}':\n{verilog}");
+    }
+
+    let (ok, stderr) = run(&["lib"], &cells, &out);
+    assert!(ok, "lutile lib failed on a good register:\n{stderr}");
+    let liberty = std::fs::read_to_string(out.join("lutile__tt_025C_1v80.lib")).unwrap();
+    let ff = "        ff (IQ, IQN) {\n            clocked_on : \"CLK\";\n            next_state : \"A\";\n        }\n";
+    assert!(liberty.contains(ff), "no ff group in the Liberty file:\n{liberty}");
+    assert!(liberty.contains("function : \"CLK & IQN\";"), "no function of Y in the Liberty file:\n{liberty}");
+    clean(&cells);
+}
+
+// ----------------------------------------------------------------------------
 // Good and bad together
 // ----------------------------------------------------------------------------
 

@@ -10,10 +10,10 @@ out=$root/build/sizing
 jobs_max=2
 
 corners=(tt ss ff)
-decks=(mux_sizing inv_sizing)
+decks=(mux_sizing inv_sizing dff_sizing)
 declare -A supply=([tt]=1.80 [ss]=1.60 [ff]=1.95)
 declare -A temperature=([tt]=25 [ss]=100 [ff]=100)
-declare -A cell=([mux_sizing]=lu_dcvsmux2_1 [inv_sizing]=lu_inv_1)
+declare -A cell=([mux_sizing]=lu_dcvsmux2_1 [inv_sizing]=lu_inv_1 [dff_sizing]=lu_rzdff_1)
 
 # ------------------------------------------------------------------
 # Expected figures
@@ -33,6 +33,12 @@ mux_sizing_figures=(
     droop_pct droop_v0 droop_v1 droop_v2 droop_v3 droop_v4 droop_v5 droop_v6 droop_v7
     hold_float_half_reached hold_float_d_min_pct
     hold_held_min_pct hold_low_output_max_pct hold_false_count
+)
+dff_sizing_figures=(
+    dff_wrong_bits_drawn dff_wrong_bits_fast_return dff_race_rise_drawn dff_race_rise_fast_return
+    dff_tcq dff_rtz dff_master dff_race_fall dff_m_after_clk dff_low_output_pct
+    dff_charge_mean dff_charge_spread_pct
+    hold_high_q_min_pct hold_high_q_n_max_pct hold_low_m_min_pct hold_low_m_n_max_pct
 )
 inv_sizing_figures=(
     inv_tphl inv_tplh inv_tf inv_tr inv_skew_pct

@@ -1,0 +1,212 @@
+// ============================================================================
+// rzdff.rs  lu_rzdff_1 run over a fixed sequence of cycles
+// ============================================================================
+
+use lutile::cycles::{self, Cycle, Data, Sequence};
+use lutile::source::CellSource;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const CELL:     &str = "cells/lu_rzdff_1.toml";
+const SEQUENCE: &str = "tests/cases/rzdff_sequence.toml";
+const MODELS:   &str = "sky130A/libs.tech/combined/sky130.lib.spice";
+
+// ----------------------------------------------------------------------------
+// Helpers
+// ----------------------------------------------------------------------------
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn flip_flop() -> CellSource {
+    let file = root().join(CELL);
+    assert!(file.exists(), "{} is missing, so lu_rzdff_1 cannot be run", file.display());
+    CellSource::read(&file).unwrap_or_else(|e| panic!("{e}"))
+}
+
+fn sequence() -> Sequence {
+    Sequence::read(&root().join(SEQUENCE)).unwrap_or_else(|e| panic!("{e}"))
+}
+
+fn table(sequence: &Sequence) -> Vec<[bool; 2]> {
+    sequence.cycle.iter().map(|c| c.expected()).collect()
+}
+
+/// Empty run folder of one bench under build/.  It is kept after the run to look at.
+fn run_folder(name: &str) -> PathBuf {
+    let dir = root().join("build/tests").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap_or_else(|e| panic!("cannot make {}: {e}", dir.display()));
+    dir
+}
+
+fn write(dir: &Path, name: &str, text: &str) {
+    let path = dir.join(name);
+    std::fs::write(&path, text).unwrap_or_else(|e| panic!("cannot write {}: {e}", path.display()));
+}
+
+/// Runs a tool in `dir`; gives whether it succeeded and what it printed.  A tool that
+/// cannot start stops the test.
+fn run(tool: &str, args: &[&str], dir: &Path) -> (bool, String) {
+    let output = Command::new(tool)
+        .args(args)
+        .current_dir(dir)
+        .output()
+        .unwrap_or_else(|e| panic!("{tool} could not be started ({e}), and this test needs it"));
+    let text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
+    (output.status.success(), text)
+}
+
+fn assert_table(found: &[[bool; 2]], sequence: &Sequence, bench: &str) {
+    let wrong = sequence.mismatches(found);
+    assert!(wrong.is_empty(), "{bench} differs from {SEQUENCE}:\n{}", wrong.join("\n"));
+}
+
+// ----------------------------------------------------------------------------
+// Sequence and table
+// ----------------------------------------------------------------------------
+
+/// Outputs by the capture rule.  Each cycle shows the rail captured at the end of the
+/// cycle before, and the lead-in captures neither.
+fn rule(sequence: &Sequence) -> Vec<[bool; 2]> {
+    let mut stored = [false, false];
+    let mut outputs = Vec::new();
+    for cycle in &sequence.cycle {
+        outputs.push(stored);
+        stored = captured(cycle);
+    }
+    outputs
+}
+
+/// Rails captured at the end of a cycle.
+fn captured(cycle: &Cycle) -> [bool; 2] {
+    match (cycle.data, cycle.late) {
+        (Data::One, false) => [true, false],
+        (Data::Zero, false) => [false, true],
+        _ => [false, false],
+    }
+}
+
+#[test]
+fn table_follows_the_capture_rule() {
+    let sequence = sequence();
+    assert_table(&rule(&sequence), &sequence, "the capture rule");
+}
+
+#[test]
+fn sequence_holds_every_kind_of_cycle() {
+    let sequence = sequence();
+    let cycles = &sequence.cycle;
+    assert_eq!(cycles.len(), 32, "cycles in the sequence");
+    assert!(cycles.iter().any(|c| c.late && c.data == Data::One), "no late D");
+    assert!(cycles.iter().any(|c| c.data == Data::Neither), "no cycle without data");
+
+    // longest runs of equal and of alternating data in time
+    let on_time: Vec<Option<Data>> = cycles.iter().map(|c| (!c.late && c.data != Data::Neither).then_some(c.data)).collect();
+    let longest = |same: bool| {
+        let (mut best, mut run) = (1, 1);
+        for pair in on_time.windows(2) {
+            let joined = match (pair[0], pair[1]) {
+                (Some(a), Some(b)) => (a == b) == same,
+                _ => false,
+            };
+            run = if joined { run + 1 } else { 1 };
+            best = best.max(run);
+        }
+        best
+    };
+    assert!(longest(true) >= 3, "no run of three equal data");
+    assert!(longest(false) >= 4, "no run of four alternating data");
+}
+
+#[test]
+fn table_catches_a_one_cycle_shift() {
+    let sequence = sequence();
+    let table = table(&sequence);
+    let last = table.len() - 1;
+    let early: Vec<[bool; 2]> = table[1..].iter().copied().chain([table[last]]).collect();
+    let late: Vec<[bool; 2]> = [[false, false]].into_iter().chain(table[..last].iter().copied()).collect();
+    for (name, shifted) in [("one cycle early", early), ("one cycle late", late)] {
+        let wrong = sequence.mismatches(&shifted);
+        assert!(!wrong.is_empty(), "outputs read {name} match the table");
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Bench waves
+// ----------------------------------------------------------------------------
+
+#[test]
+fn waves_keep_the_return_to_zero_rules() {
+    let source = flip_flop();
+    let sequence = sequence();
+    let pins = cycles::Pins::of(&source).unwrap_or_else(|e| panic!("{e}"));
+    let [clock, data, complement] = cycles::waves(&sequence, &pins);
+    let level = |wave: &cycles::Wave, at: f64| wave.changes.iter().take_while(|(t, _)| *t <= at).last().map(|c| c.1).unwrap_or(false);
+
+    for cycle in &sequence.cycle {
+        let rise = cycles::rise(cycle.n as isize);
+        let fall = rise + cycles::CLOCK_HIGH;
+        let next = cycles::rise(cycle.n as isize + 1);
+        let k = cycle.n;
+        assert!(level(&clock, cycles::sample(k)) && cycles::sample(k) + cycles::EDGE < fall, "cycle {k}: sample outside the high phase");
+        assert!(!level(&clock, next - cycles::EDGE), "cycle {k}: clock high before the next rise");
+        for at in [rise, fall + cycles::EDGE, next] {
+            assert!(!(level(&data, at) && level(&complement, at)), "cycle {k}: both rails high at {at} ns");
+        }
+        let edge = fall + cycles::EDGE / 2.0;
+        assert_eq!([level(&data, edge), level(&complement, edge)], captured(cycle), "cycle {k}: rails at the falling edge");
+        assert!(!level(&data, next) && !level(&complement, next), "cycle {k}: a rail still high at the next rise");
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Verilog model
+// ----------------------------------------------------------------------------
+
+#[test]
+fn verilog_model_follows_the_table() {
+    let source = flip_flop();
+    let sequence = sequence();
+    let dir = run_folder("rzdff_verilog");
+    write(&dir, "lu_rzdff_1.v", &lutile::verilog::render(&source, CELL));
+    write(&dir, "lu_rzdff_1_cycles.v", &cycles::verilog_bench(&source, &sequence).unwrap_or_else(|e| panic!("{e}")));
+
+    let (ok, output) = run("iverilog", &["-g2005", "-o", "bench.vvp", "lu_rzdff_1_cycles.v", "lu_rzdff_1.v"], &dir);
+    assert!(ok, "iverilog failed in {}:\n{output}", dir.display());
+    let (ok, output) = run("vvp", &["-n", "bench.vvp"], &dir);
+    assert!(ok, "vvp failed in {}:\n{output}", dir.display());
+
+    let levels = cycles::levels(&output, sequence.cycle.len()).unwrap_or_else(|e| panic!("vvp in {}: {e}", dir.display()));
+    let found = cycles::bits(&levels, 1.0).unwrap_or_else(|e| panic!("vvp in {}: {e}", dir.display()));
+    assert_table(&found, &sequence, "the Verilog model");
+}
+
+// ----------------------------------------------------------------------------
+// Schematic
+// ----------------------------------------------------------------------------
+
+#[test]
+fn schematic_follows_the_table() {
+    let source = flip_flop();
+    let sequence = sequence();
+    let corner = lutile::liberty::corner("tt").expect("the tt corner");
+    let kit = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    let models = Path::new(&kit).join(MODELS);
+    assert!(models.exists(), "the kit's models are not at {}", models.display());
+
+    let dir = run_folder("rzdff_spice");
+    let deck = cycles::spice_deck(&source, &sequence, "lu_rzdff_1.cdl", &models, corner).unwrap_or_else(|e| panic!("{e}"));
+    write(&dir, ".spiceinit", cycles::SPICE_INIT);
+    write(&dir, "lu_rzdff_1.cdl", &lutile::netlist::render(&source, CELL));
+    write(&dir, "lu_rzdff_1_cycles.sp", &deck);
+
+    // ngspice writes every message into the log in the order printed
+    let (ok, output) = run("ngspice", &["-b", "-o", "run.log", "lu_rzdff_1_cycles.sp"], &dir);
+    let log = std::fs::read_to_string(dir.join("run.log")).unwrap_or_else(|e| panic!("ngspice wrote no run.log in {} ({e}):\n{output}", dir.display()));
+    let levels = cycles::levels(&log, sequence.cycle.len()).unwrap_or_else(|e| panic!("ngspice in {}: {e}", dir.display()));
+    assert!(ok, "ngspice failed in {}:\n{output}", dir.display());
+    let found = cycles::bits(&levels, corner.vdd).unwrap_or_else(|e| panic!("ngspice in {}: {e}", dir.display()));
+    assert_table(&found, &sequence, "the schematic");
+}

@@ -28,6 +28,7 @@ The project needs the following on the machine.
 | `signoff`                     | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and the specification rows |
 | cargo and rustc               | the lutile tool                                        |
 | Magic, Netgen, KLayout, ngspice | run by `signoff`                                     |
+| Icarus Verilog and ngspice    | run by the unit tests on lu_rzdff_1                    |
 | the SKY130 kit in `$PDK_ROOT` | rules, device models and the comparison cells          |
 
 Only the last line of `signoff run`, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means
