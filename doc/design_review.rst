@@ -211,7 +211,7 @@ The findings and cases are listed in the following table.
      - For lu_rzdff_1, min_precharge and min_evaluate must be the shortest
        phase that still gives correct Q and Q_N in the following cycles for
        both data values, and master evaluation joins the T_low condition
-       (architecture 4). The drawn master resolves 230, 350 and 176 ps
+       (architecture 4). The drawn master resolves 186, 288 and 144 ps
        after the CLK fall at tt, ss and ff on the schematic
        (specification 5.5).
      - The min_precharge and min_evaluate rows on lu_rzdff_1 at every
@@ -275,9 +275,9 @@ The findings and cases are listed in the following table.
      - CI budget counted a macro of 600 devices
      - 12 MUXes of 24 devices and 21 flip-flops of at least 24 devices
        make about 850, and the 780 simulated ns of the macro rows cost
-       about 53 CPU minutes. The drawn lu_rzdff_1 has 52 devices, so the
-       macro holds about 1,380 before its equalising cells, which raises
-       that estimate to about 86 CPU minutes.
+       about 53 CPU minutes. The drawn lu_rzdff_1 has 58 devices, so the
+       macro holds about 1,510 before its equalising cells, which raises
+       that estimate to about 94 CPU minutes.
      - high
      - The budget is taken from the device count, and the first macro
        landing measures a macro run on 2 cores. Where the total is over,
@@ -339,4 +339,4 @@ and closes that stage before resetting it, which is the design answer to rows
 11 and 18, and its master evaluation time is measured on the schematic for
 row 14. None of the three is covered yet, because the rzhold and margins
 benches that hold the rows arrive with step 4. Row 19 is made worse by the
-flip-flop's 52 devices, and its new estimate stands in the row.
+flip-flop's 58 devices, and its new estimate stands in the row.

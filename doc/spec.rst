@@ -102,7 +102,7 @@ cell             sites  area um2    function
 ===============  =====  ==========  =============================================
 lu_dcvsmux2_1    25     27.37       X = S ? A1 : A0 while CLK = 1, X_N its complement
 lu_inv_1         3      3.2844      Y = !A
-lu_rzdff_1       59     64.593      D captured at the CLK fall, Q = CLK & D, Q_N likewise
+lu_rzdff_1       61     66.783      D captured at the CLK fall, Q = CLK & D, Q_N likewise
 lu_tap_1         1      1.0948      nwell and substrate ties
 ===============  =====  ==========  =============================================
 
@@ -214,8 +214,8 @@ The Verilog model stores each rail on its own and stores nothing on an edge from
 5.2 Circuit
 -----------
 
-The master runs on CLKB, the inverse of CLK made by MCB1, MCB2, PCB1 and PCB2 on the
-centre line, and the slave on CLK. Each latch has a precharged output stage, YM and YM_N
+The master runs on CLKB, the inverse of CLK made by the four fingers MCB1 to MCB4 and
+PCB1 to PCB4 on the centre line, and the slave on CLK. Each latch has a precharged output stage, YM and YM_N
 in the master and YS and YS_N in the slave, precharged while its clock is low and
 discharged through a data nfet and a clocked foot when its clock rises. An output
 inverter drives M from YM and Q from YS, so the outputs return to zero with the
@@ -266,13 +266,13 @@ rising edge        rise  fall  rise   data k+1 may rise     open for data k+1   
 
 The devices of the true half are given in the following table, W and L in um. The
 complement half holds the same devices with N appended to the name, on the nets with
-_N appended, and on CLKDC instead of CLKDT. The clock inverter has two fingers, one on
+_N appended, and on CLKDC instead of CLKDT. The clock inverter has four fingers, two on
 each side of the centre line.
 
 =====  =====  ====  ====  ==============================================================
 name   type   W     L     role
 =====  =====  ====  ====  ==============================================================
-MCB1   nfet   0.55  0.15  CLKB from CLK, with MCB2, PCB1 and PCB2 (PCB at W = 0.61)
+MCB1   nfet   0.55  0.15  CLKB from CLK, with MCB2 to MCB4 and PCB1 to PCB4 (W = 0.61)
 MCD    nfet   0.55  0.15  CLKDT from CLKB, with PCD
 PCD    pfet   0.55  0.15  CLKDT from CLKB
 MIM    nfet   0.55  0.18  data into the input stage, SM to EM, gate D
@@ -287,7 +287,7 @@ MGM    nfet   0.55  0.15  foot of MHM, gate CLKB
 PPM    pfet   0.61  0.15  precharge of YM, gate CLKB
 PKM    pfet   0.61  0.50  holds YM high, gate M
 MOM    nfet   0.55  0.35  pull-down of M, slowed for the race at the rising edge
-POM    pfet   0.61  0.18  pull-up of M
+POM    pfet   0.61  0.18  pull-up of M, with POM2 of the same size
 MDS    nfet   0.55  0.18  slave data device, YS to FS, gate M
 MFS    nfet   0.55  0.15  slave data foot, gate CLK
 MHS    nfet   0.55  0.18  holds YS low, YS to GS, gate Q
@@ -320,46 +320,50 @@ and each is the worst over the run.
 ==========================================================  ======  ======  ======
 figure                                                      tt      ss      ff
 ==========================================================  ======  ======  ======
-CLK rise to Q or Q_N rise                                   193     290     146
+CLK rise to Q or Q_N rise                                   191     286     145
 CLK fall to Q or Q_N return to zero                         119     175     91
-CLK fall to M or M_N rise (master evaluation)               230     350     176
-race at the rising edge, M below 50 % after YS below 10 %   55      58      27
-the same with MOM and MOMN at L = 0.15 um                   36      33      11
-race at the falling edge, VM below 50 % after YM below 10 % 86      112     53
-CLK rise to M or M_N return to zero                         158     232     124
+CLK fall to M or M_N rise (master evaluation)               186     288     144
+race at the rising edge, M below 50 % after YS below 10 %   61      65      29
+the same with MOM and MOMN at L = 0.15 um                   41      38      12
+race at the falling edge, VM below 50 % after YM below 10 % 94      114     60
+CLK rise to M or M_N return to zero                         162     237     127
 wrong bits in the run, as drawn and with MOM at 0.15 um     0       0       0
 highest level of the low output in a high phase (% VDD)     0.45    0.62    0.43
-charge per cycle from VPWR (fC)                             89.3    81.9    102.3
-spread of the charge per cycle, cycles 3 to 16 (%)          0.11    0.28    0.09
+charge per cycle from VPWR (fC)                             95.4    87.3    108.6
+spread of the charge per cycle, cycles 3 to 16 (%)          0.08    0.22    0.07
 Q held, CLK high for 1000 ns, lowest level (% VDD)          100     100     100
 M held, CLK low for 1000 ns, lowest level (% VDD)           100     100     100
 ==========================================================  ======  ======  ======
 
 The race at the rising edge is the time from the slave node YS falling below 10 % of VDD
 to M falling below 50 %. Before that time the slave still needs M, and after it the hold
-nfet MHS, gated by Q, keeps YS low. The margin is smallest at ff, 27 ps. A second run
+nfet MHS, gated by Q, keeps YS low. The margin is smallest at ff, 29 ps. A second run
 shortens MOM and MOMN to 0.15 um, so that M returns to zero earlier. Its race figure is
-16 ps lower at ff and 25 ps lower at ss, and the flip-flop still captured every bit at
+17 ps lower at ff and 27 ps lower at ss, and the flip-flop still captured every bit at
 every corner. The race
 at the falling edge is the time from YM falling below 10 % to VM falling below 50 %,
 after which PKM and MHM hold YM.
 
-The master resolves 350 ps after the CLK fall at ss, which the low phase of section 4 of
-the plan must include. These are schematic figures, and the extracted cell is judged by
-the benches of step 4.
+The master resolves 288 ps after the CLK fall at ss, which the low phase of section 4 of
+the plan must include. A first drawing with two fingers in the clock inverter and one
+pull-up of M took 517 ps on the extracted netlist at ss, and the four fingers and POM2
+were added for that reason. These are schematic figures, and the extracted cell is
+judged by the benches of step 4.
 
 5.6 Layout
 ----------
 
-The cell is 59 sites (27.14 um) wide. Its left half holds the true side in three groups
+The cell is 61 sites (28.06 um) wide. Its left half holds the true side in three groups
 from the cell's edge inward: the input stage with its CLKDT inverter, the master's output
-stage and the slave. The right half is its mirror image about x = 13.57 um, with every
+stage and the slave. The right half is its mirror image about x = 14.03 um, with every
 true and complement name exchanged, written by the generator from the left half. The
-clock inverter stands on the centre line, with CLKB on the centre contact.
+clock inverter stands on the centre line, with VGND and VPWR on the centre contacts and
+CLKB on one contact column in each half. Poly in the row of gate contacts joins its
+four gates under the CLKB columns.
 
 Each group holds its own wiring, and the met1 tracks carry the following nets: YM and YS
 at y = 0.51, CLKDT, SM and CLK at 0.85, VM, M and Q at 1.53 and CLKB at 1.87. A gate pad
 reaches its track through a stub of li1 where both neighbouring contacts are 0.34 um
 away, and through met1 from the 1.53 track elsewhere. D sits on the pad of MIM at
 x = 2.53 um, Q on its contact column at x = 12.19 um and CLK on the pads of the clock
-inverter at x = 13.11 and 14.03 um, each on the access grid of section 1.4.
+inverter at x = 13.11 and 14.95 um, each on the access grid of section 1.4.

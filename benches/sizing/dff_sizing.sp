@@ -27,12 +27,15 @@ lu_rzdff_1 sizing testbench
 * Cell
 * ------------------------------------------------------------------
 .subckt lu_rzdff_1 CLK D D_N Q Q_N VPWR VGND VPB VNB
-
 * clock inverters
 XMCB1  CLKB   CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XMCB2  CLKB   CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XMCB3  CLKB   CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XMCB4  CLKB   CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XPCB1  CLKB   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XPCB2  CLKB   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPCB3  CLKB   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPCB4  CLKB   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMCD   CLKDT  CLKB   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XPCD   CLKDT  CLKB   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XMCDN  CLKDC  CLKB   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
@@ -61,6 +64,7 @@ XPPM   YM     CLKB   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.
 XPKM   YM     M      VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.5 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMOM   M      YM     VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l={lmom} ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XPOM   M      YM     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPOM2  M      YM     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMDMN  YM_N   VM_N   FM_N  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XMFMN  FM_N   CLKB   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XMHMN  YM_N   M_N    GM_N  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
@@ -69,6 +73,7 @@ XPPMN  YM_N   CLKB   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.
 XPKMN  YM_N   M_N    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.5 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMOMN  M_N    YM_N   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l={lmom} ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XPOMN  M_N    YM_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPOM2N M_N    YM_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 
 * slave
 XMDS   YS     M      FS    VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
