@@ -10,6 +10,8 @@ use std::path::{Path, PathBuf};
 pub const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
 pub const KIT: &str = "sky130";
 pub const STATES: [&str; 2] = ["IQ", "IQN"];
+/// The Verilog model of a register keeps the clock's last level under this name.
+pub const CLOCK_WAS: &str = "CLOCK_WAS";
 
 // ----------------------------------------------------------------------------
 // Errors
@@ -410,8 +412,8 @@ impl CellSource {
                 return Err(format!("register complement '{}' is its next_state too", register.complement));
             }
             for port in self.ports() {
-                if STATES.contains(&port.as_str()) {
-                    return Err(format!("pin '{port}' has the name of a register state"));
+                if STATES.contains(&port.as_str()) || port == CLOCK_WAS {
+                    return Err(format!("pin '{port}' has a name that the register's Verilog model uses"));
                 }
             }
         }

@@ -2,7 +2,7 @@
 // verilog.rs  Behavioural Verilog view
 // ============================================================================
 
-use crate::source::{CellKind, CellSource, Edge};
+use crate::source::{CellKind, CellSource, Edge, CLOCK_WAS};
 
 pub fn render(source: &CellSource, origin: &str) -> String {
     let cell = &source.cell;
@@ -43,13 +43,13 @@ pub fn render(source: &CellSource, origin: &str) -> String {
         let (before, after) = if edge == Edge::Falling { ("1", "0") } else { ("0", "1") };
         text += "\n    // IQN takes the complement rail, not !IQ, so a cycle with neither rail stores neither.\n";
         text += "    // An edge from x, as at power-up, stores nothing, as in the circuit.\n";
-        text += "    reg IQ, IQN, CLOCK_WAS;\n";
+        text += &format!("    reg IQ, IQN, {CLOCK_WAS};\n");
         text += &format!("    always @({clock}) begin\n");
-        text += &format!("        if (CLOCK_WAS === 1'b{before} && {clock} === 1'b{after}) begin\n");
+        text += &format!("        if ({CLOCK_WAS} === 1'b{before} && {clock} === 1'b{after}) begin\n");
         text += &format!("            IQ  <= {};\n", register.next_state);
         text += &format!("            IQN <= {};\n", register.complement);
         text += "        end\n";
-        text += &format!("        CLOCK_WAS = {clock};\n");
+        text += &format!("        {CLOCK_WAS} = {clock};\n");
         text += "    end\n";
     }
     if cell.kind == CellKind::Dcvs {

@@ -127,6 +127,11 @@ fn register_of_unknown_pin_is_refused() {
 }
 
 #[test]
+fn pin_with_a_name_of_the_register_model_is_refused() {
+    refused("bad_register_name", &["pin 'CLOCK_WAS'", "register's Verilog model"]);
+}
+
+#[test]
 fn register_clocked_on_an_output_is_refused() {
     refused("bad_register_clock", &["register clocked_on names 'Y'", "not an input"]);
 }
