@@ -5,15 +5,16 @@
 CARGO   ?= cargo
 export CARGO_TARGET_DIR ?= $(CURDIR)/build/target
 LUTILE  := $(CARGO_TARGET_DIR)/release/lutile
-RUST    := Cargo.toml Cargo.lock $(wildcard src/*.rs)
+RUST    := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
+CORNERS ?= tt ss ff
 
 # prints the wall time of one stage
 STAGE = @start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lib views test signoff check clean
+.PHONY: all cells lib char views test signoff check clean
 
-all: cells lib
+all: cells char
 
 $(LUTILE): $(RUST)
 	$(CARGO) build --release --locked
@@ -24,6 +25,11 @@ cells: $(LUTILE)
 lib: $(LUTILE)
 	$(LUTILE) lib -o build/lib
 
+# Liberty of each corner from the extracted cells, the Verilog views' specify
+# blocks from the typical corner, and the datasheets
+char: cells
+	$(LUTILE) char -o build/lib --corners "$(CORNERS)" --datasheets build/doc/cells
+
 # ----------------------------------------------------------------------------
 # Committed copies of the generated views
 # ----------------------------------------------------------------------------
@@ -32,6 +38,8 @@ views: all
 	cp build/cells/*.lef lef/
 	cp build/cells/*.v verilog/
 	cp build/lib/*.lib lib/
+	mkdir -p doc/cells
+	cp build/doc/cells/*.rst doc/cells/
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -44,7 +52,8 @@ signoff: all
 	signoff run signoff/lutile.toml
 
 check:
-	$(call STAGE,$(MAKE) --no-print-directory all,build)
+	$(call STAGE,$(MAKE) --no-print-directory cells,build)
+	$(call STAGE,$(MAKE) --no-print-directory char,characterisation)
 	$(call STAGE,$(MAKE) --no-print-directory test,unit tests)
 	$(call STAGE,signoff run signoff/lutile.toml,signoff)
 

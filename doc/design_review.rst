@@ -340,3 +340,24 @@ and closes that stage before resetting it, which is the design answer to rows
 row 14. None of the three is covered yet, because the rzhold and margins
 benches that hold the rows arrive with step 4. Row 19 is made worse by the
 flip-flop's 58 devices, and its new estimate stands in the row.
+
+
+4. Status after characterisation
+================================
+
+The first half of step 3 characterises lu_inv_1, lu_dcvsmux2_1 and lu_rzdff_1 on their
+extracted netlists (specification 6), and ``signoff run`` passes every liberty and arcs
+item of the four drawn cells at the three corners. Row 14 now has a measured input: the
+flip-flop's master follows the falling clock edge by the setup and delay tables of the
+Liberty, and row 11 has the flip-flop's setup and its hold bound. Neither row is covered
+until the rzhold and margins benches of step 4 judge them.
+
+Characterisation found a limit that no row names. The flip-flop's slave keeps YS low
+through MHS, whose gate is Q, and it must do so before the master returns M to zero at
+the clock's rise. A heavy load on Q or a slow clock edge loses that race, and Q then
+never rises. A one-off sweep of the extracted flip-flop (40 ps clock slew, not
+committed) lost Q from 24 fF at ss and 28 fF at tt and ff, and with 10 fF from a clock
+slew of 0.7 ns at ff. The Liberty therefore limits Q and Q_N to 12 fF and CLK to a
+0.25 ns slew, and the block and the macro must meet both. A slave keeper gated by an
+inner node rather than by Q would remove the load from the race, and is left to a
+redraw of the flip-flop.

@@ -367,3 +367,116 @@ reaches its track through a stub of li1 where both neighbouring contacts are 0.3
 away, and through met1 from the 1.53 track elsewhere. D sits on the pad of MIM at
 x = 2.53 um, Q on its contact column at x = 12.19 um and CLK on the pads of the clock
 inverter at x = 13.11 and 14.95 um, each on the access grid of section 1.4.
+
+6. Characterisation
+===================
+
+``make char`` (``lutile char``) characterises every cell with a logic function at the
+three corners of the specification on the netlist that ``signoff extract`` writes, which
+is the netlist that signoff simulates again. The device models are the kit's
+``libs.tech/combined`` library, read section by section, and ngspice runs with the kit's
+``spinit`` settings and one thread. One ngspice process runs one cell at one corner, and
+the processes of different cells and corners share the cores. Each corner's Liberty file
+goes to ``build/lib``, the typical corner's delays go into the specify blocks of the
+Verilog views, and the datasheets go to ``build/doc/cells``. ``make views`` copies all
+three into the repository.
+
+6.1 Conditions
+--------------
+
+Every input edge is a straight ramp over the whole swing, so a table slew s (20 % to 80 %)
+ramps for s / 0.6. Delays run from 50 % of the input to 50 % of the output and slews from
+20 % to 80 %, as the Liberty header states. The ngspice options are ``method=gear
+reltol=1e-3 trtol=0.15``, with the largest time step a quarter of the input ramp, between
+5 ps and 100 ps. Both outputs of a dual-rail cell carry the table's load.
+
+The base grid is given below. The flip-flop's grid is smaller because its slave must
+store Q before the master returns to zero at the clock's rise, and its keeper nfet MHS is
+gated by Q. A one-off sweep of the extracted flip-flop, which is not committed, lost Q
+with a 40 ps clock slew from 24 fF at ss and from 28 fF at tt and ff, and with 10 fF from a
+clock slew of 0.7 ns at ff and 1.0 ns at tt and ss. Its grid stops at about half of
+those, and the Liberty gives the last load and slew of every cell as each output's
+``max_capacitance`` and each input's ``max_transition``.
+
+================  ======================================  ===================================
+cells             input slew (ns)                         load (fF)
+================  ======================================  ===================================
+lu_inv_1, MUX     0.01, 0.04, 0.15, 0.5, 1.5              0.5, 2, 7, 20, 60
+lu_rzdff_1        0.01, 0.04, 0.1, 0.25                   0.5, 2, 5, 12
+setup and hold    clock and pin: 0.02, 0.1, 0.25
+================  ======================================  ===================================
+
+Where a delay table bends sharply, the midpoint of the interval is added to its index. A
+bend is a midpoint at which the straight line between two neighbouring points misses the
+parabola through them and a third neighbour by more than 2 % and 2 ps. At most two points
+are added to each index of a cell.
+
+6.2 Arcs and side states
+------------------------
+
+The arcs follow from each cell's function. A static cell has an arc from every input to
+every output that it moves, with its sense. A precharged cell has an arc from CLK to each
+output, the output rising at the clock's rise and returning to zero at its fall, and an
+arc from each data rail to each output that it raises while CLK is high. The flip-flop
+has CLK to Q and Q_N, rising at the clock's rise (``rising_edge``) and returning to zero at
+its fall (``falling_edge``).
+
+A side state is a level of every other input. The states of a precharged cell are those
+in which no pair has both rails high, which includes a pair with both rails low, as in a
+chain during the precharge. Every state of every arc is run at the four corners of the
+grid. The state that is slowest at most of them, and for an arc with energy tables the
+state that draws the most energy at most of them, are run over the rest. Each table entry
+is the greatest value over the states run at its point, so a delay and an energy of one
+point can come from different states. The signoff configuration
+gives the MUX the same states (``legal``), so that its data arcs are simulated again.
+
+6.3 Runs
+--------
+
+The runs of one arc are listed below.
+
+=====================  ==================================================================
+arc                    run
+=====================  ==================================================================
+static                 the input rises 0.5 ns after the start, and falls once the output
+                       has settled
+precharged, CLK        inputs from the start in precharge, CLK rises at 0.5 ns and falls
+                       once the output has settled
+precharged, data       CLK rises at 0.5 ns with a 50 ps slew, and the rail rises 0.6 ns
+                       after the clock
+flip-flop, CLK         CLK starts high with the data set, falls to capture, rises 1.5 ns
+                       later (the measured rise) and falls again. In the second state
+                       the data change while CLK is low.
+=====================  ==================================================================
+
+Each phase lasts the ramp plus 1 ns plus 50 ps per fF of load, and a run fails when the
+output has not reached 90 % of VDD before the clock falls, or when the other output of a
+pair rises above 10 % of VDD.
+
+The internal energy of an output is the supply energy of the window from its rising edge
+to the next edge (``rise_power``) and from there to the end (``fall_power``), less the
+load's C V2 in the rising window and the cell's mean leakage. For a precharged cell it
+holds the whole cycle. The data rails of the precharged cells and the flip-flop carry
+their own energy, measured while CLK is low. The input capacitance is the charge that the
+source delivers over the ramp and 200 ps after it, divided by VDD, averaged over the runs
+of the pin.
+
+Leakage is the power of all sources at an operating point. A transient first brings each
+listed state about, and its last node voltages start the operating point of that state.
+
+6.4 Setup and hold
+------------------
+
+Setup and hold of D and D_N are taken to the falling clock edge, on which the master
+evaluates. Both are judged on the master's output: the pin is stored when M (M_N for D_N)
+passes 50 % of VDD no later than 1.1 times its time with early data, while M_N stays
+below 10 % of VDD. Setup is the latest rise of the pin, the other rail low, that is
+stored. Hold is the earliest return to zero after the edge that is still stored. Each is
+found by bisection in seven steps over -0.3 ns to 0.5 ns, to 6 ps. A pin that was still
+stored at -0.3 ns gives -0.3 ns, so the Liberty's hold is a bound: the master stores the
+pin in SM once it has risen, and a later return to zero does not undo it.
+
+signoff does not simulate these constraints again, because no input sequence of the
+flip-flop's ``legal`` and ``precharge`` settings moves D while CLK is high. The test
+``flip_flop_setup_holds_in_a_second_simulation`` runs the extracted flip-flop with D
+twice and half its setup ahead of the edge, and returning to zero at the hold.

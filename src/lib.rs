@@ -2,12 +2,15 @@
 // lib.rs  lutile: precharged DCVS cells for SKY130
 // ============================================================================
 
+pub mod characterise;
 pub mod cycles;
+pub mod datasheet;
 pub mod gds;
 pub mod generate;
 pub mod geom;
 pub mod lef;
 pub mod liberty;
+pub mod logic;
 pub mod mag;
 pub mod netlist;
 pub mod source;

@@ -8,28 +8,63 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage:
   lutile cell NAME|all -o DIR [--cells DIR]   every view of one cell or of all cells, and lu_site.lef
-  lutile lib -o DIR [--cells DIR]             Liberty files of the three corners";
+  lutile lib -o DIR [--cells DIR]             Liberty files of the three corners, without timing
+  lutile char -o DIR [--cells DIR] [--corners tt,ss,ff] [--jobs N] [--views DIR] [--config FILE]
+             [--datasheets DIR]               characterised Liberty files from the extracted cells,
+                                              the Verilog views with the typical delays, and the
+                                              datasheets";
 
 struct Args {
     command: String,
     target: Option<String>,
     out: PathBuf,
     cells: PathBuf,
+    corners: Option<String>,
+    jobs: Option<String>,
+    views: PathBuf,
+    config: PathBuf,
+    datasheets: Option<PathBuf>,
 }
 
 fn parse(args: &[String]) -> Result<Args, String> {
     let mut positional = Vec::new();
     let mut out = None;
     let mut cells = PathBuf::from("cells");
+    let mut corners = None;
+    let mut jobs = None;
+    let mut views = PathBuf::from("build/cells");
+    let mut config = PathBuf::from("signoff/lutile.toml");
+    let mut datasheets = None;
     let mut i = 0;
     while i < args.len() {
+        let next = |what: &str| args.get(i + 1).cloned().ok_or(format!("{} needs {what}", args[i]));
         match args[i].as_str() {
             "-o" => {
-                out = Some(PathBuf::from(args.get(i + 1).ok_or("-o needs a folder")?));
+                out = Some(PathBuf::from(next("a folder")?));
                 i += 1;
             }
             "--cells" => {
-                cells = PathBuf::from(args.get(i + 1).ok_or("--cells needs a folder")?);
+                cells = PathBuf::from(next("a folder")?);
+                i += 1;
+            }
+            "--corners" => {
+                corners = Some(next("a list of corners")?);
+                i += 1;
+            }
+            "--jobs" => {
+                jobs = Some(next("a count")?);
+                i += 1;
+            }
+            "--views" => {
+                views = PathBuf::from(next("a folder")?);
+                i += 1;
+            }
+            "--config" => {
+                config = PathBuf::from(next("a file")?);
+                i += 1;
+            }
+            "--datasheets" => {
+                datasheets = Some(PathBuf::from(next("a folder")?));
                 i += 1;
             }
             flag if flag.starts_with('-') => return Err(format!("unknown option {flag}")),
@@ -38,7 +73,7 @@ fn parse(args: &[String]) -> Result<Args, String> {
         i += 1;
     }
     let command = positional.first().cloned().ok_or("no command")?;
-    Ok(Args { command, target: positional.get(1).cloned(), out: out.ok_or("-o is required")?, cells })
+    Ok(Args { command, target: positional.get(1).cloned(), out: out.ok_or("-o is required")?, cells, corners, jobs, views, config, datasheets })
 }
 
 fn sources(dir: &Path) -> Result<Vec<PathBuf>, String> {
@@ -97,7 +132,63 @@ fn lib(args: &Args) -> Result<(), String> {
     std::fs::create_dir_all(&args.out).map_err(|e| e.to_string())?;
     for corner in &lutile::liberty::CORNERS {
         let path = args.out.join(format!("lutile__{}.lib", corner.name));
-        std::fs::write(&path, lutile::liberty::render(&all, corner)).map_err(|e| e.to_string())?;
+        std::fs::write(&path, lutile::liberty::render(&all, corner, None)).map_err(|e| e.to_string())?;
+        println!("{} written", path.display());
+    }
+    Ok(())
+}
+
+fn characterise(args: &Args) -> Result<(), String> {
+    use lutile::characterise::{run_all, Options};
+    let mut all = Vec::new();
+    for file in sources(&args.cells)? {
+        all.push(CellSource::read(&file).map_err(|e| e.to_string())?);
+    }
+    let mut corners = Vec::new();
+    for name in args.corners.as_deref().unwrap_or("tt,ss,ff").split([',', ' ']).filter(|w| !w.is_empty()) {
+        corners.push(lutile::liberty::corner(name).ok_or(format!("unknown corner '{name}' (known: tt, ss, ff)"))?);
+    }
+    if corners.is_empty() {
+        return Err("no corner to characterise".into());
+    }
+    let jobs = match &args.jobs {
+        Some(text) => text.parse::<usize>().ok().filter(|n| *n > 0).ok_or(format!("--jobs '{text}' is not a positive count"))?,
+        None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+    };
+    let options = Options { sources: all.clone(), corners: corners.clone(), config: args.config.clone(), work: PathBuf::from("build/char"), jobs };
+    let results = run_all(&options)?;
+
+    // Liberty of each corner, then the Verilog views from the typical one
+    std::fs::create_dir_all(&args.out).map_err(|e| e.to_string())?;
+    let run = lutile::characterise::describe_run(&options);
+    for corner in &corners {
+        let characterised = lutile::liberty::Characterised { results: &results[corner.name], run: run.clone() };
+        let path = args.out.join(format!("lutile__{}.lib", corner.name));
+        std::fs::write(&path, lutile::liberty::render(&all, corner, Some(&characterised))).map_err(|e| e.to_string())?;
+        println!("{} written", path.display());
+    }
+    if let Some(dir) = &args.datasheets {
+        std::fs::create_dir_all(dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
+        for source in &all {
+            let per_corner: Vec<_> = corners.iter().map(|c| (*c, results.get(c.name).and_then(|r| r.get(&source.cell.name)))).collect();
+            let path = dir.join(format!("{}.rst", source.cell.name));
+            std::fs::write(&path, lutile::datasheet::render(source, &per_corner, &run)).map_err(|e| e.to_string())?;
+            println!("{} written", path.display());
+        }
+    }
+    let typical = lutile::liberty::CORNERS[0].name;
+    let Some(typical_results) = results.get(typical) else {
+        println!("the Verilog views keep no specify block: {typical} was not characterised");
+        return Ok(());
+    };
+    for source in &all {
+        let origin = format!("cells/{}.toml and the {typical} characterisation", source.cell.name);
+        let block = match typical_results.get(&source.cell.name) {
+            Some(r) => Some(lutile::verilog::specify(r, source.cell.clock.as_deref().unwrap_or("CLK"))?),
+            None => None,
+        };
+        let path = args.views.join(format!("{}.v", source.cell.name));
+        std::fs::write(&path, lutile::verilog::render_with(source, &origin, block.as_deref())).map_err(|e| e.to_string())?;
         println!("{} written", path.display());
     }
     Ok(())
@@ -108,6 +199,7 @@ fn main() -> ExitCode {
     let result = parse(&args).and_then(|a| match a.command.as_str() {
         "cell" => cell(&a),
         "lib" => lib(&a),
+        "char" => characterise(&a),
         other => Err(format!("unknown command '{other}'")),
     });
     match result {

@@ -90,6 +90,10 @@ pub struct Register {
     pub clocked_on: String,
     pub next_state: String,
     pub complement: String,
+    /// Inner nets that the first latch drives from next_state and from complement.  Setup and
+    /// hold are judged on them.
+    #[serde(default)]
+    pub master: Option<[String; 2]>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -410,6 +414,11 @@ impl CellSource {
             }
             if register.complement == register.next_state {
                 return Err(format!("register complement '{}' is its next_state too", register.complement));
+            }
+            for net in register.master.iter().flatten() {
+                if !self.circuit.nets.contains(net) {
+                    return Err(format!("register master names '{net}', which is not an inner net of the circuit"));
+                }
             }
             for port in self.ports() {
                 if STATES.contains(&port.as_str()) || port == CLOCK_WAS {

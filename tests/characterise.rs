@@ -1,0 +1,277 @@
+// ============================================================================
+// characterise.rs  Characterisation plan, output reader and tables
+// ============================================================================
+
+use lutile::characterise::deck::{Builder, Run};
+use lutile::characterise::plan::{self, ArcKind, Check, Plan};
+use lutile::characterise::table::{self, Sample};
+use lutile::characterise::{measure, model_lines};
+use lutile::source::CellSource;
+use std::path::{Path, PathBuf};
+
+const CORNER: &str = "tt_025C_1v80";
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn source(cell: &str) -> CellSource {
+    CellSource::read(&root().join("cells").join(format!("{cell}.toml"))).unwrap_or_else(|e| panic!("{e}"))
+}
+
+fn inverter_run() -> (Plan, Run) {
+    let s = source("lu_inv_1");
+    let plan = plan::plan(&s).unwrap();
+    let builder = Builder { plan: &plan, inputs: &s.cell.inputs, outputs: &s.cell.outputs, vdd: 1.8 };
+    let run = builder.arc(0, &plan.arcs[0], 0, 0.04, 2.0);
+    (plan.clone(), run)
+}
+
+/// A result line holding every measure of the run, with the given text in place of one.
+fn result_line(run: &Run, replace: Option<(&str, &str)>) -> String {
+    let words: Vec<String> = run
+        .measures
+        .iter()
+        .map(|(name, _)| match replace {
+            Some((n, text)) if n == name => text.to_string(),
+            _ => format!("{name}=1.5E-11"),
+        })
+        .collect();
+    format!("@@ {} {}", run.id, words.join(" "))
+}
+
+fn assert_names_point(error: &str) {
+    for part in ["lu_inv_1", CORNER, "slew 0.04 ns", "load 2 fF"] {
+        assert!(error.contains(part), "the message does not name {part}: {error}");
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Plans
+// ----------------------------------------------------------------------------
+
+#[test]
+fn mux_plan_has_clock_and_data_arcs() {
+    let plan = plan::plan(&source("lu_dcvsmux2_1")).unwrap();
+    let clock: Vec<_> = plan.arcs.iter().filter(|a| a.kind == ArcKind::Clock).collect();
+    let data: Vec<_> = plan.arcs.iter().filter(|a| a.kind == ArcKind::Data).collect();
+    assert_eq!(clock.len(), 2);
+    assert_eq!(data.len(), 8);
+    // the selected rail high, the other pair in any of its three legal states
+    assert!(clock.iter().all(|a| a.states.len() == 6), "clock arc states: {:?}", clock.iter().map(|a| a.states.len()).collect::<Vec<_>>());
+    assert!(data.iter().all(|a| a.states.len() == 3));
+    assert_eq!(plan.leakage.len(), 16);
+    for arc in &plan.arcs {
+        for state in &arc.states {
+            for (a, b) in [("S", "S_N"), ("A0", "A0_N"), ("A1", "A1_N")] {
+                assert!(!(state.values.get(a) == Some(&true) && state.values.get(b) == Some(&true)), "{} has both {a} and {b} high", arc.name());
+            }
+        }
+    }
+}
+
+#[test]
+fn flip_flop_plan_has_edges_and_checks() {
+    let plan = plan::plan(&source("lu_rzdff_1")).unwrap();
+    assert_eq!(plan.arcs.len(), 2);
+    assert!(plan.arcs.iter().all(|a| a.kind == ArcKind::Register && a.states.len() == 2));
+    let checks: Vec<(String, Check)> = plan.constraints.iter().map(|c| (c.pin.clone(), c.check)).collect();
+    for pin in ["D", "D_N"] {
+        assert!(checks.contains(&(pin.to_string(), Check::Setup)) && checks.contains(&(pin.to_string(), Check::Hold)), "{checks:?}");
+    }
+    assert_eq!(plan.loads, table::REGISTER_LOADS.to_vec());
+}
+
+#[test]
+fn register_without_master_nets_is_refused() {
+    let mut s = source("lu_rzdff_1");
+    s.cell.register.as_mut().unwrap().master = None;
+    let error = plan::plan(&s).unwrap_err();
+    assert!(error.contains("master"), "{error}");
+}
+
+#[test]
+fn inverter_is_negative_unate() {
+    let plan = plan::plan(&source("lu_inv_1")).unwrap();
+    assert_eq!(plan.arcs.len(), 1);
+    assert_eq!(plan.arcs[0].kind, ArcKind::Static(plan::Sense::Negative));
+    assert!(plan::plan(&source("lu_tap_1")).unwrap().arcs.is_empty());
+}
+
+// ----------------------------------------------------------------------------
+// Output reader
+// ----------------------------------------------------------------------------
+
+#[test]
+fn complete_output_is_read() {
+    let (_, run) = inverter_run();
+    let text = format!("@@ begin {}\n{}\n", run.id, result_line(&run, None));
+    let figures = measure::parse(&text, std::slice::from_ref(&run), CORNER).unwrap();
+    assert_eq!(figures[&run.id]["d_first"], 1.5e-11);
+}
+
+#[test]
+fn missing_measurement_fails() {
+    let (_, run) = inverter_run();
+    let line = result_line(&run, None).replace(" s_first=1.5E-11", "");
+    let text = format!("@@ begin {}\n{line}\n", run.id);
+    let error = measure::parse(&text, std::slice::from_ref(&run), CORNER).unwrap_err();
+    assert!(error.contains("s_first is missing"), "{error}");
+    assert_names_point(&error);
+}
+
+#[test]
+fn missing_result_line_fails() {
+    let (_, run) = inverter_run();
+    let error = measure::parse(&format!("@@ begin {}\n", run.id), std::slice::from_ref(&run), CORNER).unwrap_err();
+    assert!(error.contains("no result"), "{error}");
+    assert_names_point(&error);
+}
+
+#[test]
+fn garbled_line_fails() {
+    let (_, run) = inverter_run();
+    let text = format!("@@ begin {}\n{}\n", run.id, result_line(&run, Some(("d_first", "d_first1.5E-11"))));
+    let error = measure::parse(&text, std::slice::from_ref(&run), CORNER).unwrap_err();
+    assert!(error.contains("garbled"), "{error}");
+    assert_names_point(&error);
+
+    let text = format!("@@ begin {}\n{}\n", run.id, result_line(&run, Some(("d_first", "d_first=1.5E-1x"))));
+    let error = measure::parse(&text, std::slice::from_ref(&run), CORNER).unwrap_err();
+    assert!(error.contains("d_first gave no number"), "{error}");
+}
+
+#[test]
+fn failed_measure_fails() {
+    let (_, run) = inverter_run();
+    let failed = " meas tran d_first trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1 failed!";
+    let text = format!("@@ begin {}\n{failed}\nError: &d_first: no such variable.\n{}\n", run.id, result_line(&run, Some(("d_first", "d_first="))));
+    let error = measure::parse(&text, std::slice::from_ref(&run), CORNER).unwrap_err();
+    assert!(error.contains("failed"), "{error}");
+    assert_names_point(&error);
+}
+
+// ----------------------------------------------------------------------------
+// Tables
+// ----------------------------------------------------------------------------
+
+#[test]
+fn point_past_the_index_is_refused() {
+    let last = *table::LOADS.last().unwrap();
+    let error = table::position(&table::LOADS, last * 1.001, "load").unwrap_err();
+    assert!(error.contains("past the end"), "{error}");
+    let error = table::position(&table::LOADS, table::LOADS[0] * 0.999, "load").unwrap_err();
+    assert!(error.contains("past the end"), "{error}");
+    assert!(table::position(&table::LOADS, 3.0, "load").unwrap_err().contains("not a point"));
+    assert_eq!(table::position(&table::LOADS, last, "load").unwrap(), table::LOADS.len() - 1);
+
+    let samples = [Sample { x: 0.04, y: last * 1.001, state: 0, value: 0.1 }];
+    let error = table::slowest(&[0.04], &[last], &samples).unwrap_err();
+    assert!(error.contains("past the end"), "{error}");
+}
+
+#[test]
+fn slowest_side_state_is_taken_in_either_order() {
+    let fast = Sample { x: 0.04, y: 2.0, state: 0, value: 0.100 };
+    let slow = Sample { x: 0.04, y: 2.0, state: 1, value: 0.130 };
+    for samples in [[fast, slow], [slow, fast]] {
+        let (t, states) = table::slowest(&[0.04], &[2.0], &samples).unwrap();
+        assert_eq!(t.values[0][0], 0.130);
+        assert_eq!(states[0][0], 1);
+    }
+}
+
+#[test]
+fn point_without_a_value_fails() {
+    let samples = [Sample { x: 0.04, y: 2.0, state: 0, value: 0.1 }];
+    let error = table::slowest(&[0.04], &[2.0, 7.0], &samples).unwrap_err();
+    assert!(error.contains("no value"), "{error}");
+}
+
+#[test]
+fn bends_are_found_where_the_slope_turns() {
+    let index = [0.0, 1.0, 2.0, 3.0, 4.0];
+    // a straight line has no bend, a knee at 2 has one on each side of it
+    assert!(table::bends(&index, &[vec![0.1, 0.2, 0.3, 0.4, 0.5]]).is_empty());
+    let knee = vec![0.1, 0.1, 0.1, 0.5, 0.9];
+    let found = table::bends(&index, &[knee.clone()]);
+    assert!(!found.is_empty() && found.iter().all(|m| (1.0..=3.0).contains(m)), "{found:?}");
+
+    // the larger bend comes first, whichever series holds it
+    let small = vec![0.1, 0.1, 0.1, 0.13, 0.16];
+    let large = vec![0.1, 0.1, 0.1, 0.9, 1.7];
+    let a = table::bends(&index, &[small.clone(), large.clone()]);
+    let b = table::bends(&index, &[large, small]);
+    assert_eq!(a, b);
+}
+
+#[test]
+fn bend_just_under_the_share_is_left() {
+    // a parabola whose midpoint error is 1.9 % and then 2.1 % of the value, both over BEND_NS
+    let index = [0.0, 1.0, 2.0];
+    let under = vec![1.0, 1.0 + 4.0 * 0.019 * 1.0, 1.0];
+    let over = vec![1.0, 1.0 + 4.0 * 0.021 * 1.05, 1.0];
+    assert!(table::bends(&index, &[under]).is_empty());
+    assert!(!table::bends(&index, &[over]).is_empty());
+}
+
+// ----------------------------------------------------------------------------
+// Kit models
+// ----------------------------------------------------------------------------
+
+#[test]
+fn model_section_is_read() {
+    let dir = root().join("build/tests/char_models");
+    std::fs::create_dir_all(&dir).unwrap();
+    let lib = dir.join("models.lib.spice");
+    std::fs::write(&lib, "* kit\n.lib tt\n.param a=1\n.include sub/fet_tt.spice\n.endl tt\n.lib ss\n.include sub/fet_ss.spice\n.endl ss\n").unwrap();
+    let text = model_lines(&lib, "ss").unwrap();
+    assert!(text.contains(&format!(".include {}", Path::new(&dir).join("sub/fet_ss.spice").display())), "{text}");
+    assert!(!text.contains("fet_tt"));
+    assert!(model_lines(&lib, "nokit").unwrap_err().contains("no section"));
+    assert!(model_lines(&dir.join("missing.spice"), "tt").is_err());
+}
+
+// ----------------------------------------------------------------------------
+// Command line
+// ----------------------------------------------------------------------------
+
+#[test]
+fn unknown_corner_and_bad_job_count_are_refused() {
+    let out = root().join("build/tests/char_refused");
+    let _ = std::fs::remove_dir_all(&out);
+    for (args, expected) in [(vec!["--corners", "nokit"], "unknown corner 'nokit'"), (vec!["--jobs", "0"], "not a positive count")] {
+        let output = std::process::Command::new(env!("CARGO_BIN_EXE_lutile"))
+            .arg("char")
+            .args(&args)
+            .arg("-o")
+            .arg(&out)
+            .current_dir(root())
+            .output()
+            .unwrap();
+        let text = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success() && text.contains(expected), "{args:?}: {text}");
+        assert!(!out.exists(), "{args:?} wrote {}", out.display());
+    }
+}
+
+#[test]
+fn side_state_with_most_wins_is_chosen_in_either_order() {
+    use lutile::characterise::most_wins;
+    // state "slow" is greatest at three of the four probe points
+    let slow = [0.30, 0.31, 0.29, 0.20];
+    let fast = [0.28, 0.30, 0.27, 0.25];
+    let rows = |a: &[f64; 4], b: &[f64; 4]| (0..4).map(|p| vec![Some(a[p]), Some(b[p])]).collect::<Vec<_>>();
+    assert_eq!(most_wins(&rows(&slow, &fast)), 0);
+    assert_eq!(most_wins(&rows(&fast, &slow)), 1);
+
+    // two wins each: the larger total decides
+    let a = [0.30, 0.30, 0.10, 0.10];
+    let b = [0.20, 0.20, 0.15, 0.15];
+    assert_eq!(most_wins(&rows(&a, &b)), 0);
+    assert_eq!(most_wins(&rows(&b, &a)), 1);
+
+    // a state not run at a point takes no part there
+    let sparse = vec![vec![Some(0.1), None], vec![None, Some(0.2)], vec![Some(0.3), None]];
+    assert_eq!(most_wins(&sparse), 0);
+}

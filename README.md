@@ -15,9 +15,10 @@ On a fresh machine, from the repository's root:
 | build the library    | `make`         |
 | pass the tests       | `make check`   |
 
-`make` builds the tool and writes every view into `build/`. `make check` runs the unit tests
-and then `signoff run signoff/lutile.toml`. `.ci/run` installs what is missing and runs
-`make check`.
+`make` builds the tool, writes every view into `build/` and characterises the cells at the
+three corners (`make char`). `make check` does the same, runs the unit tests and then
+`signoff run signoff/lutile.toml`. `.ci/run` installs what is missing and runs `make check`.
+`make views` copies the generated LEF, Verilog, Liberty and datasheets into the repository.
 
 ## Tools
 
@@ -28,6 +29,7 @@ The project needs the following on the machine.
 | `signoff`                     | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and the specification rows |
 | cargo and rustc               | the lutile tool                                        |
 | Magic, Netgen, KLayout, ngspice | run by `signoff`                                     |
+| ngspice                       | the characterisation (`make char`)                     |
 | Icarus Verilog and ngspice    | run by the unit tests on lu_rzdff_1                    |
 | the SKY130 kit in `$PDK_ROOT` | rules, device models and the comparison cells          |
 
@@ -46,14 +48,16 @@ The tool uses the crates `gds21` (GDS), `lef21` (LEF), `serde`, `toml` and `chro
 | `benches/`     | ngspice decks                                                 |
 | `signoff/`     | sign-off configuration, locked limits and the pending list    |
 | `tests/`       | unit tests, test inputs (`cases/`) and fault patches (`faults/`) |
-| `doc/`         | specification, sizing and design review                       |
+| `doc/`         | specification, sizing, design review and the cell datasheets (`doc/cells/`) |
 
 ## Commands
 
 ```
 lutile cell NAME -o DIR      every view of one cell, and lu_site.lef
 lutile cell all -o DIR       every cell that has a source
-lutile lib -o DIR            Liberty files of the three corners
+lutile lib -o DIR            Liberty files of the three corners, without timing
+lutile char -o DIR           Liberty files characterised on the extracted cells, the Verilog
+                             views' specify blocks and, with --datasheets DIR, the datasheets
 ```
 
 A bad cell source stops with a message that names the file and the fault, and nothing is
