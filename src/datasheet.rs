@@ -6,7 +6,7 @@ use crate::characterise::plan::{ArcKind, Check, Sense};
 use crate::characterise::table::Table;
 use crate::characterise::CellResult;
 use crate::liberty::Corner;
-use crate::source::{CellKind, CellSource};
+use crate::source::CellSource;
 use crate::verilog::{SPECIFY_CHECK_SLEW, SPECIFY_LOAD, SPECIFY_SLEW};
 
 fn heading(text: &str, mark: char) -> String {
@@ -65,12 +65,10 @@ pub fn render(source: &CellSource, results: &[(&Corner, Option<&CellResult>)], r
             t += &format!("The register stores ``{}`` at {edge}, and its complement rail ``{}`` on its own.\n\n", r.next_state, r.complement);
         }
     }
-    t += &format!("The cell is {} sites wide, {width:.2} um by {height:.2} um, an area of {:.3} um2.\n\n", c.sites, width * height);
+    let sites = if c.sites == 1 { "1 site".to_string() } else { format!("{} sites", c.sites) };
+    t += &format!("The cell is {sites} wide, {width:.2} um by {height:.2} um, an area of {:.3} um2.\n\n", width * height);
     let characterised: Vec<&CellResult> = results.iter().filter_map(|(_, r)| *r).collect();
     if characterised.is_empty() {
-        if c.kind == CellKind::Tap {
-            t += "It ties the n-well to VPWR and the substrate to VGND and has no signal pin.\n";
-        }
         return t;
     }
 

@@ -161,8 +161,9 @@ fn characterise(args: &Args) -> Result<(), String> {
     // Liberty of each corner, then the Verilog views from the typical one
     std::fs::create_dir_all(&args.out).map_err(|e| e.to_string())?;
     let run = lutile::characterise::describe_run(&options);
+    let none = std::collections::BTreeMap::new();
     for corner in &corners {
-        let characterised = lutile::liberty::Characterised { results: &results[corner.name], run: run.clone() };
+        let characterised = lutile::liberty::Characterised { results: results.get(corner.name).unwrap_or(&none), run: run.clone() };
         let path = args.out.join(format!("lutile__{}.lib", corner.name));
         std::fs::write(&path, lutile::liberty::render(&all, corner, Some(&characterised))).map_err(|e| e.to_string())?;
         println!("{} written", path.display());
