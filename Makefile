@@ -7,12 +7,15 @@ export CARGO_TARGET_DIR ?= $(CURDIR)/build/target
 LUTILE  := $(CARGO_TARGET_DIR)/release/lutile
 RUST    := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 CORNERS ?= tt ss ff
+PDK_ROOT ?= /opt/pdk
+BLOCK   := $(CURDIR)/build/block
+KIT     := $(BLOCK)/kit
 
 # prints the wall time of one stage
 STAGE = @start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lib char views test signoff check clean
+.PHONY: all cells lib char block views test signoff check clean
 
 all: cells char
 
@@ -29,6 +32,28 @@ lib: $(LUTILE)
 # blocks from the typical corner, and the datasheets
 char: cells
 	$(LUTILE) char -o build/lib --corners "$(CORNERS)" --datasheets build/doc/cells
+
+# ----------------------------------------------------------------------------
+# OpenROAD block of the adder
+# ----------------------------------------------------------------------------
+# It reads the cell views and the typical Liberty that make char writes, and does not
+# build the cells again, which would drop the Verilog views' specify blocks.  The kit
+# files that the tools read are copied under build/.
+
+BLOCK_ENV = ROOT=$(CURDIR) BLOCK_DIR=$(BLOCK) DESIGN=add4 TAP_DISTANCE=14.26 \
+	TECH_LEF=$(KIT)/sky130_fd_sc_hd__nom.tlef
+
+block: $(LUTILE)
+	@test -f build/lib/lutile__tt_025C_1v80.lib || { echo "no typical Liberty: run make char first"; exit 1; }
+	rm -rf $(BLOCK)
+	$(LUTILE) block tests/cases/add4.toml -o $(BLOCK)
+	mkdir -p $(KIT)
+	cp $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef $(KIT)/
+	cp $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map $(KIT)/
+	$(BLOCK_ENV) openroad -exit -no_init -threads 1 flow/block/block.tcl > $(BLOCK)/openroad.log 2>&1 \
+		|| { tail -20 $(BLOCK)/openroad.log; exit 1; }
+	$(BLOCK_ENV) klayout -zz -r flow/block/stream.py
+	@grep "Design area" $(BLOCK)/openroad.log
 
 # ----------------------------------------------------------------------------
 # Committed copies of the generated views
@@ -54,6 +79,7 @@ signoff: all
 check:
 	$(call STAGE,$(MAKE) --no-print-directory cells,build)
 	$(call STAGE,$(MAKE) --no-print-directory char,characterisation)
+	$(call STAGE,$(MAKE) --no-print-directory block,block)
 	$(call STAGE,$(MAKE) --no-print-directory test,unit tests)
 	$(call STAGE,signoff run signoff/lutile.toml,signoff)
 

@@ -123,7 +123,9 @@ The findings and cases are listed in the following table.
      - medium
      - The latency is three cycles, and the benches read it from the adder
        description (architecture 6).
-     - The charge_sine_errors and charge_prbs_errors rows (step 6).
+     - The Icarus run of the block netlist (``tests/block.rs``), which also
+       fails with the latency one cycle off (step 3), and the
+       charge_sine_errors and charge_prbs_errors rows (step 6).
    * - 8
      - First OpenROAD block lacks cells
      - lu_inv_1 appeared only in the compare tail, which needs AND2, AO21
@@ -173,8 +175,9 @@ The findings and cases are listed in the following table.
        fight the reset. The tolerance to skew on both sides is still to
        be measured (architecture 3.2, 4, 6 and 7).
      - The dff_skew_tolerance row (rzhold bench) at every corner (step 4),
-       the hold arcs and the hold check of the routed block (step 3), and
-       the same check on the macro (step 5).
+       a hold check of the routed block with the Liberty's hold arcs (not
+       run yet, since signoff's routed check judges no timing), and the
+       same check on the macro (step 5).
    * - 12
      - Charge rows miss a moving current waveform
      - A carry that arrives one MUX delay later draws the same charge
@@ -361,3 +364,16 @@ slew of 0.7 ns at ff. The Liberty therefore limits Q and Q_N to 12 fF and CLK to
 0.25 ns slew, and the block and the macro must meet both. A slave keeper gated by an
 inner node rather than by Q would remove the load from the race, and is left to a
 redraw of the flip-flop.
+
+
+5. Status after the first block
+===============================
+
+The second half of step 3 places and routes the 4-bit adder from the first four cells
+(specification 7). signoff's routed check passes its DRC and LVS on the block and finds
+every drawn row cell in it, and its item stays pending only for the six cells that are
+not drawn yet. This covers row 8. Row 7 is covered in part: the Icarus run of the block
+netlist compares the sums with a behavioural adder three cycles later and fails when
+told one cycle more or less. The flip-flop's width of 61 sites moved the tap spacing of
+specification 1.5 to 62 sites. Row 11 stays open, because no timing run checks the
+block's hold yet.

@@ -86,9 +86,12 @@ cell by a met1 strap also reaches the grid through that strap, which is part of 
 1.5 Taps
 --------
 
-Tap columns stand at most 27.6 um (60 sites) apart in a row, and every cell lies within
-13.8 um of a tap column in its own row, row ends included. This keeps every diffusion
-inside the 15 um reach to a tap of the kit's latch-up rules. lu_tap_1 is one site wide.
+Tap columns stand at most 28.52 um (62 sites) apart in a row, so that 61 sites lie between
+two taps, and every cell lies within 14.26 um of a tap column in its own row, row ends
+included. lu_rzdff_1 is 61 sites wide and fits between two taps only at this spacing. Its
+middle diffusion then lies about 14.3 um from the nearest tap contact, inside the 15 um
+reach of the kit's latch-up rules (LU.2 and LU.3). lu_tap_1 is one site wide. The plan's
+first value, 60 sites, was set before the flip-flop was drawn.
 
 
 2. Cells
@@ -480,3 +483,47 @@ signoff does not simulate these constraints again, because no input sequence of 
 flip-flop's ``legal`` and ``precharge`` settings moves D while CLK is high. The test
 ``flip_flop_setup_holds_in_a_second_simulation`` runs the extracted flip-flop with D
 twice and half its setup ahead of the edge, and returning to zero at the hold.
+
+
+7. OpenROAD block
+=================
+
+``make block`` places and routes the 4-bit two-stage adder of ``tests/cases/add4.toml``
+from the first four cells. ``lutile block`` writes its structural netlist: three MUXes per
+bit (P = A xor B, the sum P xor CI and the carry P ? CI : A), a register rank on the
+inputs, one at the stage boundary and one on the outputs, 12 MUXes and 21 flip-flops in
+all. An input captured at the end of the high phase of cycle 0 gives its sum in the high
+phase of cycle 3. Until lu_buf_4 is drawn, the clock reaches each register and MUX
+through its own last pair of lu_inv_1, and each pair drives three pairs of the level
+below, 51 pairs in five levels.
+
+``flow/block/block.tcl`` runs in OpenROAD. It reads the kit's technology LEF
+(``sky130_fd_sc_hd__nom.tlef``), the site and cell LEFs and the typical Liberty, makes a
+floorplan on lu_site rows at 60 % utilisation, and inserts lu_tap_1 with a checkerboard
+distance of 14.26 um, which puts a tap every 62 sites in each row (section 1.5). The
+power grid follows the rails on met1 and adds met4 and met5 straps. The cells are placed,
+the gaps are filled with lu_tap_1, because lu_fill_1 is not drawn yet, and met1 to met4 are
+routed. ``flow/block/stream.py`` streams the DEF to GDS in KLayout with the kit's layer
+map, each cell taking its own GDS.
+
+The figures of one ``make block`` run are given below. The run took 40 s on one core.
+
+=================================  ================================================
+figure                             value
+=================================  ================================================
+die                                68.20 um x 68.20 um
+core                               57.96 um x 57.12 um (3311 um2)
+lu_dcvsmux2_1                      12
+lu_rzdff_1                         21
+lu_inv_1                           102 (51 clock pairs)
+lu_tap_1                           1137 (52 tap columns' cells, 1085 in the gaps)
+=================================  ================================================
+
+The block passes the DRC (Magic and KLayout) and LVS of signoff's routed check. That
+check does not judge timing, and the block's hold against the earliest return to zero
+is not yet checked by a timing run. The netlist is also simulated in Icarus with the
+cells' Verilog views and their specify delays, against a behavioural adder over the
+16-cycle sine and the 31-cycle PRBS operands of the charge benches
+(``tests/block.rs``). The bench holds each operand from 150 ps after the clock port's
+rise to 1 ns after its fall, because the input registers see the clock five inverter
+pairs later.

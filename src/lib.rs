@@ -2,6 +2,7 @@
 // lib.rs  lutile: precharged DCVS cells for SKY130
 // ============================================================================
 
+pub mod block;
 pub mod characterise;
 pub mod cycles;
 pub mod datasheet;

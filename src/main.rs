@@ -12,7 +12,8 @@ const USAGE: &str = "usage:
   lutile char -o DIR [--cells DIR] [--corners tt,ss,ff] [--jobs N] [--views DIR] [--config FILE]
              [--datasheets DIR]               characterised Liberty files from the extracted cells,
                                               the Verilog views with the typical delays, and the
-                                              datasheets";
+                                              datasheets
+  lutile block CASE -o DIR [--cells DIR]      structural Verilog of the adder that CASE describes";
 
 struct Args {
     command: String,
@@ -195,12 +196,30 @@ fn characterise(args: &Args) -> Result<(), String> {
     Ok(())
 }
 
+fn block(args: &Args) -> Result<(), String> {
+    let case = args.target.clone().ok_or("lutile block needs an adder description")?;
+    let adder = lutile::block::Adder::read(Path::new(&case), &args.cells)?;
+    let netlist = lutile::block::netlist(&adder, &case);
+    std::fs::create_dir_all(&args.out).map_err(|e| format!("cannot make {}: {e}", args.out.display()))?;
+    let path = args.out.join(format!("{}.v", adder.adder.name));
+    std::fs::write(&path, &netlist.text).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
+    println!(
+        "{} written: {} MUXes, {} registers, {} clock inverters",
+        path.display(),
+        netlist.muxes,
+        netlist.registers,
+        netlist.inverters
+    );
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = parse(&args).and_then(|a| match a.command.as_str() {
         "cell" => cell(&a),
         "lib" => lib(&a),
         "char" => characterise(&a),
+        "block" => block(&a),
         other => Err(format!("unknown command '{other}'")),
     });
     match result {

@@ -1,0 +1,173 @@
+// ============================================================================
+// block.rs  Adder description, block netlist and its Icarus run
+// ============================================================================
+
+use lutile::block::{self, Adder};
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const CASE: &str = "tests/cases/add4.toml";
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn adder() -> Adder {
+    Adder::read(&root().join(CASE), &root().join("cells")).unwrap_or_else(|e| panic!("{e}"))
+}
+
+fn run_folder(name: &str) -> PathBuf {
+    let dir = root().join("build/tests").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// Runs lutile block on a case; gives whether it succeeded and what it printed.
+fn lutile_block(case: &str, out: &Path) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_lutile"))
+        .args(["block", case, "-o"])
+        .arg(out)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr))
+}
+
+// ----------------------------------------------------------------------------
+// Description
+// ----------------------------------------------------------------------------
+
+#[test]
+fn bad_descriptions_write_no_netlist() {
+    for (case, expected) in [
+        ("tests/cases/add4_no_bits.toml", "missing field `bits`"),
+        ("tests/cases/add4_three_stages.toml", "3 stages do not divide 4 bits"),
+        ("tests/cases/add4_unknown_cell.toml", "unknown cell 'lu_nothing_1'"),
+        ("tests/cases/missing_adder.toml", "cannot read"),
+    ] {
+        let out = run_folder("block_refused");
+        let (ok, text) = lutile_block(case, &out);
+        assert!(!ok && text.contains(expected), "{case}: {text}");
+        assert!(std::fs::read_dir(&out).unwrap().next().is_none(), "{case} wrote into {}", out.display());
+    }
+}
+
+#[test]
+fn latency_must_follow_the_stages() {
+    let path = run_folder("block_latency").join("add4.toml");
+    let text = std::fs::read_to_string(root().join(CASE)).unwrap().replace("latency = 3", "latency = 2");
+    std::fs::write(&path, text).unwrap();
+    let error = Adder::read(&path, &root().join("cells")).unwrap_err();
+    assert!(error.contains("latency 2"), "{error}");
+}
+
+// ----------------------------------------------------------------------------
+// Netlist
+// ----------------------------------------------------------------------------
+
+#[test]
+fn netlist_holds_the_planned_cells_and_every_output_is_read() {
+    let a = adder();
+    let netlist = block::netlist(&a, CASE);
+    assert_eq!(netlist.muxes, 12);
+    assert_eq!(netlist.registers, 21);
+    let text = &netlist.text;
+    assert_eq!(text.matches("    lu_dcvsmux2_1 ").count(), 12);
+    assert_eq!(text.matches("    lu_rzdff_1 ").count(), 21);
+
+    // every net that a register or MUX drives is read by a cell or is a port
+    let mut driven = Vec::new();
+    let mut read = BTreeSet::new();
+    for line in text.lines().filter(|l| l.trim_start().starts_with("lu_")) {
+        for connection in line.split(".").skip(1) {
+            let (pin, rest) = connection.split_once('(').unwrap();
+            let net = rest.split(')').next().unwrap().to_string();
+            if ["Q", "Q_N", "X", "X_N", "Y"].contains(&pin) {
+                if line.trim_start().starts_with("lu_rzdff_1") || line.trim_start().starts_with("lu_dcvsmux2_1") {
+                    driven.push(net);
+                }
+            } else {
+                read.insert(net);
+            }
+        }
+    }
+    assert_eq!(driven.len(), 2 * (12 + 21));
+    for net in driven {
+        let port = ["S[", "S_N[", "CO"].iter().any(|p| net.starts_with(p));
+        assert!(port || read.contains(&net), "{net} drives nothing");
+    }
+}
+
+#[test]
+fn clock_tree_reaches_every_clocked_cell() {
+    let text = block::netlist(&adder(), CASE).text;
+    for line in text.lines().filter(|l| l.contains(".CLK(")) {
+        let net = line.split(".CLK(").nth(1).unwrap().split(')').next().unwrap();
+        assert_eq!(text.matches(&format!(".Y({net})")).count(), 1, "{net} has no single driver");
+    }
+    // one pair at the root reads CLK
+    assert_eq!(text.matches(".A(CLK)").count(), 1);
+}
+
+// ----------------------------------------------------------------------------
+// Patterns
+// ----------------------------------------------------------------------------
+
+#[test]
+fn patterns_are_the_specified_ones() {
+    let a: Vec<u32> = block::sine().iter().map(|o| o.a).collect();
+    assert_eq!(a, vec![8, 10, 13, 14, 15, 14, 13, 10, 8, 5, 2, 1, 0, 1, 2, 5]);
+    let b: Vec<u32> = block::sine().iter().map(|o| o.b).collect();
+    assert_eq!(b, vec![10, 11, 8, 15, 13, 0, 7, 4, 5, 4, 7, 0, 13, 15, 8, 11]);
+    let x: String = block::prbs_bits().iter().map(|b| b.to_string()).collect();
+    assert_eq!(x, "1001011001111100011011101010000");
+    // every full adder sees all eight combinations of its inputs over the PRBS
+    assert_eq!(block::prbs().len(), 31);
+}
+
+// ----------------------------------------------------------------------------
+// Icarus run
+// ----------------------------------------------------------------------------
+
+fn icarus(name: &str, operands: &[block::Operands]) -> Vec<block::Sample> {
+    let a = adder();
+    let dir = run_folder(name);
+    let netlist = block::netlist(&a, CASE);
+    std::fs::write(dir.join("add4.v"), &netlist.text).unwrap();
+    std::fs::write(dir.join("bench.v"), block::testbench(&a, operands)).unwrap();
+    let mut args: Vec<String> = vec!["-g2005".into(), "-gspecify".into(), "-o".into(), "bench.vvp".into(), "bench.v".into(), "add4.v".into()];
+    for cell in ["lu_dcvsmux2_1", "lu_rzdff_1", "lu_inv_1"] {
+        args.push(root().join("verilog").join(format!("{cell}.v")).display().to_string());
+    }
+    let compile = Command::new("iverilog").args(&args).current_dir(&dir).output().expect("iverilog is needed by this test");
+    assert!(compile.status.success(), "iverilog in {}: {}", dir.display(), String::from_utf8_lossy(&compile.stderr));
+    let run = Command::new("vvp").args(["-n", "bench.vvp"]).current_dir(&dir).output().expect("vvp is needed by this test");
+    let text = String::from_utf8_lossy(&run.stdout).into_owned();
+    assert!(run.status.success(), "vvp in {}: {text}", dir.display());
+    block::samples(&text).unwrap_or_else(|e| panic!("{}: {e}", dir.display()))
+}
+
+#[test]
+fn block_adds_the_sine_and_the_prbs_with_its_latency() {
+    let latency = adder().adder.latency as usize;
+    for (name, operands) in [("block_sine", block::sine()), ("block_prbs", block::prbs())] {
+        let found = icarus(name, &operands);
+        let errors = block::mismatches(&operands, &found, 4, latency);
+        assert!(errors.is_empty(), "{name}: {}", errors.join("\n"));
+        // one cycle early or late must not pass
+        for shifted in [latency - 1, latency + 1] {
+            assert!(!block::mismatches(&operands, &found, 4, shifted).is_empty(), "{name} also passes with a latency of {shifted}");
+        }
+    }
+}
+
+#[test]
+fn garbled_bench_output_fails() {
+    assert!(block::samples("cycle 0 s = 0101 s_n = 1010 co = 0\n").is_err());
+    assert!(block::samples("cycle 1 s = 0101 s_n = 1010 co = 0 co_n = 1\n").is_err());
+    assert!(block::samples("").is_err());
+    let found = block::samples("cycle 0 s = 0x01 s_n = 1010 co = 0 co_n = 1\n").unwrap();
+    assert_eq!(found[0].s, None);
+}

@@ -1,0 +1,39 @@
+# ============================================================================
+# add4_unknown_cell.toml  Adder description naming a cell that has no source
+# ============================================================================
+
+[adder]
+name    = "add4"
+bits    = 4
+stages  = 2
+latency = 3
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+[cells]
+mux      = "lu_nothing_1"
+register = "lu_rzdff_1"
+inverter = "lu_inv_1"
+
+# ----------------------------------------------------------------------------
+# Full adder
+# ----------------------------------------------------------------------------
+# Three MUXes, X = S ? A1 : A0, every signal a pair of rails.  "!" names the
+# pair with its rails exchanged.  A, B and CI are the bit's operands and carry
+# in, and P is the first MUX's output.
+
+[full_adder]
+p     = { s = "A", a0 = "B",  a1 = "!B" }
+sum   = { s = "P", a0 = "CI", a1 = "!CI" }
+carry = { s = "P", a0 = "A",  a1 = "CI" }
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+# The clock reaches every register and MUX through a tree of inverter pairs,
+# each pair driving `fanout` pairs, and each last pair one clocked cell.
+
+[clock]
+fanout = 3

@@ -16,8 +16,9 @@ On a fresh machine, from the repository's root:
 | pass the tests       | `make check`   |
 
 `make` builds the tool, writes every view into `build/` and characterises the cells at the
-three corners (`make char`). `make check` does the same, runs the unit tests and then
-`signoff run signoff/lutile.toml`. `.ci/run` installs what is missing and runs `make check`.
+three corners (`make char`). `make check` does the same, places and routes the adder block
+(`make block`), runs the unit tests and then `signoff run signoff/lutile.toml`. `.ci/run`
+installs what is missing and runs `make check`.
 `make views` copies the generated LEF, Verilog, Liberty and datasheets into the repository.
 
 ## Tools
@@ -30,6 +31,7 @@ The project needs the following on the machine.
 | cargo and rustc               | the lutile tool                                        |
 | Magic, Netgen, KLayout, ngspice | run by `signoff`                                     |
 | ngspice                       | the characterisation (`make char`)                     |
+| OpenROAD and KLayout          | the adder block (`make block`)                         |
 | Icarus Verilog and ngspice    | run by the unit tests on lu_rzdff_1                    |
 | the SKY130 kit in `$PDK_ROOT` | rules, device models and the comparison cells          |
 
@@ -46,6 +48,7 @@ The tool uses the crates `gds21` (GDS), `lef21` (LEF), `serde`, `toml` and `chro
 | `cells/`       | one source per cell: circuit and layout recipe                |
 | `lef/`, `verilog/`, `lib/` | committed views, written by `make views`          |
 | `benches/`     | ngspice decks                                                 |
+| `flow/block/`  | OpenROAD and KLayout scripts of the adder block               |
 | `signoff/`     | sign-off configuration, locked limits and the pending list    |
 | `tests/`       | unit tests, test inputs (`cases/`) and fault patches (`faults/`) |
 | `doc/`         | specification, sizing, design review and the cell datasheets (`doc/cells/`) |
@@ -58,6 +61,7 @@ lutile cell all -o DIR       every cell that has a source
 lutile lib -o DIR            Liberty files of the three corners, without timing
 lutile char -o DIR           Liberty files characterised on the extracted cells, the Verilog
                              views' specify blocks and, with --datasheets DIR, the datasheets
+lutile block CASE -o DIR     structural Verilog of the adder that CASE describes
 ```
 
 A bad cell source stops with a message that names the file and the fault, and nothing is
