@@ -227,16 +227,16 @@ The findings and cases are listed in the following table.
        intermediate node, and the foot node draws charge from VPWR until the
        input returns to zero. At tt the schematic charge per cycle was
        21.60 fC with the inputs falling with CLK, 24.79 fC 100 ps after it and
-       25.02 fC 200 ps after it (sizing 3.4). The effect is equal for every
-       vector of one cell, but in a chain a pair whose rails return to zero at
-       different times makes the charge follow the data.
-     - medium
-     - None yet. The charge benches must drive each cell through a driving
-       stage with the return-to-zero timing of a chain. A precharged or
-       clamped foot node is one possible fix, to be judged on the charge
-       rows.
-     - The charge_mux row with its inputs from a driving stage (step 4), and
-       charge_sine and charge_prbs (step 6).
+       25.02 fC 200 ps after it (sizing 3.4). The charge is equal for every
+       vector of one cell.
+     - low
+     - None in the cells. In a chain every input returns to zero along the
+       same path whatever its value, so the late return moves the mean and
+       not the spread. The charge benches drive each cell through real
+       return-to-zero inputs, and charge_mux takes its inputs from three
+       MUXes clocked with it.
+     - The charge_mux bench (step 4), and charge_sine and charge_prbs
+       (step 6).
 
    * - 16
      - Drawn MUX fails its own charge row
@@ -247,8 +247,10 @@ The findings and cases are listed in the following table.
      - high
      - Every true/complement net pair of a cell, inner nodes included,
        carries equal total capacitance and couples equally to the other
-       pairs and the supplies (architecture 3.1).
-     - mux_charge_spread at every corner and cell_pair_mismatch (step 4).
+       pairs and the supplies (architecture 3.1). The redrawn MUX balances
+       D and D_N (specification 4.3). S and S_N are not balanced yet.
+     - mux_charge_spread at every corner and mux_charge_spread_mc, which
+       pass, and cell_pair_mismatch, which fails on S and S_N (step 4).
    * - 17
      - Three delayed carry levels miss the ss high phase
      - With P loaded by two select pins, a step of about 550 ps per level
@@ -377,3 +379,15 @@ netlist compares the sums with a behavioural adder three cycles later and fails 
 told one cycle more or less. The flip-flop's width of 61 sites moved the tap spacing of
 specification 1.5 to 62 sites. Row 11 stays open, because no timing run checks the
 block's hold yet.
+
+
+6. Status of the balanced MUX
+=============================
+
+Part of step 4 is built: the charge_mux and cellpair benches, the precharge_removed
+fault and a first redraw of lu_dcvsmux2_1 (specification 4.3 and 4.4). The redraw
+balances D and D_N to 0.25 %, and mux_charge_spread (1.83 % to 1.86 %) and
+mux_charge_spread_mc (2.19 % in the worst of 20 samples) now pass, with the fault
+caught. Row 16 stays open, because S and S_N remain 11.4 % apart and
+cell_pair_mismatch fails, and the charge still follows the select value by about 1 %.
+Row 15 is covered for the MUX by the charge_mux bench, which drives it through MUXes.

@@ -156,37 +156,77 @@ half. Both select straps therefore run on met1 from x = 2.34 to 9.16 um, S_N on 
 track at y = 0.51 and S at y = 0.85, the S strap past its own pads as a dummy extension.
 Both reach their gate pads through the same length of li1 and one mcon at each end.
 
-The keepers' gates cross between the halves. D crosses on li1 below the gate pads and
-D_N on met1 above them, so D and D_N differ in that crossing alone. The clock reaches
-the right half by poly under the keepers.
+The keepers' gates cross between the halves. D crosses on li1 below the gate pads, at
+y = 0.50 um, and D_N on met1 above them. D_N's contact column runs down on li1 to the
+same height as D's, as its mirror image, so D and D_N differ in the crossing alone, and
+D's crossing keeps 0.33 um from the VGND rail. The clock reaches the right half by poly
+under the keepers.
 
 4.3 Pair capacitance
 --------------------
 
-The wiring capacitance of each pair was read once from the netlist that
-``signoff extract signoff/lutile.toml lu_dcvsmux2_1`` writes, as the sum of the
-capacitors on each net. It is given in the following table in fF.
+The cellpair bench (``lutile cellpair``) reads the netlist that ``signoff extract`` writes
+and sums the capacitors on each net, every capacitor counted in full on each of its nets
+and the supplies taken as ground. The pairs are the nets X and X_N and the nets that the
+mirror exchanges. The figures of the drawn cell are given below in fF.
 
 ==========  =====  =====  ==========
 pair        true   comp.  difference
 ==========  =====  =====  ==========
-S, S_N      1.96   2.22   11.7 %
-D, D_N      2.10   1.87   10.9 %
+S, S_N      1.97   2.21   11.4 %
+D, D_N      2.04   2.03   0.25 %
+A1, A1_N    0.36   0.36   0.18 %
+C2, C1      0.34   0.34   0.10 %
+C4, C3      0.32   0.32   under 0.1 %
 A0, A0_N    0.29   0.29   under 0.1 %
-A1, A1_N    0.36   0.36   under 0.1 %
 X, X_N      0.25   0.25   under 0.1 %
-C1, C2      0.34   0.34   under 0.1 %
-C3, C4      0.32   0.32   under 0.1 %
 ==========  =====  =====  ==========
 
-The mirrored pairs agree, but S_N couples to the VGND rail from its track at y = 0.51,
-where S does not, and the keeper crossing puts more li1 on D than on D_N. Equal lengths
-alone therefore leave S and S_N about 12 % apart, against the 1 % of the
-cell_pair_mismatch row. That row and its bench belong to step 4, and the straps and the
-crossing must be balanced further before it can pass, for example by exchanging the
-tracks of S and S_N at the centre line.
+The first drawing had D 10.9 % above D_N, because D's crossing ran on li1 beside the
+VGND rail and D_N's contact column stopped at its met1. Extending that column and raising
+D's crossing brought the pair to 0.25 %. S and S_N are still 11.4 % apart, against the
+1 % of cell_pair_mismatch. S_N couples 0.78 fF to the VGND rail from its track at
+y = 0.51 um, and S couples 0.29 and 0.35 fF to D and D_N from y = 0.85 um, where S_N
+couples 0.12 and 0.10 fF. Two ways were tried on the extracted cell and left out. A
+D_N stub on met1 beside the VPWR rail balanced D and D_N but coupled to C1, C3 and X and
+moved those pairs over 1 %. Extending the S strap on met1 beyond its pads balanced the
+totals to 0.27 %, but the added coupling from S to D and D_N raised the charge spread at
+tt from 1.86 % to 2.15 %. The straps need an exchange of their tracks, which the keeper
+crossing at the centre line leaves no room for in the present drawing.
 
+4.4 Charge per cycle
+--------------------
 
+The charge_mux bench (``benches/charge/charge_mux.sp``, written by
+``benches/charge/charge_mux.py``) runs the extracted MUX at each corner with 5 fF on
+each output. Each input pair comes from a MUX clocked with it that passes one data pair,
+so the rails rise after the clock and return to zero after it falls as in a chain. The
+eight vectors of S, A0 and A1 follow a de Bruijn sequence of 64 cycles at 250 MHz, so
+every vector follows every vector once, after two cycles of lead-in. ``lutile charge``
+integrates the current of the MUX's own VPWR source over each cycle, from 0.5 ns before
+a clock rise to 0.5 ns before the next, and prints the spread, (max - min) / mean.
+
+The figures below come from one ``signoff run signoff/lutile.toml`` of the drawn cell,
+charge per cycle in fC. The mismatch row ran 20 samples at tt.
+
+====================================  ======  ======  ======
+figure                                tt      ss      ff
+====================================  ======  ======  ======
+least charge per cycle                34.53   31.60   37.62
+greatest charge per cycle             35.17   32.18   38.32
+spread (limit 2.0 %)                  1.86    1.83    1.84
+spread of the worst mismatch sample   2.19
+(limit 3.0 %, 20 samples)
+====================================  ======  ======  ======
+
+The charge follows the select value, not the data. At tt the four vectors with S = 0
+drew 34.53 to 34.70 fC and the four with S = 1 drew 34.91 to 35.17 fC, while the
+vector before each cycle moved its charge by 0.01 fC at most. This is the coupling from S
+to D and D_N of section 4.3, and balancing the straps is expected to take the spread
+well below 1 %.
+
+The precharge_removed fault removes PC1, the precharge pfet of C1, from the source. The
+faults check of the same run found spreads of 17.1 % to 20.2 % with it.
 5. lu_rzdff_1
 =============
 

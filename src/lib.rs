@@ -4,6 +4,8 @@
 
 pub mod block;
 pub mod characterise;
+pub mod charge;
+pub mod cellpair;
 pub mod cycles;
 pub mod datasheet;
 pub mod gds;

@@ -2,79 +2,120 @@
 // main.rs  lutile command line
 // ============================================================================
 
+use clap::{Args, Parser, Subcommand};
 use lutile::source::CellSource;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage:
-  lutile cell NAME|all -o DIR [--cells DIR]   every view of one cell or of all cells, and lu_site.lef
-  lutile lib -o DIR [--cells DIR]             Liberty files of the three corners, without timing
-  lutile char -o DIR [--cells DIR] [--corners tt,ss,ff] [--jobs N] [--views DIR] [--config FILE]
-             [--datasheets DIR]               characterised Liberty files from the extracted cells,
-                                              the Verilog views with the typical delays, and the
-                                              datasheets
-  lutile block CASE -o DIR [--cells DIR]      structural Verilog of the adder that CASE describes";
+#[derive(Parser)]
+#[command(name = "lutile", version, about = "Precharged DCVS cells for SKY130 and the tool that draws them")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
 
-struct Args {
-    command: String,
-    target: Option<String>,
+#[derive(Subcommand)]
+enum Command {
+    /// Every view of one cell or of all cells, and lu_site.lef
+    Cell(CellArgs),
+    /// Liberty files of the three corners, without timing
+    Lib(OutArgs),
+    /// Liberty files characterised on the extracted cells, the Verilog views' specify blocks
+    /// and the datasheets
+    Char(CharArgs),
+    /// Structural Verilog of the adder that a description gives
+    Block(BlockArgs),
+    /// Capacitance mismatch of the true/complement net pairs of the extracted dual-rail cells
+    Cellpair(CellpairArgs),
+    /// Per-cycle supply charge of a current waveform written by ngspice
+    Charge(ChargeArgs),
+}
+
+#[derive(Args)]
+struct CellArgs {
+    /// Cell name, or "all"
+    name: String,
+    /// Output folder
+    #[arg(short, long)]
     out: PathBuf,
+    /// Folder of the cell sources
+    #[arg(long, default_value = "cells")]
     cells: PathBuf,
-    corners: Option<String>,
-    jobs: Option<String>,
+}
+
+#[derive(Args)]
+struct OutArgs {
+    /// Output folder
+    #[arg(short, long)]
+    out: PathBuf,
+    /// Folder of the cell sources
+    #[arg(long, default_value = "cells")]
+    cells: PathBuf,
+}
+
+#[derive(Args)]
+struct CharArgs {
+    /// Output folder of the Liberty files
+    #[arg(short, long)]
+    out: PathBuf,
+    /// Folder of the cell sources
+    #[arg(long, default_value = "cells")]
+    cells: PathBuf,
+    /// Corners, by process or full name, separated by commas or spaces
+    #[arg(long, default_value = "tt,ss,ff")]
+    corners: String,
+    /// ngspice runs at a time (default: the cores)
+    #[arg(long, value_parser = clap::value_parser!(u16).range(1..))]
+    jobs: Option<u16>,
+    /// Folder of the Verilog views that take the specify blocks
+    #[arg(long, default_value = "build/cells")]
     views: PathBuf,
+    /// Sign-off configuration, for signoff extract
+    #[arg(long, default_value = "signoff/lutile.toml")]
     config: PathBuf,
+    /// Folder for the datasheets
+    #[arg(long)]
     datasheets: Option<PathBuf>,
 }
 
-fn parse(args: &[String]) -> Result<Args, String> {
-    let mut positional = Vec::new();
-    let mut out = None;
-    let mut cells = PathBuf::from("cells");
-    let mut corners = None;
-    let mut jobs = None;
-    let mut views = PathBuf::from("build/cells");
-    let mut config = PathBuf::from("signoff/lutile.toml");
-    let mut datasheets = None;
-    let mut i = 0;
-    while i < args.len() {
-        let next = |what: &str| args.get(i + 1).cloned().ok_or(format!("{} needs {what}", args[i]));
-        match args[i].as_str() {
-            "-o" => {
-                out = Some(PathBuf::from(next("a folder")?));
-                i += 1;
-            }
-            "--cells" => {
-                cells = PathBuf::from(next("a folder")?);
-                i += 1;
-            }
-            "--corners" => {
-                corners = Some(next("a list of corners")?);
-                i += 1;
-            }
-            "--jobs" => {
-                jobs = Some(next("a count")?);
-                i += 1;
-            }
-            "--views" => {
-                views = PathBuf::from(next("a folder")?);
-                i += 1;
-            }
-            "--config" => {
-                config = PathBuf::from(next("a file")?);
-                i += 1;
-            }
-            "--datasheets" => {
-                datasheets = Some(PathBuf::from(next("a folder")?));
-                i += 1;
-            }
-            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}")),
-            word => positional.push(word.to_string()),
-        }
-        i += 1;
-    }
-    let command = positional.first().cloned().ok_or("no command")?;
-    Ok(Args { command, target: positional.get(1).cloned(), out: out.ok_or("-o is required")?, cells, corners, jobs, views, config, datasheets })
+#[derive(Args)]
+struct BlockArgs {
+    /// Adder description
+    case: PathBuf,
+    /// Output folder
+    #[arg(short, long)]
+    out: PathBuf,
+    /// Folder of the cell sources
+    #[arg(long, default_value = "cells")]
+    cells: PathBuf,
+}
+
+#[derive(Args)]
+struct CellpairArgs {
+    /// Folder of the netlists that signoff extract wrote
+    #[arg(default_value = "build/extracted")]
+    netlists: PathBuf,
+    /// Folder of the cell sources
+    #[arg(long, default_value = "cells")]
+    cells: PathBuf,
+    /// A netlist to read in place of its cell's file in the folder (the cell is its .subckt)
+    #[arg(long)]
+    netlist: Vec<PathBuf>,
+}
+
+#[derive(Args)]
+struct ChargeArgs {
+    /// wrdata file: time and the current into the supply source
+    wave: PathBuf,
+    /// Start of the first counted cycle, in ns
+    #[arg(long)]
+    start: f64,
+    /// Clock period, in ns
+    #[arg(long)]
+    period: f64,
+    /// Number of cycles counted
+    #[arg(long)]
+    cycles: usize,
 }
 
 fn sources(dir: &Path) -> Result<Vec<PathBuf>, String> {
@@ -90,8 +131,8 @@ fn sources(dir: &Path) -> Result<Vec<PathBuf>, String> {
     Ok(files)
 }
 
-fn cell(args: &Args) -> Result<(), String> {
-    let target = args.target.clone().ok_or("lutile cell needs a cell name or 'all'")?;
+fn cell(args: &CellArgs) -> Result<(), String> {
+    let target = args.name.clone();
     let files = if target == "all" {
         sources(&args.cells)?
     } else {
@@ -125,7 +166,7 @@ fn cell(args: &Args) -> Result<(), String> {
     }
 }
 
-fn lib(args: &Args) -> Result<(), String> {
+fn lib(args: &OutArgs) -> Result<(), String> {
     let mut all = Vec::new();
     for file in sources(&args.cells)? {
         all.push(CellSource::read(&file).map_err(|e| e.to_string())?);
@@ -139,21 +180,21 @@ fn lib(args: &Args) -> Result<(), String> {
     Ok(())
 }
 
-fn characterise(args: &Args) -> Result<(), String> {
+fn characterise(args: &CharArgs) -> Result<(), String> {
     use lutile::characterise::{run_all, Options};
     let mut all = Vec::new();
     for file in sources(&args.cells)? {
         all.push(CellSource::read(&file).map_err(|e| e.to_string())?);
     }
     let mut corners = Vec::new();
-    for name in args.corners.as_deref().unwrap_or("tt,ss,ff").split([',', ' ']).filter(|w| !w.is_empty()) {
+    for name in args.corners.split([',', ' ']).filter(|w| !w.is_empty()) {
         corners.push(lutile::liberty::corner(name).ok_or(format!("unknown corner '{name}' (known: tt, ss, ff)"))?);
     }
     if corners.is_empty() {
         return Err("no corner to characterise".into());
     }
-    let jobs = match &args.jobs {
-        Some(text) => text.parse::<usize>().ok().filter(|n| *n > 0).ok_or(format!("--jobs '{text}' is not a positive count"))?,
+    let jobs = match args.jobs {
+        Some(n) => n as usize,
         None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
     };
     let options = Options { sources: all.clone(), corners: corners.clone(), config: args.config.clone(), work: PathBuf::from("build/char"), jobs };
@@ -196,10 +237,9 @@ fn characterise(args: &Args) -> Result<(), String> {
     Ok(())
 }
 
-fn block(args: &Args) -> Result<(), String> {
-    let case = args.target.clone().ok_or("lutile block needs an adder description")?;
-    let adder = lutile::block::Adder::read(Path::new(&case), &args.cells)?;
-    let netlist = lutile::block::netlist(&adder, &case);
+fn block(args: &BlockArgs) -> Result<(), String> {
+    let adder = lutile::block::Adder::read(&args.case, &args.cells)?;
+    let netlist = lutile::block::netlist(&adder, &args.case.display().to_string());
     std::fs::create_dir_all(&args.out).map_err(|e| format!("cannot make {}: {e}", args.out.display()))?;
     let path = args.out.join(format!("{}.v", adder.adder.name));
     std::fs::write(&path, &netlist.text).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
@@ -213,19 +253,76 @@ fn block(args: &Args) -> Result<(), String> {
     Ok(())
 }
 
+fn cellpair(args: &CellpairArgs) -> Result<(), String> {
+    let netlists = &args.netlists;
+    let mut given = std::collections::BTreeMap::new();
+    for path in &args.netlist {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+        let cell = text
+            .lines()
+            .find_map(|l| {
+                let words: Vec<&str> = l.split_whitespace().collect();
+                (words.first().map(|w| w.eq_ignore_ascii_case(".subckt")) == Some(true)).then(|| words.get(1).map(|w| w.to_string())).flatten()
+            })
+            .ok_or_else(|| format!("{} holds no .subckt", path.display()))?;
+        given.insert(cell, path.clone());
+    }
+    let mut worst: Option<(String, lutile::cellpair::PairFigure)> = None;
+    for file in sources(&args.cells)? {
+        let source = CellSource::read(&file).map_err(|e| e.to_string())?;
+        let pairs = lutile::cellpair::pairs(&source);
+        if pairs.is_empty() {
+            continue;
+        }
+        let name = &source.cell.name;
+        let path = given.get(name).cloned().unwrap_or_else(|| netlists.join(format!("{name}.spice")));
+        let text = std::fs::read_to_string(&path).map_err(|e| format!("{name}: cannot read {}: {e}", path.display()))?;
+        let caps = lutile::cellpair::capacitances(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+        let figures = lutile::cellpair::mismatches(&caps, &pairs).map_err(|e| format!("{}: {e}", path.display()))?;
+        for f in &figures {
+            println!("{name} {}/{}: {:.3} fF and {:.3} fF, {:.2} %", f.a, f.b, f.ca * 1e15, f.cb * 1e15, f.pct);
+        }
+        if let Some(f) = figures.first() {
+            if worst.as_ref().map(|(_, w)| f.pct > w.pct).unwrap_or(true) {
+                worst = Some((name.clone(), f.clone()));
+            }
+        }
+    }
+    let (cell, f) = worst.ok_or("no dual-rail cell has a pair to compare")?;
+    println!("worst pair: {cell} {}/{}", f.a, f.b);
+    println!("worst_pct = {:.3}", f.pct);
+    Ok(())
+}
+
+fn charge(args: &ChargeArgs) -> Result<(), String> {
+    let text = std::fs::read_to_string(&args.wave).map_err(|e| format!("cannot read {}: {e}", args.wave.display()))?;
+    let samples = lutile::charge::read_wave(&text).map_err(|e| format!("{}: {e}", args.wave.display()))?;
+    let c = lutile::charge::cycles(&samples, args.start * 1e-9, args.period * 1e-9, args.cycles).map_err(|e| format!("{}: {e}", args.wave.display()))?;
+    for (k, q) in c.charges.iter().enumerate() {
+        println!("cycle {k}: {:.4} fC", q * 1e15);
+    }
+    println!("least cycle: {}, greatest cycle: {}", c.least, c.greatest);
+    println!("charge_mean_fc = {:.4}", c.mean * 1e15);
+    println!("charge_min_fc = {:.4}", c.charges[c.least] * 1e15);
+    println!("charge_max_fc = {:.4}", c.charges[c.greatest] * 1e15);
+    println!("spread_pct = {:.4}", c.spread_pct);
+    Ok(())
+}
+
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let result = parse(&args).and_then(|a| match a.command.as_str() {
-        "cell" => cell(&a),
-        "lib" => lib(&a),
-        "char" => characterise(&a),
-        "block" => block(&a),
-        other => Err(format!("unknown command '{other}'")),
-    });
+    let cli = Cli::parse();
+    let result = match &cli.command {
+        Command::Cell(a) => cell(a),
+        Command::Lib(a) => lib(a),
+        Command::Char(a) => characterise(a),
+        Command::Block(a) => block(a),
+        Command::Cellpair(a) => cellpair(a),
+        Command::Charge(a) => charge(a),
+    };
     match result {
         Ok(()) => ExitCode::SUCCESS,
         Err(e) => {
-            eprintln!("error: {e}\n{USAGE}");
+            eprintln!("error: {e}");
             ExitCode::FAILURE
         }
     }

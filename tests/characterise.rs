@@ -240,7 +240,7 @@ fn model_section_is_read() {
 fn unknown_corner_and_bad_job_count_are_refused() {
     let out = root().join("build/tests/char_refused");
     let _ = std::fs::remove_dir_all(&out);
-    for (args, expected) in [(vec!["--corners", "nokit"], "unknown corner 'nokit'"), (vec!["--jobs", "0"], "not a positive count")] {
+    for (args, expected) in [(vec!["--corners", "nokit"], "unknown corner 'nokit'"), (vec!["--jobs", "0"], "invalid value '0' for '--jobs")] {
         let output = std::process::Command::new(env!("CARGO_BIN_EXE_lutile"))
             .arg("char")
             .args(&args)

@@ -1,0 +1,96 @@
+// ============================================================================
+// charge.rs  Per-cycle supply charge of a transient run
+// ============================================================================
+
+/// Samples of time in s and of the current into a supply source's positive terminal in A,
+/// as ngspice's wrdata writes them (one scale column, then the value).
+pub fn read_wave(text: &str) -> Result<Vec<(f64, f64)>, String> {
+    let mut samples: Vec<(f64, f64)> = Vec::new();
+    for (k, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.is_empty() {
+            continue;
+        }
+        let numbers: Option<Vec<f64>> = words.iter().map(|w| w.parse::<f64>().ok().filter(|v| v.is_finite())).collect();
+        let Some(numbers) = numbers.filter(|n| n.len() == 2) else {
+            return Err(format!("line {}: garbled sample '{line}'", k + 1));
+        };
+        if let Some((t, _)) = samples.last() {
+            if numbers[0] < *t {
+                return Err(format!("line {}: time {} runs backwards", k + 1, numbers[0]));
+            }
+        }
+        samples.push((numbers[0], numbers[1]));
+    }
+    if samples.len() < 2 {
+        return Err("the waveform holds fewer than two samples".into());
+    }
+    Ok(samples)
+}
+
+/// Current at time t, interpolated between samples.
+fn at(samples: &[(f64, f64)], t: f64) -> f64 {
+    let k = samples.partition_point(|(x, _)| *x < t);
+    if k == 0 {
+        return samples[0].1;
+    }
+    if k >= samples.len() {
+        return samples[samples.len() - 1].1;
+    }
+    let (t0, i0) = samples[k - 1];
+    let (t1, i1) = samples[k];
+    if t1 == t0 {
+        i1
+    } else {
+        i0 + (i1 - i0) * (t - t0) / (t1 - t0)
+    }
+}
+
+/// Charge delivered by the source between `from` and `to`, in C (the integral of -i).
+pub fn charge(samples: &[(f64, f64)], from: f64, to: f64) -> f64 {
+    let mut points = vec![(from, at(samples, from))];
+    points.extend(samples.iter().copied().filter(|(t, _)| *t > from && *t < to));
+    points.push((to, at(samples, to)));
+    -points.windows(2).map(|w| (w[1].0 - w[0].0) * (w[0].1 + w[1].1) / 2.0).sum::<f64>()
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cycles {
+    /// Charge of each counted cycle in C.
+    pub charges: Vec<f64>,
+    pub mean: f64,
+    /// Index of the least and of the greatest cycle, first one on a tie.
+    pub least: usize,
+    pub greatest: usize,
+    /// (max - min) / mean in percent.
+    pub spread_pct: f64,
+}
+
+/// Charges of `cycles` cycles of length `period`, the first starting at `start`.
+pub fn cycles(samples: &[(f64, f64)], start: f64, period: f64, cycles: usize) -> Result<Cycles, String> {
+    if period <= 0.0 || cycles == 0 {
+        return Err("the period and the number of cycles must be positive".into());
+    }
+    let end = start + period * cycles as f64;
+    let (first, last) = (samples[0].0, samples[samples.len() - 1].0);
+    if start < first || end > last * (1.0 + 1e-9) {
+        return Err(format!("the waveform runs from {first:e} s to {last:e} s, short of the {cycles} cycles from {start:e} s to {end:e} s"));
+    }
+    let charges: Vec<f64> = (0..cycles).map(|k| charge(samples, start + k as f64 * period, start + (k + 1) as f64 * period)).collect();
+    let mean = charges.iter().sum::<f64>() / cycles as f64;
+    if mean <= 0.0 {
+        return Err(format!("the mean charge per cycle is {mean:e} C, where the supply must deliver charge"));
+    }
+    let mut least = 0;
+    let mut greatest = 0;
+    for (k, q) in charges.iter().enumerate() {
+        if *q < charges[least] {
+            least = k;
+        }
+        if *q > charges[greatest] {
+            greatest = k;
+        }
+    }
+    let spread_pct = 100.0 * (charges[greatest] - charges[least]) / mean;
+    Ok(Cycles { charges, mean, least, greatest, spread_pct })
+}

@@ -38,7 +38,7 @@ The project needs the following on the machine.
 Only the last line of `signoff run`, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending` with its reason.
 
-The tool uses the crates `gds21` (GDS), `lef21` (LEF), `serde`, `toml` and `chrono`.
+The tool uses the crates `gds21` (GDS), `lef21` (LEF), `clap`, `serde`, `toml` and `chrono`.
 
 ## Layout of the repository
 
@@ -47,7 +47,7 @@ The tool uses the crates `gds21` (GDS), `lef21` (LEF), `serde`, `toml` and `chro
 | `src/`         | the lutile crate                                              |
 | `cells/`       | one source per cell: circuit and layout recipe                |
 | `lef/`, `verilog/`, `lib/` | committed views, written by `make views`          |
-| `benches/`     | ngspice decks                                                 |
+| `benches/`     | ngspice decks: sizing runs and the charge bench with its generator |
 | `flow/block/`  | OpenROAD and KLayout scripts of the adder block               |
 | `signoff/`     | sign-off configuration, locked limits and the pending list    |
 | `tests/`       | unit tests, test inputs (`cases/`) and fault patches (`faults/`) |
@@ -62,7 +62,12 @@ lutile lib -o DIR            Liberty files of the three corners, without timing
 lutile char -o DIR           Liberty files characterised on the extracted cells, the Verilog
                              views' specify blocks and, with --datasheets DIR, the datasheets
 lutile block CASE -o DIR     structural Verilog of the adder that CASE describes
+lutile cellpair [DIR]        capacitance mismatch of the true/complement net pairs of the
+                             extracted dual-rail cells
+lutile charge WAVE ...       per-cycle supply charge of an ngspice current waveform
 ```
+
+`lutile --help` and `lutile COMMAND --help` give every option.
 
 A bad cell source stops with a message that names the file and the fault, and nothing is
 written for that cell.
