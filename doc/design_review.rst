@@ -175,9 +175,10 @@ The findings and cases are listed in the following table.
        fight the reset. The tolerance to skew on both sides is still to
        be measured (architecture 3.2, 4, 6 and 7).
      - The dff_skew_tolerance row (rzhold bench) at every corner (step 4),
-       a hold check of the routed block with the Liberty's hold arcs (not
-       run yet, since signoff's routed check judges no timing), and the
-       same check on the macro (step 5).
+       the hold report of the routed block (``build/block/timing.rpt``,
+       OpenSTA at tt only, 0.39 ns of slack, gating nothing, since signoff's
+       routed check judges no timing), and the same check on the macro
+       (step 5).
    * - 12
      - Charge rows miss a moving current waveform
      - A carry that arrives one MUX delay later draws the same charge
@@ -377,8 +378,8 @@ every drawn row cell in it, and its item stays pending only for the six cells th
 not drawn yet. This covers row 8. Row 7 is covered in part: the Icarus run of the block
 netlist compares the sums with a behavioural adder three cycles later and fails when
 told one cycle more or less. The flip-flop's width of 61 sites moved the tap spacing of
-specification 1.5 to 62 sites. Row 11 stays open, because no timing run checks the
-block's hold yet.
+specification 1.5 to 62 sites. Row 11 stays open: the block's hold report at tt shows
+0.39 ns of slack, but it covers one corner without wire parasitics and gates nothing.
 
 
 6. Status of the balanced MUX

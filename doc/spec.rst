@@ -560,8 +560,13 @@ lu_tap_1                           1137 (52 tap columns' cells, 1085 in the gaps
 =================================  ================================================
 
 The block passes the DRC (Magic and KLayout) and LVS of signoff's routed check. That
-check does not judge timing, and the block's hold against the earliest return to zero
-is not yet checked by a timing run. The netlist is also simulated in Icarus with the
+check does not judge timing. ``make block`` ends with OpenSTA on the routed block at the
+typical corner, with ``flow/block/add4.sdc`` (250 MHz, inputs 150 ps after the clock
+port) and without wire parasitics, and writes ``build/block/timing.rpt``. In the run above
+the worst hold slack was 0.39 ns, at the stage-boundary registers that take the first
+stage's return to zero, and the worst setup slack of the half-cycle paths from the clock's
+rise to its fall was 0.82 ns. The clock skew between launching and capturing registers
+was 0.15 ns. The slow and fast corners are not analysed, and the report gates nothing. The netlist is also simulated in Icarus with the
 cells' Verilog views and their specify delays, against a behavioural adder over the
 16-cycle sine and the 31-cycle PRBS operands of the charge benches
 (``tests/block.rs``). The bench holds each operand from 150 ps after the clock port's

@@ -98,3 +98,14 @@ foreach master {lu_dcvsmux2_1 lu_rzdff_1 lu_inv_1 lu_tap_1} {
     puts "instances of $master: $count"
 }
 report_design_area
+
+# ----------------------------------------------------------------------------
+# Timing at the typical corner, without wire parasitics
+# ----------------------------------------------------------------------------
+
+read_sdc $root/flow/block/$design.sdc
+report_checks -path_delay min -group_path_count 3 -format end > $out/timing.rpt
+report_checks -path_delay max -group_path_count 3 -format end >> $out/timing.rpt
+report_clock_skew >> $out/timing.rpt
+report_worst_slack -min
+report_worst_slack -max
