@@ -176,7 +176,7 @@ The findings and cases are listed in the following table.
        be measured (architecture 3.2, 4, 6 and 7).
      - The dff_skew_tolerance row (rzhold bench) at every corner (step 4),
        the hold report of the routed block (``build/block/timing.rpt``,
-       OpenSTA at tt only, 0.39 ns of slack, gating nothing, since signoff's
+       OpenSTA at tt only, 0.40 ns of slack, gating nothing, since signoff's
        routed check judges no timing), and the same check on the macro
        (step 5).
    * - 12
@@ -249,9 +249,11 @@ The findings and cases are listed in the following table.
      - Every true/complement net pair of a cell, inner nodes included,
        carries equal total capacitance and couples equally to the other
        pairs and the supplies (architecture 3.1). The redrawn MUX balances
-       D and D_N (specification 4.3). S and S_N are not balanced yet.
-     - mux_charge_spread at every corner and mux_charge_spread_mc, which
-       pass, and cell_pair_mismatch, which fails on S and S_N (step 4).
+       D and D_N and exchanges the tracks of the select straps, so that
+       S_N's shape is the mirror image of S's (specification 4.2 and 4.3).
+     - mux_charge_spread at every corner, mux_charge_spread_mc and
+       cell_pair_mismatch, with the cellpair and charge_mux benches and the
+       precharge_removed fault (step 4).
    * - 17
      - Three delayed carry levels miss the ss high phase
      - With P loaded by two select pins, a step of about 550 ps per level
@@ -379,16 +381,16 @@ not drawn yet. This covers row 8. Row 7 is covered in part: the Icarus run of th
 netlist compares the sums with a behavioural adder three cycles later and fails when
 told one cycle more or less. The flip-flop's width of 61 sites moved the tap spacing of
 specification 1.5 to 62 sites. Row 11 stays open: the block's hold report at tt shows
-0.39 ns of slack, but it covers one corner without wire parasitics and gates nothing.
+0.40 ns of slack, but it covers one corner without wire parasitics and gates nothing.
 
 
 6. Status of the balanced MUX
 =============================
 
-Part of step 4 is built: the charge_mux and cellpair benches, the precharge_removed
-fault and a first redraw of lu_dcvsmux2_1 (specification 4.3 and 4.4). The redraw
-balances D and D_N to 0.25 %, and mux_charge_spread (1.83 % to 1.86 %) and
-mux_charge_spread_mc (2.19 % in the worst of 20 samples) now pass, with the fault
-caught. Row 16 stays open, because S and S_N remain 11.4 % apart and
-cell_pair_mismatch fails, and the charge still follows the select value by about 1 %.
-Row 15 is covered for the MUX by the charge_mux bench, which drives it through MUXes.
+Step 4 brings the charge_mux and cellpair benches, the precharge_removed fault and a
+redrawn lu_dcvsmux2_1, two sites wider (specification 4.2 to 4.4). Its pairs agree
+within 0.25 %, mux_charge_spread reads 0.74 % to 0.76 % at the three corners,
+mux_charge_spread_mc 1.12 % in the worst of 20 samples, and the fault is caught with
+spreads of 18.2 % to 22.2 %. This covers row 16, and row 15 for the MUX, which the
+charge_mux bench drives through MUXes. The flip-flop's charge rows, the margins and the
+rzhold bench of step 4 are still to come.

@@ -103,7 +103,7 @@ The cells drawn so far are listed in the following table. Areas are the figures
 ===============  =====  ==========  =============================================
 cell             sites  area um2    function
 ===============  =====  ==========  =============================================
-lu_dcvsmux2_1    25     27.37       X = S ? A1 : A0 while CLK = 1, X_N its complement
+lu_dcvsmux2_1    27     29.5596     X = S ? A1 : A0 while CLK = 1, X_N its complement
 lu_inv_1         3      3.2844      Y = !A
 lu_rzdff_1       61     66.783      D captured at the CLK fall, Q = CLK & D, Q_N likewise
 lu_tap_1         1      1.0948      nwell and substrate ties
@@ -145,16 +145,20 @@ gates and are drawn at L = 0.15 um. The device sizes and the reasons for them ar
 4.2 Layout
 ----------
 
-The cell is 25 sites (11.5 um) wide. Its left half holds D, C2 and C4, the output
+The cell is 27 sites (12.42 um) wide. Its left half holds D, C2 and C4, the output
 inverter of X_N, the precharge devices of D, C2 and C4, and the feet of A0_N and A1_N.
-The right half is its mirror image about x = 5.75 um, with every true and complement
+The right half is its mirror image about x = 6.21 um, with every true and complement
 name exchanged, and is written by the generator from the left half, so the two halves
 are equal by construction. The keepers sit between the halves.
 
 The select pair cannot be mirrored onto itself: S and S_N each gate one device in each
-half. Both select straps therefore run on met1 from x = 2.34 to 9.16 um, S_N on the
-track at y = 0.51 and S at y = 0.85, the S strap past its own pads as a dummy extension.
-Both reach their gate pads through the same length of li1 and one mcon at each end.
+half. The two select straps run on the met1 tracks at y = 0.51 and 0.85 um and exchange
+them twice. Near the ends S_N runs on the track beside the VGND rail and S above it; in
+the middle S runs beside the rail and S_N above it. At x = 4.0 to 4.72 um and at its
+mirror image S passes under S_N on li1, so the shape of S_N is the mirror image of the
+shape of S, apart from those two crossings. S couples to D as S_N couples to D_N, and
+each strap spends the same length beside the rail. The S strap reaches past its pads to
+x = 2.83 and 9.59 um, the length that makes the two totals equal.
 
 The keepers' gates cross between the halves. D crosses on li1 below the gate pads, at
 y = 0.50 um, and D_N on met1 above them. D_N's contact column runs down on li1 to the
@@ -173,26 +177,24 @@ mirror exchanges. The figures of the drawn cell are given below in fF.
 ==========  =====  =====  ==========
 pair        true   comp.  difference
 ==========  =====  =====  ==========
-S, S_N      1.97   2.21   11.4 %
-D, D_N      2.04   2.03   0.25 %
-A1, A1_N    0.36   0.36   0.18 %
-C2, C1      0.34   0.34   0.10 %
+D, D_N      2.10   2.09   0.25 %
+A1, A1_N    0.33   0.33   0.20 %
+S, S_N      2.39   2.39   0.12 %
+C2, C1      0.33   0.33   under 0.1 %
 C4, C3      0.32   0.32   under 0.1 %
 A0, A0_N    0.29   0.29   under 0.1 %
 X, X_N      0.25   0.25   under 0.1 %
 ==========  =====  =====  ==========
 
-The first drawing had D 10.9 % above D_N, because D's crossing ran on li1 beside the
-VGND rail and D_N's contact column stopped at its met1. Extending that column and raising
-D's crossing brought the pair to 0.25 %. S and S_N are still 11.4 % apart, against the
-1 % of cell_pair_mismatch. S_N couples 0.78 fF to the VGND rail from its track at
-y = 0.51 um, and S couples 0.29 and 0.35 fF to D and D_N from y = 0.85 um, where S_N
-couples 0.12 and 0.10 fF. Two ways were tried on the extracted cell and left out. A
-D_N stub on met1 beside the VPWR rail balanced D and D_N but coupled to C1, C3 and X and
-moved those pairs over 1 %. Extending the S strap on met1 beyond its pads balanced the
-totals to 0.27 %, but the added coupling from S to D and D_N raised the charge spread at
-tt from 1.86 % to 2.15 %. The straps need an exchange of their tracks, which the keeper
-crossing at the centre line leaves no room for in the present drawing.
+The first drawing, 25 sites wide, had D 10.9 % above D_N and S 11.7 % below S_N, and its
+charge spread was 3.0 % to 3.1 % at every corner (one run of the charge_mux bench). D's crossing ran on li1 beside the VGND rail and
+D_N's contact column stopped at its met1. Extending that column and raising D's crossing
+brought D and D_N to 0.25 %. S_N ran beside the VGND rail over its whole length, with
+0.78 fF to it, and S ran next to D and D_N. A D_N stub beside the VPWR rail and a longer
+S strap were tried on the extracted cell first and left out: the stub moved C1, C3 and X
+over 1 %, and the strap's added coupling to D and D_N raised the spread at tt from
+1.86 % to 2.15 %. The exchange of the straps needs li1 room between C2 and the VGND
+contact, which the two added sites give.
 
 4.4 Charge per cycle
 --------------------
@@ -212,21 +214,35 @@ charge per cycle in fC. The mismatch row ran 20 samples at tt.
 ====================================  ======  ======  ======
 figure                                tt      ss      ff
 ====================================  ======  ======  ======
-least charge per cycle                34.53   31.60   37.62
-greatest charge per cycle             35.17   32.18   38.32
-spread (limit 2.0 %)                  1.86    1.83    1.84
-spread of the worst mismatch sample   2.19
+least charge per cycle                35.25   32.33   38.35
+greatest charge per cycle             35.52   32.58   38.63
+spread (limit 2.0 %)                  0.75    0.76    0.74
+spread of the worst mismatch sample   1.12
 (limit 3.0 %, 20 samples)
 ====================================  ======  ======  ======
 
-The charge follows the select value, not the data. At tt the four vectors with S = 0
-drew 34.53 to 34.70 fC and the four with S = 1 drew 34.91 to 35.17 fC, while the
-vector before each cycle moved its charge by 0.01 fC at most. This is the coupling from S
-to D and D_N of section 4.3, and balancing the straps is expected to take the spread
-well below 1 %.
+The mean charge of each vector at tt is given below in fC. The vector before each cycle
+moved its charge by 0.014 fC at most at any corner.
+
+====  =====  =====  =====
+S     A0     A1     fC
+====  =====  =====  =====
+0     0      0      35.34
+0     0      1      35.43
+0     1      0      35.50
+0     1      1      35.41
+1     0      0      35.33
+1     0      1      35.44
+1     1      0      35.52
+1     1      1      35.26
+====  =====  =====  =====
+
+The select value no longer moves the charge. What remains follows the data pairs, as the
+unselected intermediate node couples to the dynamic node that stays high. The first
+drawing drew 34.53 to 35.17 fC at tt, with S = 1 about 1 % above S = 0.
 
 The precharge_removed fault removes PC1, the precharge pfet of C1, from the source. The
-faults check of the same run found spreads of 17.1 % to 20.2 % with it.
+faults check of the same run found spreads of 18.2 % to 22.2 % with it.
 5. lu_rzdff_1
 =============
 
@@ -546,13 +562,14 @@ the gaps are filled with lu_tap_1, because lu_fill_1 is not drawn yet, and met1 
 routed. ``flow/block/stream.py`` streams the DEF to GDS in KLayout with the kit's layer
 map, each cell taking its own GDS.
 
-The figures of one ``make block`` run are given below. The run took 40 s on one core.
+The figures of one ``make block`` run are given below. The run took about 40 s on one
+core.
 
 =================================  ================================================
 figure                             value
 =================================  ================================================
-die                                68.20 um x 68.20 um
-core                               57.96 um x 57.12 um (3311 um2)
+die                                68.57 um x 68.57 um
+core                               58.42 um x 57.12 um (3337 um2)
 lu_dcvsmux2_1                      12
 lu_rzdff_1                         21
 lu_inv_1                           102 (51 clock pairs)
@@ -563,9 +580,9 @@ The block passes the DRC (Magic and KLayout) and LVS of signoff's routed check. 
 check does not judge timing. ``make block`` ends with OpenSTA on the routed block at the
 typical corner, with ``flow/block/add4.sdc`` (250 MHz, inputs 150 ps after the clock
 port) and without wire parasitics, and writes ``build/block/timing.rpt``. In the run above
-the worst hold slack was 0.39 ns, at the stage-boundary registers that take the first
+the worst hold slack was 0.40 ns, at the stage-boundary registers that take the first
 stage's return to zero, and the worst setup slack of the half-cycle paths from the clock's
-rise to its fall was 0.82 ns. The clock skew between launching and capturing registers
+rise to its fall was 0.80 ns. The clock skew between launching and capturing registers
 was 0.15 ns. The slow and fast corners are not analysed, and the report gates nothing. The netlist is also simulated in Icarus with the
 cells' Verilog views and their specify delays, against a behavioural adder over the
 16-cycle sine and the 31-cycle PRBS operands of the charge benches
