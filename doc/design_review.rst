@@ -186,12 +186,14 @@ The findings and cases are listed in the following table.
        current waveform still follows the data. Only the reported spur
        rows would show it.
      - high
-     - Not built yet. A gated figure must hold the largest
-       cycle-to-cycle difference of the supply-current waveform at equal
-       clock phase, relative to its peak, at every corner and in the
-       mismatch samples, beside the charge rows (architecture 9 and 11).
-     - The waveform figure of charge_sine and charge_prbs at every corner
-       and in their mismatch samples (step 6).
+     - The two data inputs of every later carry MUX arrive together,
+       through a delayed clock on that MUX or matched delay cells on A(i)
+       (architecture 6). The waveform difference of the external supply
+       current, at equal clock phase and relative to its peak, is a gated
+       figure (architecture 9 and 11).
+     - charge_sine_wave and charge_prbs_wave (max 5 %) and
+       charge_sine_wave_mc (max 6 % in every sample), with their benches
+       (step 6).
    * - 13
      - Macro bench operands undefined
      - The plan gives each macro bench one input and leaves the second
@@ -199,12 +201,13 @@ The findings and cases are listed in the following table.
        never raises a true carry rail, and one PRBS on both operands holds
        P at 0, so the carry path is never exercised.
      - high
-     - Not built yet. Both benches must set A, B and CI in every cycle,
-       every full adder must see all eight input combinations within the
-       measured period, and the bench must fail otherwise
-       (architecture 9).
-     - An input coverage check in charge_sine and charge_prbs that fails
-       the bench (step 6).
+     - A, B and CI are set in every cycle of both benches, so that every
+       full adder sees all eight input combinations within the measured
+       period, and each bench prints that count for the worst full adder
+       (architecture 9). ``lutile::block::sine`` and ``prbs`` hold these
+       operands, and ``tests/block.rs`` checks them against the tables of
+       the plan.
+     - charge_sine_cover and charge_prbs_cover (min 8, step 6).
    * - 14
      - CLK low time ignores the flip-flop master
      - The master of lu_rzdff_1 evaluates while CLK is low, but the
@@ -278,7 +281,7 @@ The findings and cases are listed in the following table.
        an early nor a late return to zero of the driver reaches the stored
        bit. The rzhold bench must show it (architecture 4).
      - dff_skew_tolerance at every corner (step 4) and the routed block's
-       hold report (step 3).
+       hold report (``build/block/timing.rpt``, at tt only, step 3).
    * - 19
      - CI budget counted a macro of 600 devices
      - 12 MUXes of 24 devices and 21 flip-flops of at least 24 devices
