@@ -174,11 +174,12 @@ The findings and cases are listed in the following table.
        needs no D after its own edge, and a late return to zero cannot
        fight the reset. The tolerance to skew on both sides is still to
        be measured (architecture 3.2, 4, 6 and 7).
-     - The dff_skew_tolerance row (rzhold bench) at every corner (step 4),
-       the hold report of the routed block (``build/block/timing.rpt``,
-       OpenSTA at tt only, 0.40 ns of slack, gating nothing, since signoff's
-       routed check judges no timing), and the same check on the macro
-       (step 5).
+     - The dff_skew_tolerance row at every corner, which the rzhold bench
+       meets with every step of its sweep from 100 ps early to 100 ps late
+       (step 4, specification 5.8), the hold report of the routed block
+       (``build/block/timing.rpt``, OpenSTA at tt only, 0.40 ns of slack,
+       gating nothing, since signoff's routed check judges no timing), and
+       the same check on the macro (step 5).
    * - 12
      - Charge rows miss a moving current waveform
      - A carry that arrives one MUX delay later draws the same charge
@@ -280,8 +281,10 @@ The findings and cases are listed in the following table.
        and closes its input stage before resetting it (row 11), so neither
        an early nor a late return to zero of the driver reaches the stored
        bit. The rzhold bench must show it (architecture 4).
-     - dff_skew_tolerance at every corner (step 4) and the routed block's
-       hold report (``build/block/timing.rpt``, at tt only, step 3).
+     - dff_skew_tolerance at every corner, met by the rzhold bench on
+       both the flip-flop-to-flip-flop path and the MUX between two
+       flip-flops (step 4), and the routed block's hold report
+       (``build/block/timing.rpt``, at tt only, step 3).
    * - 19
      - CI budget counted a macro of 600 devices
      - 12 MUXes of 24 devices and 21 flip-flops of at least 24 devices
@@ -395,5 +398,8 @@ redrawn lu_dcvsmux2_1, two sites wider (specification 4.2 to 4.4). Its pairs agr
 within 0.25 %, mux_charge_spread reads 0.74 % to 0.76 % at the three corners,
 mux_charge_spread_mc 1.12 % in the worst of 20 samples, and the fault is caught with
 spreads of 18.2 % to 22.2 %. This covers row 16, and row 15 for the MUX, which the
-charge_mux bench drives through MUXes. The flip-flop's charge rows, the margins and the
-rzhold bench of step 4 are still to come.
+charge_mux bench drives through MUXes. The charge_dff bench drives lu_rzdff_1 the same
+way, and dff_charge_spread and dff_charge_spread_mc pass. The rzhold bench captures
+every bit on both of its paths with the receiving clock from 100 ps early to 100 ps late
+at every corner, so dff_skew_tolerance passes at the sweep's bound and rows 11 and 18 are
+covered for the cells. The margins of step 4 are still to come.

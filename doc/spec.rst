@@ -200,7 +200,7 @@ contact, which the two added sites give.
 --------------------
 
 The charge_mux bench (``benches/charge/charge_mux.sp``, written by
-``benches/charge/charge_mux.py``) runs the extracted MUX at each corner with 5 fF on
+``benches/decks.py``) runs the extracted MUX at each corner with 5 fF on
 each output. Each input pair comes from a MUX clocked with it that passes one data pair,
 so the rails rise after the clock and return to zero after it falls as in a chain. The
 eight vectors of S, A0 and A1 follow a de Bruijn sequence of 64 cycles at 250 MHz, so
@@ -426,6 +426,58 @@ reaches its track through a stub of li1 where both neighbouring contacts are 0.3
 away, and through met1 from the 1.53 track elsewhere. D sits on the pad of MIM at
 x = 2.53 um, Q on its contact column at x = 12.19 um and CLK on the pads of the clock
 inverter at x = 13.11 and 14.95 um, each on the access grid of section 1.4.
+
+5.7 Charge per cycle
+--------------------
+
+The charge_dff bench (``benches/charge/charge_dff.sp``, written by
+``benches/decks.py``) runs the extracted flip-flop at each corner with 5 fF on Q
+and on Q_N. D and D_N come from a MUX clocked with it that passes one data pair, so they
+rise after the clock and return to zero after it falls as in a chain. D takes the
+sequence 0, 0, 1, 1 four times at 250 MHz, so each of the four transitions of D appears
+four times, after two cycles of lead-in. ``lutile charge`` integrates the current of the
+flip-flop's own VPWR source over each cycle, as for the MUX (section 4.4). The figures of
+one ``signoff run signoff/lutile.toml``, with 20 mismatch samples at tt, are given below
+in fC.
+
+====================================  ======  ======  ======
+figure                                tt      ss      ff
+====================================  ======  ======  ======
+least charge per cycle                134.89  123.31  150.91
+greatest charge per cycle             135.13  123.47  151.26
+spread (limit 2.0 %)                  0.18    0.13    0.23
+spread of the worst mismatch sample   0.78
+(limit 3.0 %, 20 samples)
+====================================  ======  ======  ======
+
+At tt the cycles in which D repeats its value drew 135.13 fC and those in which it
+changes 134.89 fC.
+
+5.8 Skew tolerance
+------------------
+
+The rzhold bench (``benches/rzhold/rzhold.sp``, written by ``benches/decks.py``)
+runs two paths of extracted cells at each corner: lu_rzdff_1 driving lu_rzdff_1 (Q to D)
+and lu_rzdff_1 driving lu_dcvsmux2_1 driving lu_rzdff_1, with 5 fF on each receiving
+output. The receiving flip-flops take their own clock, moved from 100 ps early to 100 ps
+late in steps of 10 ps, and each step carries the bits 0, 1, 1, 0 after a 0, so that D
+makes all four transitions. ``lutile skew`` reads the receivers' Q and Q_N in the high
+phases that carry the bits and prints skew_ps, the largest s for which every step from -s
+to +s captured every bit on both paths.
+
+Every step captured at every corner, so skew_ps is 100 ps at tt, ss and ff, the sweep's
+bound, against the 50 ps of dff_skew_tolerance (one ``signoff run
+signoff/lutile.toml``). The master stores D in SM at any time of its own high phase, and a late
+return to zero of the driver cannot undo it, so the tolerance is set by the overlap of
+D's high pulse with the receiver's high phase. A one-off run of the same deck at tt with
+steps of 300 and 900 ps either way, which is not committed, still captured every bit.
+The test ``receiver_captures_at_the_sweep_bound_in_a_second_simulation`` runs the
+flip-flop pair in a transient of its own at 100 ps either way, where it captures, and
+2.1 ns late, past the driver's return to zero, where it loses the bits.
+
+At the sweep's bound the data rise about 1.8 ns before the receiving edge and return to
+zero from 35 ps after it, both inside the Liberty's setup of 69 ps and hold bound of
+-300 ps at tt (section 6.4).
 
 6. Characterisation
 ===================

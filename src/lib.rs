@@ -16,6 +16,7 @@ pub mod liberty;
 pub mod logic;
 pub mod mag;
 pub mod netlist;
+pub mod skew;
 pub mod source;
 pub mod template;
 pub mod verilog;

@@ -29,6 +29,8 @@ enum Command {
     Cellpair(CellpairArgs),
     /// Per-cycle supply charge of a current waveform written by ngspice
     Charge(ChargeArgs),
+    /// Clock skew that the receiving flip-flops of the rzhold bench tolerate
+    Skew(SkewArgs),
 }
 
 #[derive(Args)]
@@ -101,6 +103,12 @@ struct CellpairArgs {
     /// A netlist to read in place of its cell's file in the folder (the cell is its .subckt)
     #[arg(long)]
     netlist: Vec<PathBuf>,
+}
+
+#[derive(Args)]
+struct SkewArgs {
+    /// Output of the rzhold bench
+    log: PathBuf,
 }
 
 #[derive(Args)]
@@ -309,6 +317,24 @@ fn charge(args: &ChargeArgs) -> Result<(), String> {
     Ok(())
 }
 
+fn skew(args: &SkewArgs) -> Result<(), String> {
+    let text = std::fs::read_to_string(&args.log).map_err(|e| format!("cannot read {}: {e}", args.log.display()))?;
+    let fail = |e: String| format!("{}: {e}", args.log.display());
+    let (vdd, bits) = lutile::skew::header(&text).map_err(fail)?;
+    let steps = lutile::skew::read(&text, &bits, vdd).map_err(fail)?;
+    for s in &steps {
+        println!("skew {} ps: {}", s.skew_ps, if s.captured { "captured" } else { "lost" });
+    }
+    let t = lutile::skew::tolerance(&steps).map_err(fail)?;
+    if t.bounded {
+        println!("the sweep ends before the first loss on one side, so the figure is a lower bound");
+    }
+    println!("skew_early_ps = {}", t.early_ps);
+    println!("skew_late_ps = {}", t.late_ps);
+    println!("skew_ps = {}", t.symmetric_ps);
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
@@ -318,6 +344,7 @@ fn main() -> ExitCode {
         Command::Block(a) => block(a),
         Command::Cellpair(a) => cellpair(a),
         Command::Charge(a) => charge(a),
+        Command::Skew(a) => skew(a),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -47,7 +47,7 @@ The tool uses the crates `gds21` (GDS), `lef21` (LEF), `clap`, `serde`, `toml` a
 | `src/`         | the lutile crate                                              |
 | `cells/`       | one source per cell: circuit and layout recipe                |
 | `lef/`, `verilog/`, `lib/` | committed views, written by `make views`          |
-| `benches/`     | ngspice decks: sizing runs and the charge bench with its generator |
+| `benches/`     | ngspice decks: sizing runs, and the charge and rzhold benches with their generator `decks.py` |
 | `flow/block/`  | OpenROAD and KLayout scripts of the adder block               |
 | `signoff/`     | sign-off configuration, locked limits and the pending list    |
 | `tests/`       | unit tests, test inputs (`cases/`) and fault patches (`faults/`) |
@@ -65,6 +65,7 @@ lutile block CASE -o DIR     structural Verilog of the adder that CASE describes
 lutile cellpair [DIR]        capacitance mismatch of the true/complement net pairs of the
                              extracted dual-rail cells
 lutile charge WAVE ...       per-cycle supply charge of an ngspice current waveform
+lutile skew LOG              clock skew that the rzhold bench's receiving flip-flops tolerate
 ```
 
 `lutile --help` and `lutile COMMAND --help` give every option.
