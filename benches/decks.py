@@ -146,9 +146,7 @@ lines = [
     f"vclkr clkr 0 pulse(0 {{vdd}} {RISE}n {EDGE}n {EDGE}n {HIGH - EDGE}n {PERIOD}n)",
     "",
     "* D of the first flip-flop from a MUX that passes one data pair",
-    "xsrc clk vpwr vgnd vgnd vgnd dd dd_n d d_n vpwr vgnd vpwr vgnd lu_dcvsmux2_1",
-    f"vsrc_d dd 0 {pwl(stream, '{vdd}')}",
-    f"vsrc_d_n dd_n 0 {pwl([1 - b for b in stream], '{vdd}')}",
+] + driver("d", stream) + [
     "xa clk d d_n qa qa_n vpwr vgnd vpwr vgnd lu_rzdff_1",
     "",
     "* path b: flip-flop to flip-flop",

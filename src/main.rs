@@ -210,7 +210,7 @@ fn characterise(args: &CharArgs) -> Result<(), String> {
 
     // Liberty of each corner, then the Verilog views from the typical one
     std::fs::create_dir_all(&args.out).map_err(|e| e.to_string())?;
-    let run = lutile::characterise::describe_run(&options);
+    let run = lutile::characterise::describe_run();
     let none = std::collections::BTreeMap::new();
     for corner in &corners {
         let characterised = lutile::liberty::Characterised { results: results.get(corner.name).unwrap_or(&none), run: run.clone() };

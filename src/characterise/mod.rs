@@ -412,18 +412,18 @@ fn assemble(job: &Job, collected: &Collected, slews: &[f64], loads: &[f64]) -> R
                 let rise = EdgeTables {
                     delay: tables(&format!("d_{rise_key}"), &ns)?,
                     slew: tables(&format!("s_{rise_key}"), &ns)?,
-                    energy: Some(tables(&format!("d_{rise_key}"), &energy(&format!("e_{rise_key}"), true))?),
+                    energy: Some(tables(&format!("e_{rise_key}_pwr"), &energy(&format!("e_{rise_key}"), true))?),
                 };
                 let fall = EdgeTables {
                     delay: tables(&format!("d_{fall_key}"), &ns)?,
                     slew: tables(&format!("s_{fall_key}"), &ns)?,
-                    energy: Some(tables(&format!("d_{fall_key}"), &energy(&format!("e_{fall_key}"), false))?),
+                    energy: Some(tables(&format!("e_{fall_key}_pwr"), &energy(&format!("e_{fall_key}"), false))?),
                 };
                 (Some(rise), Some(fall))
             }
             ArcKind::Clock | ArcKind::Register => {
-                let rise = EdgeTables { delay: tables("d_rise", &ns)?, slew: tables("s_rise", &ns)?, energy: Some(tables("d_rise", &energy("e_rise", true))?) };
-                let fall = EdgeTables { delay: tables("d_fall", &ns)?, slew: tables("s_fall", &ns)?, energy: Some(tables("d_fall", &energy("e_fall", false))?) };
+                let rise = EdgeTables { delay: tables("d_rise", &ns)?, slew: tables("s_rise", &ns)?, energy: Some(tables("e_rise_pwr", &energy("e_rise", true))?) };
+                let fall = EdgeTables { delay: tables("d_fall", &ns)?, slew: tables("s_fall", &ns)?, energy: Some(tables("e_fall_pwr", &energy("e_fall", false))?) };
                 (Some(rise), Some(fall))
             }
             ArcKind::Data => (Some(EdgeTables { delay: tables("d_rise", &ns)?, slew: tables("s_rise", &ns)?, energy: None }), None),
@@ -546,7 +546,7 @@ pub fn extract(config: &Path, cell: &str) -> Result<PathBuf, String> {
 }
 
 /// One line naming the run for the Liberty header: the command, the grid and ngspice.
-pub fn describe_run(options: &Options) -> String {
+pub fn describe_run() -> String {
     let version = Command::new("ngspice")
         .arg("--version")
         .output()
@@ -558,7 +558,6 @@ pub fn describe_run(options: &Options) -> String {
             line[start..].split_whitespace().next().map(|w| w.to_string())
         })
         .unwrap_or_else(|| "ngspice".into());
-    let _ = options;
     format!(
         "make char (lutile char) on the netlists of signoff extract,\n   {version}, models {MODELS}."
     )
