@@ -222,8 +222,11 @@ The findings and cases are listed in the following table.
        (architecture 4). The drawn master resolves 186, 288 and 144 ps
        after the CLK fall at tt, ss and ff on the schematic
        (specification 5.5).
-     - The min_precharge and min_evaluate rows on lu_rzdff_1 at every
-       corner (step 4).
+     - The min_precharge and min_evaluate rows at every corner, from the
+       margins bench (``lutile margins``, specification 8), which judges Q
+       and Q_N of lu_rzdff_1 in every cycle of a run whose every low or
+       high phase is shortened. Both rows pass; lu_rzdff_1 sets
+       min_precharge at every corner.
 
    * - 15
      - Foot nodes charge while an input stays high
@@ -307,7 +310,11 @@ The findings and cases are listed in the following table.
      - The outputs evaluated in the shortened phase are judged in that
        phase, at 90 % of VDD at its end with 5 fF on each output, and the
        following cycles as well (architecture 9).
-     - The min_evaluate and min_precharge rows at every corner (step 4).
+     - The min_evaluate and min_precharge rows at every corner, from the
+       margins bench (specification 8). Its searches fail unless the
+       ramp-long phase of 50 ps fails and the nominal 2 ns passes, and
+       ``tests/margins.rs`` repeats both figures at tt in a transient of
+       its own, correct at the figure and wrong 20 ps under it.
    * - 21
      - Spur rows of the plan disagreed with the locked file
      - The plan named a spur figure with a maximum of -40 dB where the
@@ -403,3 +410,16 @@ way, and dff_charge_spread and dff_charge_spread_mc pass. The rzhold bench captu
 every bit on both of its paths with the receiving clock from 100 ps early to 100 ps late
 at every corner, so dff_skew_tolerance passes at the sweep's bound and rows 11 and 18 are
 covered for the cells. The margins of step 4 are still to come.
+
+
+7. Status of the margins
+========================
+
+Step 4 ends with the margins bench (specification 8). ``lutile margins`` runs the
+extracted lu_dcvsmux2_1 and lu_rzdff_1 at each corner and prints share_droop_pct,
+min_precharge_ps, min_evaluate_ps and longest_evaluate_ns, and ``signoff run`` judges the
+four rows from it. min_evaluate missed its row at ss in the first run, 560 ps against
+500, because the outputs of both cells rose to 90 % of VDD through one pfet finger. Both
+cells now pull up through two fingers (specification 8.3), the MUX two sites wider, and
+every row passes at every corner. This covers rows 14 and 20.
+

@@ -103,7 +103,7 @@ The cells drawn so far are listed in the following table. Areas are the figures
 ===============  =====  ==========  =============================================
 cell             sites  area um2    function
 ===============  =====  ==========  =============================================
-lu_dcvsmux2_1    27     29.5596     X = S ? A1 : A0 while CLK = 1, X_N its complement
+lu_dcvsmux2_1    29     31.749      X = S ? A1 : A0 while CLK = 1, X_N its complement
 lu_inv_1         3      3.2844      Y = !A
 lu_rzdff_1       61     66.783      D captured at the CLK fall, Q = CLK & D, Q_N likewise
 lu_tap_1         1      1.0948      nwell and substrate ties
@@ -127,7 +127,10 @@ drains.
 The MUX follows the precharged DCVS structure with the data pairs next to the clocked
 feet and the select pair next to the dynamic nodes. D_N discharges when S & A1 or
 S_N & A0, and D when S & A1_N or S_N & A0_N. The output inverters drive X from D_N and
-X_N from D, so both outputs are 0 while CLK = 0. Each of the four intermediate nodes
+X_N from D, so both outputs are 0 while CLK = 0. Each output inverter pulls up through
+two pfets of 0.61 um by 0.18 um in parallel (PX and PX2, PXN and PXN2), which raise the
+output to 90 % of VDD within the shortest high phase of min_evaluate at ss (section 8.3).
+Each of the four intermediate nodes
 C1 to C4, and D and D_N, has its own precharge pfet, and D and D_N are held by a
 cross-coupled keeper pair.
 
@@ -145,20 +148,22 @@ gates and are drawn at L = 0.15 um. The device sizes and the reasons for them ar
 4.2 Layout
 ----------
 
-The cell is 27 sites (12.42 um) wide. Its left half holds D, C2 and C4, the output
+The cell is 29 sites (13.34 um) wide. Its left half holds D, C2 and C4, the output
 inverter of X_N, the precharge devices of D, C2 and C4, and the feet of A0_N and A1_N.
-The right half is its mirror image about x = 6.21 um, with every true and complement
+The second finger of X_N's pull-up stands at the cell's edge, with its source contact
+at x = 0.34 um, and its gate joins D's gate by poly between the diffusions at
+y = 1.25 um. The right half is its mirror image about x = 6.67 um, with every true and complement
 name exchanged, and is written by the generator from the left half, so the two halves
 are equal by construction. The keepers sit between the halves.
 
 The select pair cannot be mirrored onto itself: S and S_N each gate one device in each
 half. The two select straps run on the met1 tracks at y = 0.51 and 0.85 um and exchange
 them twice. Near the ends S_N runs on the track beside the VGND rail and S above it; in
-the middle S runs beside the rail and S_N above it. At x = 4.0 to 4.72 um and at its
+the middle S runs beside the rail and S_N above it. At x = 4.46 to 5.18 um and at its
 mirror image S passes under S_N on li1, so the shape of S_N is the mirror image of the
 shape of S, apart from those two crossings. S couples to D as S_N couples to D_N, and
 each strap spends the same length beside the rail. The S strap reaches past its pads to
-x = 2.83 and 9.59 um, the length that makes the two totals equal.
+x = 3.29 and 10.05 um, the length that makes the two totals equal.
 
 The keepers' gates cross between the halves. D crosses on li1 below the gate pads, at
 y = 0.50 um, and D_N on met1 above them. D_N's contact column runs down on li1 to the
@@ -172,24 +177,25 @@ under the keepers.
 The cellpair bench (``lutile cellpair``) reads the netlist that ``signoff extract`` writes
 and sums the capacitors on each net, every capacitor counted in full on each of its nets
 and the supplies taken as ground. The pairs are the nets X and X_N and the nets that the
-mirror exchanges. The figures of the drawn cell are given below in fF.
+mirror exchanges. The figures of the drawn cell, from the final ``signoff run`` of
+section 8, are given below in fF.
 
 ==========  =====  =====  ==========
 pair        true   comp.  difference
 ==========  =====  =====  ==========
-D, D_N      2.10   2.09   0.25 %
+D, D_N      2.22   2.22   0.24 %
 A1, A1_N    0.33   0.33   0.20 %
 S, S_N      2.39   2.39   0.12 %
 C2, C1      0.33   0.33   under 0.1 %
 C4, C3      0.32   0.32   under 0.1 %
 A0, A0_N    0.29   0.29   under 0.1 %
-X, X_N      0.25   0.25   under 0.1 %
+X, X_N      0.29   0.29   under 0.1 %
 ==========  =====  =====  ==========
 
 The first drawing, 25 sites wide, had D 10.9 % above D_N and S 11.7 % below S_N, and its
 charge spread was 3.0 % to 3.1 % at every corner (one run of the charge_mux bench). D's crossing ran on li1 beside the VGND rail and
 D_N's contact column stopped at its met1. Extending that column and raising D's crossing
-brought D and D_N to 0.25 %. S_N ran beside the VGND rail over its whole length, with
+brought D and D_N to 0.25 % (0.24 % with the second pull-up fingers). S_N ran beside the VGND rail over its whole length, with
 0.78 fF to it, and S ran next to D and D_N. A D_N stub beside the VPWR rail and a longer
 S strap were tried on the extracted cell first and left out: the stub moved C1, C3 and X
 over 1 %, and the strap's added coupling to D and D_N raised the spread at tt from
@@ -208,41 +214,43 @@ every vector follows every vector once, after two cycles of lead-in. ``lutile ch
 integrates the current of the MUX's own VPWR source over each cycle, from 0.5 ns before
 a clock rise to 0.5 ns before the next, and prints the spread, (max - min) / mean.
 
-The figures below come from one ``signoff run signoff/lutile.toml`` of the drawn cell,
-charge per cycle in fC. The mismatch row ran 20 samples at tt.
+The figures below come from the final ``signoff run signoff/lutile.toml`` (section 8),
+with the second pull-up fingers, charge per cycle in fC. The mismatch row ran 20 samples
+at tt.
 
 ====================================  ======  ======  ======
 figure                                tt      ss      ff
 ====================================  ======  ======  ======
-least charge per cycle                35.25   32.33   38.35
-greatest charge per cycle             35.52   32.58   38.63
-spread (limit 2.0 %)                  0.75    0.76    0.74
-spread of the worst mismatch sample   1.12
+least charge per cycle                37.48   34.30   41.21
+greatest charge per cycle             37.74   34.55   41.50
+spread (limit 2.0 %)                  0.72    0.72    0.69
+spread of the worst mismatch sample   0.97
 (limit 3.0 %, 20 samples)
 ====================================  ======  ======  ======
 
 The mean charge of each vector at tt is given below in fC. The vector before each cycle
-moved its charge by 0.014 fC at most at any corner.
+moved its charge by 0.015 fC at most at any corner.
 
 ====  =====  =====  =====
 S     A0     A1     fC
 ====  =====  =====  =====
-0     0      0      35.34
-0     0      1      35.43
-0     1      0      35.50
-0     1      1      35.41
-1     0      0      35.33
-1     0      1      35.44
-1     1      0      35.52
-1     1      1      35.26
+0     0      0      37.57
+0     0      1      37.66
+0     1      0      37.73
+0     1      1      37.64
+1     0      0      37.55
+1     0      1      37.67
+1     1      0      37.74
+1     1      1      37.48
 ====  =====  =====  =====
 
 The select value no longer moves the charge. What remains follows the data pairs, as the
 unselected intermediate node couples to the dynamic node that stays high. The first
-drawing drew 34.53 to 35.17 fC at tt, with S = 1 about 1 % above S = 0.
+drawing drew 34.53 to 35.17 fC at tt, with S = 1 about 1 % above S = 0, and the drawing
+with one pull-up finger 35.25 to 35.52 fC, a spread of 0.74 % to 0.76 %.
 
 The precharge_removed fault removes PC1, the precharge pfet of C1, from the source. The
-faults check of the same run found spreads of 18.2 % to 22.2 % with it.
+faults check of the same run found spreads of 16.9 % to 20.9 % with it.
 5. lu_rzdff_1
 =============
 
@@ -256,15 +264,15 @@ falling edge of CLK, and Q or Q_N is 1 in the next high phase. Both outputs are 
 CLK = 0. A cycle in which neither rail rises stores neither, and both outputs stay 0 in
 the next high phase. The pins are given in the following table.
 
-===================  =========  ======================================================
-pin                  direction  function
-===================  =========  ======================================================
-CLK                  input      clock, master inverted inside the cell
-D, D_N               input      dual-rail data, both 0 while CLK = 0
-Q                    output     CLK & IQ, IQ the rail D at the last CLK fall
-Q_N                  output     CLK & IQN, IQN the rail D_N at the last CLK fall
-VPWR, VGND, VPB, VNB supply     as in the kit's cells
-===================  =========  ======================================================
+====================  =========  ======================================================
+pin                   direction  function
+====================  =========  ======================================================
+CLK                   input      clock, master inverted inside the cell
+D, D_N                input      dual-rail data, both 0 while CLK = 0
+Q                     output     CLK & IQ, IQ the rail D at the last CLK fall
+Q_N                   output     CLK & IQN, IQN the rail D_N at the last CLK fall
+VPWR, VGND, VPB, VNB  supply     as in the kit's cells
+====================  =========  ======================================================
 
 The Liberty view holds one ff group with clocked_on "!CLK" and next_state "D", so
 Liberty takes IQN as the complement of IQ and does not describe a cycle without data.
@@ -354,7 +362,7 @@ MGS    nfet   0.55  0.15  foot of MHS, gate CLK
 PPS    pfet   0.61  0.15  precharge of YS, gate CLK
 PKS    pfet   0.61  0.50  holds YS high, gate Q
 MOS    nfet   0.55  0.18  pull-down of Q
-POS    pfet   0.61  0.18  pull-up of Q
+POS    pfet   0.61  0.18  pull-up of Q, with POS2 of the same size
 =====  =====  ====  ====  ==============================================================
 
 Every device whose gate is a rail of a pair (D, SM, VM, YM, M, YS, Q and their
@@ -376,23 +384,23 @@ delivers it, and Q and Q_N carry 5 fF each. The run holds 17 cycles, and its dat
 every transition at least twice. Times are in ps, from the 50 % point of the CLK edge,
 and each is the worst over the run.
 
-==========================================================  ======  ======  ======
-figure                                                      tt      ss      ff
-==========================================================  ======  ======  ======
-CLK rise to Q or Q_N rise                                   191     286     145
-CLK fall to Q or Q_N return to zero                         119     175     91
-CLK fall to M or M_N rise (master evaluation)               186     288     144
-race at the rising edge, M below 50 % after YS below 10 %   61      65      29
-the same with MOM and MOMN at L = 0.15 um                   41      38      12
-race at the falling edge, VM below 50 % after YM below 10 % 94      114     60
-CLK rise to M or M_N return to zero                         162     237     127
-wrong bits in the run, as drawn and with MOM at 0.15 um     0       0       0
-highest level of the low output in a high phase (% VDD)     0.45    0.62    0.43
-charge per cycle from VPWR (fC)                             95.4    87.3    108.6
-spread of the charge per cycle, cycles 3 to 16 (%)          0.08    0.22    0.07
-Q held, CLK high for 1000 ns, lowest level (% VDD)          100     100     100
-M held, CLK low for 1000 ns, lowest level (% VDD)           100     100     100
-==========================================================  ======  ======  ======
+============================================================  ======  ======  ======
+figure                                                        tt      ss      ff
+============================================================  ======  ======  ======
+CLK rise to Q or Q_N rise                                     191     286     145
+CLK fall to Q or Q_N return to zero                           119     175     91
+CLK fall to M or M_N rise (master evaluation)                 186     288     144
+race at the rising edge, M below 50 % after YS below 10 %     61      65      29
+the same with MOM and MOMN at L = 0.15 um                     41      38      12
+race at the falling edge, VM below 50 % after YM below 10 %   94      114     60
+CLK rise to M or M_N return to zero                           162     237     127
+wrong bits in the run, as drawn and with MOM at 0.15 um       0       0       0
+highest level of the low output in a high phase (% VDD)       0.45    0.62    0.43
+charge per cycle from VPWR (fC)                               95.4    87.3    108.6
+spread of the charge per cycle, cycles 3 to 16 (%)            0.08    0.22    0.07
+Q held, CLK high for 1000 ns, lowest level (% VDD)            100     100     100
+M held, CLK low for 1000 ns, lowest level (% VDD)             100     100     100
+============================================================  ======  ======  ======
 
 The race at the rising edge is the time from the slave node YS falling below 10 % of VDD
 to M falling below 50 %. Before that time the slave still needs M, and after it the hold
@@ -407,7 +415,8 @@ The master resolves 288 ps after the CLK fall at ss, which the low phase of sect
 the plan must include. A first drawing with two fingers in the clock inverter and one
 pull-up of M took 517 ps on the extracted netlist at ss, and the four fingers and POM2
 were added for that reason. These are schematic figures, and the extracted cell is
-judged by the benches of step 4.
+judged by the benches of step 4. The run predates POS2 and POS2N (section 8.3) and was not
+repeated with them.
 
 5.6 Layout
 ----------
@@ -427,6 +436,10 @@ away, and through met1 from the 1.53 track elsewhere. D sits on the pad of MIM a
 x = 2.53 um, Q on its contact column at x = 12.19 um and CLK on the pads of the clock
 inverter at x = 13.11 and 14.95 um, each on the access grid of section 1.4.
 
+POS2, the second finger of Q's pull-up, stands at the start of the clock inverter's
+pfet strip, between Q's contact column at x = 12.19 um and the inverter's VPWR contact at
+12.77 um, and its gate joins YS's gate by poly between the diffusions at y = 1.25 um.
+
 5.7 Charge per cycle
 --------------------
 
@@ -438,20 +451,20 @@ sequence 0, 0, 1, 1 four times at 250 MHz, so each of the four transitions of D 
 four times, after two cycles of lead-in. ``lutile charge`` integrates the current of the
 flip-flop's own VPWR source over each cycle, as for the MUX (section 4.4). The figures of
 one ``signoff run signoff/lutile.toml``, with 20 mismatch samples at tt, are given below
-in fC.
+in fC, from the final run of section 8.
 
 ====================================  ======  ======  ======
 figure                                tt      ss      ff
 ====================================  ======  ======  ======
-least charge per cycle                134.89  123.31  150.91
-greatest charge per cycle             135.13  123.47  151.26
-spread (limit 2.0 %)                  0.18    0.13    0.23
-spread of the worst mismatch sample   0.78
+least charge per cycle                136.30  124.51  152.57
+greatest charge per cycle             136.58  124.71  152.95
+spread (limit 2.0 %)                  0.20    0.16    0.25
+spread of the worst mismatch sample   0.63
 (limit 3.0 %, 20 samples)
 ====================================  ======  ======  ======
 
-At tt the cycles in which D repeats its value drew 135.13 fC and those in which it
-changes 134.89 fC.
+At tt the cycles in which D repeats its value drew 136.58 fC and those in which it
+changes 136.31 fC. With one pull-up finger the flip-flop drew 134.89 to 135.13 fC at tt.
 
 5.8 Skew tolerance
 ------------------
@@ -466,8 +479,8 @@ phases that carry the bits and prints skew_ps, the largest s for which every ste
 to +s captured every bit on both paths.
 
 Every step captured at every corner, so skew_ps is 100 ps at tt, ss and ff, the sweep's
-bound, against the 50 ps of dff_skew_tolerance (one ``signoff run
-signoff/lutile.toml``). The master stores D in SM at any time of its own high phase, and a late
+bound, against the 50 ps of dff_skew_tolerance (the final ``signoff run
+signoff/lutile.toml`` of section 8, and the run before the second pull-up fingers). The master stores D in SM at any time of its own high phase, and a late
 return to zero of the driver cannot undo it, so the tolerance is set by the overlap of
 D's high pulse with the receiver's high phase. A one-off run of the same deck at tt with
 steps of 300 and 900 ps either way, which is not committed, still captured every bit.
@@ -476,7 +489,7 @@ flip-flop pair in a transient of its own at 100 ps either way, where it captures
 2.1 ns late, past the driver's return to zero, where it loses the bits.
 
 At the sweep's bound the data rise about 1.8 ns before the receiving edge and return to
-zero from 35 ps after it, both inside the Liberty's setup of 69 ps and hold bound of
+zero from 50 ps after it, both inside the Liberty's setup of 69 ps and hold bound of
 -300 ps at tt (section 6.4).
 
 6. Characterisation
@@ -614,14 +627,14 @@ the gaps are filled with lu_tap_1, because lu_fill_1 is not drawn yet, and met1 
 routed. ``flow/block/stream.py`` streams the DEF to GDS in KLayout with the kit's layer
 map, each cell taking its own GDS.
 
-The figures of one ``make block`` run are given below. The run took about 40 s on one
-core.
+The figures of the ``make block`` run of the final tree (section 8) are given below.
+The run took about 33 s on one core.
 
 =================================  ================================================
 figure                             value
 =================================  ================================================
-die                                68.57 um x 68.57 um
-core                               58.42 um x 57.12 um (3337 um2)
+die                                68.94 um x 68.94 um
+core                               58.88 um x 57.12 um (3363 um2)
 lu_dcvsmux2_1                      12
 lu_rzdff_1                         21
 lu_inv_1                           102 (51 clock pairs)
@@ -632,12 +645,166 @@ The block passes the DRC (Magic and KLayout) and LVS of signoff's routed check. 
 check does not judge timing. ``make block`` ends with OpenSTA on the routed block at the
 typical corner, with ``flow/block/add4.sdc`` (250 MHz, inputs 150 ps after the clock
 port) and without wire parasitics, and writes ``build/block/timing.rpt``. In the run above
-the worst hold slack was 0.40 ns, at the stage-boundary registers that take the first
+the worst hold slack was 0.41 ns, at the stage-boundary registers that take the first
 stage's return to zero, and the worst setup slack of the half-cycle paths from the clock's
-rise to its fall was 0.80 ns. The clock skew between launching and capturing registers
+rise to its fall was 0.99 ns. The clock skew between launching and capturing registers
 was 0.15 ns. The slow and fast corners are not analysed, and the report gates nothing. The netlist is also simulated in Icarus with the
 cells' Verilog views and their specify delays, against a behavioural adder over the
 16-cycle sine and the 31-cycle PRBS operands of the charge benches
 (``tests/block.rs``). The bench holds each operand from 150 ps after the clock port's
 rise to 1 ns after its fall, because the input registers see the clock five inverter
 pairs later.
+
+
+8. Dynamic margins
+==================
+
+8.1 Bench
+---------
+
+``lutile margins`` (``src/margins.rs``) measures the margins of the dynamic cells at one
+corner, and ``signoff run`` judges share_droop, min_precharge, min_evaluate and
+longest_evaluate from it as the bench ``margins`` of ``signoff/lutile.toml``. signoff gives
+the command its header of models and the flip-flop's extracted netlist; the MUX's netlist
+is the one that ``signoff extract`` wrote for ``make char``. The cells measured are those
+whose source lists held nodes (``held`` under ``[circuit]``): D and D_N of the MUX, each
+held high in a high phase whose output from the other one is 1, and SM, YM and YS of the
+flip-flop with their complements, held high through a cycle, a low phase and a high
+phase respectively when the data or Q is 0.
+
+Each cell runs alone, one ngspice process at a time on one thread, with 5 fF on each
+output. The clock and the inputs are straight ramps of 50 ps, and times are those of
+their 50 % points. A cycle starts with the clock's rise. The rail of each input pair that
+carries the cycle's value rises with the clock and falls with it, unless the order below
+says otherwise. Two lead-in cycles repeat the end of the sequence, and a flip-flop run
+ends with one more cycle that shows its last bit on Q.
+
+The outputs of every cycle after the lead-in are judged. The output that is 1 must stand
+above 90 % of VDD at the end of the high phase and the other below 10 % of VDD through
+the whole high phase, and both must be below 10 % at the end of the low phase.
+
+- share_droop_pct comes from one run at the nominal phases of 2 ns. The MUX takes its
+  eight vectors in counting order in each of eight orders: each pair with the clock and
+  the other two 60 % of the high phase later, each pair that late and the other two with
+  the clock, every rail in the middle of the low phase before, and every rail after the
+  other rail of its pair has risen and fallen in the low phase before. The flip-flop
+  takes D = 0, 0, 1, 1 with the clock, late, early and after the pulse. The droop is VDD
+  less the lowest level of a held node in a window where it must stay high, in percent
+  of VDD, whatever its cause: charge shared with an inner node, or coupling from a rail
+  that falls beside it. The outputs of this run are judged too, and were right in every
+  cycle at every corner.
+- min_precharge_ps and min_evaluate_ps shorten every low phase, or every high phase, of
+  a run to the value tried, while the other phase stays at 2 ns. The MUX runs through a
+  de Bruijn sequence of its eight vectors (64 cycles, every vector after every vector),
+  the flip-flop through D = 0, 0, 0, 1, 0, 1, 1, 1 (every word of three bits). A value
+  passes when every judged output is right. The search bisects from 50 ps, one ramp, to
+  2000 ps in 8 steps of 7.6 ps. It fails unless 2000 ps passes and 50 ps fails, and it
+  gives the shortest value that passed.
+- longest_evaluate_ns makes every high phase of a run as long as the value tried, over
+  each vector of the MUX once and D = 1, 0, 1 for the flip-flop. The upper bound of
+  100 us is judged first. Where it passes, the figure is that bound and no search runs;
+  otherwise the search bisects the logarithm of the phase from 2 ns to 100 us in 8 steps.
+
+The bench prints each cell's figure with the node and the order of the worst droop and
+every value that each search tried, and then the worst over the cells with the cell
+that set it. The tests in ``tests/margins.rs`` check the bisection against functions with
+known thresholds, the choice of the worst cell in either order, the output and droop
+judgements just inside and just past each limit, the held nodes of a source, and
+unreadable runs. Four of them check the figures in simulations written by the test alone.
+At tt the flip-flop at 232.8 ps of low phase and the MUX at 278.5 ps of high phase are
+right in every cycle, and 20 ps shorter each is wrong. The MUX's worst droop at tt,
+5.81 % on D_N, comes out at 5.32 % in a transient of the same three cycles after a
+shorter lead-in (within the test's 10 %). At ff the operating point of the MUX with CLK
+held high keeps the held node at VDD on either side, which is the limit of a high phase
+that never ends (section 8.2).
+
+8.2 Figures
+-----------
+
+The figures below come from the final ``signoff run signoff/lutile.toml`` of this step,
+on the drawn cells with two pull-up fingers (section 8.3). The row's figure is the worse
+of the two cells, the greater for the first three figures.
+
+====================  ======  ==============  ==============  =============  =========
+figure                corner  lu_dcvsmux2_1   lu_rzdff_1      set by         limit
+====================  ======  ==============  ==============  =============  =========
+share_droop_pct       tt      5.81 (D_N)      4.96 (SM)       lu_dcvsmux2_1  max 15
+share_droop_pct       ss      5.98 (D_N)      5.74 (SM)       lu_dcvsmux2_1  max 15
+share_droop_pct       ff      5.73 (D_N)      4.67 (SM)       lu_dcvsmux2_1  max 15
+min_precharge_ps      tt      202.3           232.8           lu_rzdff_1     max 500
+min_precharge_ps      ss      286.1           362.3           lu_rzdff_1     max 500
+min_precharge_ps      ff      156.6           179.5           lu_rzdff_1     max 500
+min_evaluate_ps       tt      278.5           263.3           lu_dcvsmux2_1  max 500
+min_evaluate_ps       ss      430.9           392.8           lu_dcvsmux2_1  max 500
+min_evaluate_ps       ff      217.6           202.3           lu_dcvsmux2_1  max 500
+longest_evaluate_ns   tt      100000          100000          both, bound
+longest_evaluate_ns   ss      100000          100000          both, bound
+longest_evaluate_ns   ff      100000          100000          both, bound    min 1000
+====================  ======  ==============  ==============  =============  =========
+
+The MUX's worst droop falls on D_N while A1 arrives with the clock and S and A0 later
+(S late and the rest with the clock at ff), and the flip-flop's on SM after D_N has
+pulsed in the low phase before. No held node of either cell fell by more than 6 % of VDD
+in any order.
+
+longest_evaluate is a bound. No cell evaluated falsely in a high phase of 100 us at any
+corner, so no search ran and each figure is the upper bound. Every node of the two cells
+that must stay high through a high phase is held by a pfet that is fully on, the MUX's
+cross-coupled keepers and the flip-flop's PHM, PKM and PKS, so leakage does not bring it
+down however long the phase. The row asks for 1000 ns at ff. The search's bounds do not
+bracket an answer here, and the bench reports the bound rather than failing; every other
+search fails when its bounds do not bracket.
+
+min_precharge is set by the flip-flop's master, which evaluates while CLK is low: at ss
+its low phase must last 362 ps, longer than the MUX's 286 ps, which is the time its
+outputs take to return to zero. min_evaluate is set by the MUX, whose inputs rise with
+the clock and whose output must reach 90 % of VDD through its pull-up.
+
+8.3 Output pull-ups
+-------------------
+
+The first run of the bench, on the drawn cells with one pull-up finger in each output
+inverter (0.61 um by 0.18 um), missed min_evaluate at ss: 530 ps for the MUX and 560 ps
+for the flip-flop against 500 ps. Those runs of ``lutile margins`` at ss and ff stepped
+ngspice at up to 40 ps, before the step was held to 10 ps, and at tt the figures were
+354.7 ps and 385.2 ps. In the MUX's run at ss at 530 ps, D_N crossed 50 % of VDD 180 ps
+after the clock and X 377 ps after it, and X reached 90 % of VDD at 516 ps: the pull-up,
+not the tree, took most of the phase. The flip-flop's Q rose as slowly behind YS.
+
+Three changes were tried on the extracted netlists before any drawing, each by editing the
+device lines and running ``lutile margins`` at ss:
+
+==============================================  =============  ==========  =================
+min_evaluate_ps at ss                           lu_dcvsmux2_1  lu_rzdff_1  min_precharge_ps
+                                                                           (worse cell)
+==============================================  =============  ==========  =================
+as drawn first, steps of up to 40 ps            529.9          560.4       362.3
+pull-down nfet L = 0.28 um (skewed high)        545.1          575.6       369.9
+pull-down nfet L = 0.35 um                      552.7          590.8       400.4
+pull-up pfet W doubled to 1.22 um               423.2          377.5       354.7
+==============================================  =============  ==========  =================
+
+A longer pull-down nfet raised the inverter's threshold but loaded the dynamic node and
+the output more, and made both cells slower. The pair rule of section 4.1 keeps the
+pull-up at L = 0.18 um, and the pfet row holds at most 0.615 um per finger (section 1.2),
+so the pull-up takes a second finger. The flip-flop's fits beside the clock inverter,
+between Q's contact column and the inverter's VPWR contact, and its width stays 61
+sites. The MUX's stands at the cell's edge, and the cell grows from 27 to 29 sites,
+from 29.56 to 31.75 um2 (7.4 %).
+
+The trade, from the final signoff run against the one before it:
+
+- min_evaluate at ss fell from 530 and 560 ps to 430.9 and 392.8 ps, and the CLK-to-output
+  rise at 40 ps and 2 fF fell from 198 to 182 ps for the MUX and from 197 to 161 ps for
+  the flip-flop at tt (datasheets).
+- The return to zero is slower, because the outputs carry two drains: the CLK-to-output
+  fall rose from 120 to 131 ps for the MUX and from 135 to 150 ps for the flip-flop at tt,
+  and the MUX's min_precharge at tt from 179.5 to 202.3 ps. The flip-flop still sets
+  min_precharge.
+- The charge per cycle at tt rose from 35.25 to 35.52 fC to 37.48 to 37.74 fC for the MUX
+  and from about 135.0 to about 136.4 fC for the flip-flop. mux_charge_spread reads
+  0.69 % to 0.72 % (0.74 % to 0.76 % before), and its worst mismatch sample 0.97 %
+  (1.12 %). dff_charge_spread reads 0.16 % to 0.25 %, and its worst sample 0.63 %.
+- cell_pair_mismatch reads 0.24 % on D and D_N (0.25 % before). The block's die grew from
+  68.57 um to 68.94 um square with the wider MUX, and the rzhold bench still captured
+  every bit at 100 ps of skew either way.

@@ -14,6 +14,7 @@ pub mod geom;
 pub mod lef;
 pub mod liberty;
 pub mod logic;
+pub mod margins;
 pub mod mag;
 pub mod netlist;
 pub mod skew;

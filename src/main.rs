@@ -31,6 +31,9 @@ enum Command {
     Charge(ChargeArgs),
     /// Clock skew that the receiving flip-flops of the rzhold bench tolerate
     Skew(SkewArgs),
+    /// Dynamic margins of the extracted cells at one corner: charge-sharing droop, the
+    /// shortest clock phases and the longest high phase
+    Margins(MarginsArgs),
 }
 
 #[derive(Args)]
@@ -92,8 +95,9 @@ struct BlockArgs {
     cells: PathBuf,
 }
 
+/// The extracted netlists of the cells and their sources.
 #[derive(Args)]
-struct CellpairArgs {
+struct NetlistArgs {
     /// Folder of the netlists that signoff extract wrote
     #[arg(default_value = "build/extracted")]
     netlists: PathBuf,
@@ -103,6 +107,31 @@ struct CellpairArgs {
     /// A netlist to read in place of its cell's file in the folder (the cell is its .subckt)
     #[arg(long)]
     netlist: Vec<PathBuf>,
+}
+
+#[derive(Args)]
+struct CellpairArgs {
+    #[command(flatten)]
+    cells: NetlistArgs,
+}
+
+#[derive(Args)]
+struct MarginsArgs {
+    #[command(flatten)]
+    cells: NetlistArgs,
+    /// Corner, by process or full name
+    #[arg(long)]
+    corner: String,
+    /// Models, temperature and parameters to include (signoff's header); without it, the
+    /// kit's models of the corner
+    #[arg(long)]
+    header: Option<PathBuf>,
+    /// Folder of the runs
+    #[arg(long, default_value = "build/margins")]
+    dir: PathBuf,
+    /// Search the longest high phase too
+    #[arg(long)]
+    longest: bool,
 }
 
 #[derive(Args)]
@@ -261,10 +290,10 @@ fn block(args: &BlockArgs) -> Result<(), String> {
     Ok(())
 }
 
-fn cellpair(args: &CellpairArgs) -> Result<(), String> {
-    let netlists = &args.netlists;
+/// Netlists given on the command line, by the cell that each one's .subckt names.
+fn given_netlists(paths: &[PathBuf]) -> Result<std::collections::BTreeMap<String, PathBuf>, String> {
     let mut given = std::collections::BTreeMap::new();
-    for path in &args.netlist {
+    for path in paths {
         let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
         let cell = text
             .lines()
@@ -275,6 +304,13 @@ fn cellpair(args: &CellpairArgs) -> Result<(), String> {
             .ok_or_else(|| format!("{} holds no .subckt", path.display()))?;
         given.insert(cell, path.clone());
     }
+    Ok(given)
+}
+
+fn cellpair(args: &CellpairArgs) -> Result<(), String> {
+    let args = &args.cells;
+    let netlists = &args.netlists;
+    let given = given_netlists(&args.netlist)?;
     let mut worst: Option<(String, lutile::cellpair::PairFigure)> = None;
     for file in sources(&args.cells)? {
         let source = CellSource::read(&file).map_err(|e| e.to_string())?;
@@ -335,6 +371,96 @@ fn skew(args: &SkewArgs) -> Result<(), String> {
     Ok(())
 }
 
+fn margins(args: &MarginsArgs) -> Result<(), String> {
+    use lutile::margins::{cell_margins, trials_text, worst, CellFigure, Dut, Longest, Setup};
+    let corner = lutile::liberty::corner(&args.corner).ok_or(format!("unknown corner '{}' (known: tt, ss, ff)", args.corner))?;
+    let header = match &args.header {
+        Some(path) => {
+            let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+            lutile::margins::check_header(&text, corner).map_err(|e| format!("{}: {e}", path.display()))?;
+            format!(".include {}\n", std::fs::canonicalize(path).map_err(|e| e.to_string())?.display())
+        }
+        None => {
+            let models = lutile::characterise::model_lines(&lutile::characterise::kit_models(), corner.process)?;
+            format!("{models}.temp {}\n", corner.temp)
+        }
+    };
+    let given = given_netlists(&args.cells.netlist)?;
+    let mut dynamic = Vec::new();
+    for file in sources(&args.cells.cells)? {
+        let source = CellSource::read(&file).map_err(|e| e.to_string())?;
+        if !source.circuit.held.is_empty() {
+            dynamic.push(source);
+        }
+    }
+    let sources = dynamic;
+    if sources.is_empty() {
+        return Err(format!("no cell in {} names a held node", args.cells.cells.display()));
+    }
+    let mut netlists = std::collections::BTreeMap::new();
+    for source in &sources {
+        let name = &source.cell.name;
+        let path = given.get(name).cloned().unwrap_or_else(|| args.cells.netlists.join(format!("{name}.spice")));
+        if !path.exists() {
+            return Err(format!("{name}: no extracted netlist at {}", path.display()));
+        }
+        netlists.insert(name.clone(), std::fs::canonicalize(&path).map_err(|e| e.to_string())?);
+    }
+    let setup = Setup { header, netlists, vdd: corner.vdd, corner: corner.name.to_string() };
+    let dir = args.dir.join(corner.name);
+    let (mut droops, mut precharges, mut evaluates, mut longests) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
+    for source in &sources {
+        let dut = Dut::new(source)?;
+        let name = dut.name().to_string();
+        let m = cell_margins(&setup, &dut, &dir, args.longest)?;
+        println!("{name} share_droop: {:.2} % of VDD on {} in cycle {} ({})", m.droop.pct, m.droop.net, m.droop.cycle, m.droop_order);
+        if m.droop_wrong.is_empty() {
+            println!("{name} outputs in the droop run: correct in every judged cycle");
+        }
+        for line in &m.droop_wrong {
+            println!("{name} wrong output in the droop run: {line}");
+        }
+        droops.push(CellFigure { cell: name.clone(), value: m.droop.pct, detail: m.droop.net.clone() });
+        for (what, found, list) in [("min_precharge", &m.min_precharge, &mut precharges), ("min_evaluate", &m.min_evaluate, &mut evaluates)] {
+            println!("{name} {what}: {:.1} ps, last bracket {:.1} ps; {}", found.value * 1000.0, found.step * 1000.0, trials_text(found, 1000.0, "ps"));
+            list.push(CellFigure { cell: name.clone(), value: found.value * 1000.0, detail: String::new() });
+        }
+        match &m.longest {
+            Some(Longest::Found(found)) => {
+                println!("{name} longest_evaluate: {:.0} ns, last bracket {:.0} ns; {}", found.value, found.step, trials_text(found, 1.0, "ns"));
+                longests.push(CellFigure { cell: name.clone(), value: found.value, detail: String::new() });
+            }
+            Some(Longest::AtBound(bound)) => {
+                println!("{name} longest_evaluate: no false evaluation in a high phase of {bound:.0} ns, the search's upper bound; the figure is that bound");
+                longests.push(CellFigure { cell: name.clone(), value: *bound, detail: String::new() });
+            }
+            None => {}
+        }
+    }
+    // every cell at the worst value, where cells are equal
+    let setters = |all: &[CellFigure], w: &CellFigure| {
+        let cells: Vec<&str> = all.iter().filter(|f| f.value == w.value).map(|f| f.cell.as_str()).collect();
+        if cells.len() > 1 { format!("{} (equal)", cells.join(" and ")) } else { w.cell.clone() }
+    };
+    let d = worst(&droops, true)?;
+    println!("share_droop set by {} on {}", setters(&droops, d), d.detail);
+    let p = worst(&precharges, true)?;
+    println!("min_precharge set by {}", setters(&precharges, p));
+    let e = worst(&evaluates, true)?;
+    println!("min_evaluate set by {}", setters(&evaluates, e));
+    let l = if args.longest { Some(worst(&longests, false)?) } else { None };
+    if let Some(l) = l {
+        println!("longest_evaluate set by {}", setters(&longests, l));
+    }
+    println!("share_droop_pct = {:.2}", d.value);
+    println!("min_precharge_ps = {:.1}", p.value);
+    println!("min_evaluate_ps = {:.1}", e.value);
+    if let Some(l) = l {
+        println!("longest_evaluate_ns = {:.0}", l.value);
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
@@ -345,6 +471,7 @@ fn main() -> ExitCode {
         Command::Cellpair(a) => cellpair(a),
         Command::Charge(a) => charge(a),
         Command::Skew(a) => skew(a),
+        Command::Margins(a) => margins(a),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -51,6 +51,29 @@ pub struct Circuit {
     pub nets: Vec<String>,
     #[serde(default)]
     pub devices: Vec<Device>,
+    /// Dynamic nodes that must stay high in some phases, for the margins bench.
+    #[serde(default)]
+    pub held: Vec<Held>,
+}
+
+/// A dynamic node that must stay high in `phase` of every cycle in which `high_while` holds.
+/// The expression names the cycle's input rails and the outputs' values in its high phase.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Held {
+    pub net: String,
+    pub high_while: String,
+    pub phase: Phase,
+}
+
+/// Part of a cycle, which starts with the clock's rise: its high phase, the low phase that
+/// follows it, or both.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Phase {
+    High,
+    Low,
+    Cycle,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
@@ -423,6 +446,19 @@ impl CellSource {
             for port in self.ports() {
                 if STATES.contains(&port.as_str()) || port == CLOCK_WAS {
                     return Err(format!("pin '{port}' has a name that the register's Verilog model uses"));
+                }
+            }
+        }
+
+        // nodes held high, for the margins bench
+        for held in &self.circuit.held {
+            if !self.circuit.nets.contains(&held.net) {
+                return Err(format!("held net '{}' is not an inner net of the circuit", held.net));
+            }
+            crate::logic::Expr::parse(&held.high_while).map_err(|e| format!("held net '{}': {e}", held.net))?;
+            for word in expression_names(&held.high_while) {
+                if !cell.inputs.contains(&word) && !cell.outputs.contains(&word) {
+                    return Err(format!("held net '{}' names '{word}', which is neither an input nor an output", held.net));
                 }
             }
         }

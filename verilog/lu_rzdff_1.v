@@ -47,8 +47,8 @@ module lu_rzdff_1 (
     assign Q_N = CLK & IQN;
 
     specify
-        (CLK => Q) = (0.197, 0.135);
-        (CLK => Q_N) = (0.197, 0.135);
+        (CLK => Q) = (0.161, 0.150);
+        (CLK => Q_N) = (0.161, 0.150);
         $setup(posedge D, negedge CLK, 0.069);
         $hold(negedge CLK, negedge D, -0.300);
         $setup(posedge D_N, negedge CLK, 0.069);

@@ -24,7 +24,7 @@ faulty = []
 for line in clean.splitlines(True):
     if line.lstrip().startswith('{ name = "PC1",'):
         continue
-    if '"PC2@3.415"' in line:
+    if '"PC2@3.875"' in line:
         line = line.replace("mirror = true", "mirror = false")
     faulty.append(line)
 faulty = "".join(faulty).replace('["PC2", "PC1"], ', "")

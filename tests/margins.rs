@@ -1,0 +1,527 @@
+// ============================================================================
+// margins.rs  The margins bench: bisection, worst over cells, judgements of a run
+// ============================================================================
+
+use lutile::margins::{self, bisect, longest_search, worst, worst_droop, CellFigure, Cycle, Dut, Longest, Passes, Schedule, Wave};
+use lutile::source::CellSource;
+use std::path::PathBuf;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn source(cell: &str) -> CellSource {
+    CellSource::read(&root().join("cells").join(format!("{cell}.toml"))).unwrap_or_else(|e| panic!("{e}"))
+}
+
+// ----------------------------------------------------------------------------
+// Bisection
+// ----------------------------------------------------------------------------
+
+#[test]
+fn bisection_finds_a_known_threshold_within_one_step() {
+    for threshold in [0.437, 0.051, 1.999, 1.0] {
+        let mut judge = |t: f64| Ok(t >= threshold);
+        let f = bisect(0.05, 2.0, 8, Passes::Above, &mut judge).unwrap();
+        assert!((f.step - 1.95 / 256.0).abs() < 1e-12, "{f:?}");
+        assert!(f.value >= threshold && f.value - threshold <= f.step, "{threshold}: {f:?}");
+        assert_eq!(f.trials.len(), 10);
+    }
+    // a longest phase: values below the threshold pass
+    let mut judge = |t: f64| Ok(t <= 3.3);
+    let f = bisect(2.0, 5.0, 6, Passes::Below, &mut judge).unwrap();
+    assert!(f.value <= 3.3 && 3.3 - f.value <= f.step, "{f:?}");
+}
+
+#[test]
+fn threshold_just_outside_the_bounds_fails() {
+    // every value fails: the upper end does not pass
+    let mut judge = |t: f64| Ok(t >= 2.001);
+    let e = bisect(0.05, 2.0, 8, Passes::Above, &mut judge).unwrap_err();
+    assert!(e.contains("do not bracket") && e.contains("2 fails"), "{e}");
+    // every value passes: the lower end passes too
+    let mut judge = |t: f64| Ok(t >= 0.049);
+    let e = bisect(0.05, 2.0, 8, Passes::Above, &mut judge).unwrap_err();
+    assert!(e.contains("0.05 passes"), "{e}");
+    // the same for a longest phase
+    let mut judge = |t: f64| Ok(t <= 1.999);
+    assert!(bisect(2.0, 5.0, 6, Passes::Below, &mut judge).is_err());
+    let mut judge = |t: f64| Ok(t <= 5.001);
+    assert!(bisect(2.0, 5.0, 6, Passes::Below, &mut judge).is_err());
+    // bounds out of order or not numbers
+    let mut judge = |_: f64| Ok(true);
+    assert!(bisect(2.0, 0.05, 8, Passes::Above, &mut judge).is_err());
+    assert!(bisect(f64::NAN, 2.0, 8, Passes::Above, &mut judge).is_err());
+}
+
+#[test]
+fn unreadable_answer_fails_the_search() {
+    let mut judge = |t: f64| if t < 1.0 { Err("garbled waveform".to_string()) } else { Ok(t >= 0.5) };
+    let e = bisect(0.05, 2.0, 8, Passes::Above, &mut judge).unwrap_err();
+    assert!(e.contains("garbled"), "{e}");
+    // the answer read from a waveform that cannot be read
+    assert!(Wave::read("0 1.8 0\n1e-9 1.8 oops\n", &["x".into(), "x_n".into()]).is_err());
+    assert!(Wave::read("0 1.8 0\n1e-9 1.8\n", &["x".into(), "x_n".into()]).is_err());
+    assert!(Wave::read("", &["x".into()]).is_err());
+    assert!(Wave::read("1e-9 0\n0 0\n", &["x".into()]).is_err());
+}
+
+#[test]
+fn longest_search_takes_the_bound_or_bisects() {
+    // a threshold inside the bounds: within one step of the logarithm
+    let mut judge = |t: f64| Ok(t <= 3000.0);
+    let Longest::Found(f) = longest_search(2.0, 100_000.0, 8, &mut judge).unwrap() else { panic!("no search") };
+    assert!(f.value <= 3000.0 && 3000.0 - f.value <= f.step, "{f:?}");
+    assert_eq!(f.trials[0], (100_000.0, false));
+    assert_eq!(f.trials.len(), 10, "the upper bound is judged once: {f:?}");
+    // the upper bound passes: it is the figure, and nothing else is judged
+    let mut count = 0;
+    let mut judge = |_: f64| {
+        count += 1;
+        Ok(true)
+    };
+    assert_eq!(longest_search(2.0, 100_000.0, 8, &mut judge).unwrap(), Longest::AtBound(100_000.0));
+    assert_eq!(count, 1);
+    // just past the lower bound: the nominal phase fails too
+    let mut judge = |t: f64| Ok(t < 1.99);
+    assert!(longest_search(2.0, 100_000.0, 8, &mut judge).is_err());
+    // an answer that cannot be read, and bounds that make no search
+    let mut judge = |_: f64| Err("no waveform".to_string());
+    assert!(longest_search(2.0, 100_000.0, 8, &mut judge).unwrap_err().contains("no waveform"));
+    let mut judge = |_: f64| Ok(true);
+    assert!(longest_search(0.0, 100.0, 8, &mut judge).is_err());
+    assert!(longest_search(100.0, 2.0, 8, &mut judge).is_err());
+}
+
+#[test]
+fn held_nodes_must_name_inner_nets_and_pins() {
+    let path = root().join("cells/lu_dcvsmux2_1.toml");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let good = r#"{ net = "D",   high_while = "X",   phase = "high" }"#;
+    assert!(text.contains(good));
+    for (bad, says) in [
+        (r#"{ net = "DX",  high_while = "X",   phase = "high" }"#, "not an inner net"),
+        (r#"{ net = "D",   high_while = "Y",   phase = "high" }"#, "neither an input nor an output"),
+        (r#"{ net = "D",   high_while = "X &", phase = "high" }"#, "held net 'D'"),
+        (r#"{ net = "D",   high_while = "X",   phase = "late" }"#, "bad TOML"),
+    ] {
+        let e = CellSource::parse(&text.replace(good, bad), &path).unwrap_err().to_string();
+        assert!(e.contains(says), "{bad}: {e}");
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Worst over cells
+// ----------------------------------------------------------------------------
+
+fn figure(cell: &str, value: f64) -> CellFigure {
+    CellFigure { cell: cell.into(), value, detail: String::new() }
+}
+
+#[test]
+fn larger_droop_wins_in_either_order() {
+    let a = [figure("lu_dcvsmux2_1", 3.0), figure("lu_rzdff_1", 5.0)];
+    let b = [figure("lu_rzdff_1", 5.0), figure("lu_dcvsmux2_1", 3.0)];
+    assert_eq!(worst(&a, true).unwrap().cell, "lu_rzdff_1");
+    assert_eq!(worst(&b, true).unwrap().cell, "lu_rzdff_1");
+    // the least, for the longest phase
+    assert_eq!(worst(&a, false).unwrap().cell, "lu_dcvsmux2_1");
+    assert_eq!(worst(&b, false).unwrap().cell, "lu_dcvsmux2_1");
+    assert!(worst(&[], true).is_err());
+    assert!(worst(&[figure("lu_rzdff_1", f64::NAN), figure("lu_dcvsmux2_1", 1.0)], true).is_err());
+}
+
+// ----------------------------------------------------------------------------
+// Judgements of a run
+// ----------------------------------------------------------------------------
+
+const VDD: f64 = 1.8;
+
+/// A wave of the MUX over `cycles`: X and X_N at the levels of `highs` at the end of each
+/// high phase, 0 elsewhere; D and D_N at VDD less `droop` in each high phase.
+fn mux_wave(schedule: &Schedule, highs: &[(f64, f64)], droop: &[(f64, f64)]) -> Wave {
+    let nets: Vec<String> = ["x", "x_n", "xdut.d", "xdut.d_n"].iter().map(|s| s.to_string()).collect();
+    let mut wave = Wave { time: Vec::new(), nets, values: vec![Vec::new(); 4] };
+    let mut push = |t: f64, v: [f64; 4]| {
+        wave.time.push(t * 1e-9);
+        for (c, x) in wave.values.iter_mut().zip(v) {
+            c.push(x);
+        }
+    };
+    push(0.0, [0.0, 0.0, VDD, VDD]);
+    for (k, ((x, xn), (d, dn))) in highs.iter().zip(droop).enumerate() {
+        let (r, f) = (schedule.rise(k), schedule.fall(k));
+        push(r, [0.0, 0.0, VDD, VDD]);
+        push((r + f) / 2.0, [x / 2.0, xn / 2.0, VDD - d, VDD - dn]);
+        push(f, [*x, *xn, VDD, VDD]);
+        push(f + 0.1, [0.0, 0.0, VDD, VDD]);
+    }
+    push(schedule.stop() + 1.0, [0.0, 0.0, VDD, VDD]);
+    wave
+}
+
+/// Three judged MUX cycles after two lead-in cycles: S A0 A1 = 011 (X = 1), 000 (X_N = 1), 111.
+fn mux_cycles(dut: &Dut) -> Vec<Cycle> {
+    let cycle = |bits: [bool; 3], judged| Cycle { bits: bits.to_vec(), arrival: vec![margins::Arrival::AtRise; 3], order: "test".into(), judged };
+    let _ = dut;
+    vec![
+        cycle([false, false, false], false),
+        cycle([false, false, false], false),
+        cycle([false, true, true], true),
+        cycle([false, false, false], true),
+        cycle([true, true, true], true),
+    ]
+}
+
+#[test]
+fn outputs_judged_just_inside_and_just_past_each_limit() {
+    let mux = source("lu_dcvsmux2_1");
+    let dut = Dut::new(&mux).unwrap();
+    let cycles = mux_cycles(&dut);
+    let schedule = Schedule { high: 2.0, low: 2.0, cycles: cycles.len() };
+    let none = vec![(0.0, 0.0); 5];
+    let good = [(0.0, 0.0), (0.0, 0.0), (VDD, 0.0), (0.0, VDD), (VDD, 0.0)];
+    let wave = mux_wave(&schedule, &good, &none);
+    assert!(margins::wrong_outputs(&dut, &cycles, &schedule, &wave, VDD).unwrap().is_empty());
+
+    // the rising output at 90 % of VDD at the end of the phase, just under and just over
+    let mut highs = good;
+    highs[3] = (0.0, 0.9 * VDD - 0.002);
+    let wrong = margins::wrong_outputs(&dut, &cycles, &schedule, &mux_wave(&schedule, &highs, &none), VDD).unwrap();
+    assert_eq!(wrong.len(), 1, "{wrong:?}");
+    assert!(wrong[0].starts_with("cycle 3: X_N"), "{wrong:?}");
+    highs[3] = (0.0, 0.9 * VDD + 0.002);
+    assert!(margins::wrong_outputs(&dut, &cycles, &schedule, &mux_wave(&schedule, &highs, &none), VDD).unwrap().is_empty());
+
+    // the output that stays low, at 10 % of VDD
+    let mut highs = good;
+    highs[2] = (VDD, 0.1 * VDD + 0.002);
+    let wrong = margins::wrong_outputs(&dut, &cycles, &schedule, &mux_wave(&schedule, &highs, &none), VDD).unwrap();
+    assert!(wrong.iter().any(|w| w.starts_with("cycle 2: X_N reaches")), "{wrong:?}");
+    highs[2] = (VDD, 0.1 * VDD - 0.002);
+    assert!(margins::wrong_outputs(&dut, &cycles, &schedule, &mux_wave(&schedule, &highs, &none), VDD).unwrap().is_empty());
+
+    // the swapped rails of a wrong evaluation
+    let mut highs = good;
+    highs[4] = (0.0, VDD);
+    assert_eq!(margins::wrong_outputs(&dut, &cycles, &schedule, &mux_wave(&schedule, &highs, &none), VDD).unwrap().len(), 2);
+
+    // a wave that ends before the last low phase cannot be judged
+    let mut short = mux_wave(&schedule, &good, &none);
+    short.time.truncate(10);
+    for c in short.values.iter_mut() {
+        c.truncate(10);
+    }
+    assert!(margins::wrong_outputs(&dut, &cycles, &schedule, &short, VDD).is_err());
+}
+
+#[test]
+fn droop_counts_only_the_node_that_must_stay_high() {
+    let mux = source("lu_dcvsmux2_1");
+    let dut = Dut::new(&mux).unwrap();
+    let cycles = mux_cycles(&dut);
+    let schedule = Schedule { high: 2.0, low: 2.0, cycles: cycles.len() };
+    let good = [(0.0, 0.0), (0.0, 0.0), (VDD, 0.0), (0.0, VDD), (VDD, 0.0)];
+    let windows = dut.held_windows(&cycles, &schedule).unwrap();
+    // D stays high where X = 1 (cycles 2 and 4), D_N where X_N = 1 (cycle 3)
+    let mut held: Vec<(String, usize)> = windows.iter().map(|(n, k, _, _)| (n.clone(), *k)).collect();
+    held.sort();
+    assert_eq!(held, vec![("D".into(), 2), ("D".into(), 4), ("D_N".into(), 3)]);
+
+    // D_N falls in cycle 2 by design and counts for nothing; D droops by 0.18 V in cycle 4
+    let droop = [(0.0, 0.0), (0.0, 0.0), (0.0, VDD), (0.0, 0.0), (0.18, 0.0)];
+    let d = worst_droop(&windows, &mux_wave(&schedule, &good, &droop), VDD).unwrap();
+    assert_eq!((d.net.as_str(), d.cycle), ("D", 4));
+    assert!((d.pct - 10.0).abs() < 1e-9, "{d:?}");
+    // the larger of two droops, in either order of the cycles
+    let droop = [(0.0, 0.0), (0.0, 0.0), (0.09, 0.0), (0.0, 0.27), (0.0, 0.0)];
+    let d = worst_droop(&windows, &mux_wave(&schedule, &good, &droop), VDD).unwrap();
+    assert_eq!((d.net.as_str(), d.cycle), ("D_N", 3));
+    let droop = [(0.0, 0.0), (0.0, 0.0), (0.27, 0.0), (0.0, 0.09), (0.0, 0.0)];
+    let d = worst_droop(&windows, &mux_wave(&schedule, &good, &droop), VDD).unwrap();
+    assert_eq!((d.net.as_str(), d.cycle), ("D", 2));
+    // a run without the held net's waveform cannot give a droop
+    let mut wave = mux_wave(&schedule, &good, &droop);
+    wave.nets[2] = "xdut.other".into();
+    assert!(worst_droop(&windows, &wave, VDD).is_err());
+    assert!(worst_droop(&[], &wave, VDD).is_err());
+}
+
+#[test]
+fn register_outputs_follow_the_cycle_before() {
+    let dff = source("lu_rzdff_1");
+    let dut = Dut::new(&dff).unwrap();
+    let cycles = dut.phase_cycles();
+    // two lead-in cycles, the eight of the sequence, one trailer
+    assert_eq!(cycles.len(), 11);
+    let expected = dut.expected(&cycles).unwrap();
+    assert!(expected[0].is_none());
+    for k in 1..cycles.len() {
+        let q = expected[k].as_ref().unwrap()["Q"];
+        assert_eq!(q, cycles[k - 1].bits[0], "cycle {k}");
+        assert_eq!(expected[k].as_ref().unwrap()["Q_N"], !q);
+    }
+    // the trailer shows the sequence's last bit
+    assert!(cycles[10].judged && !cycles[0].judged && !cycles[1].judged);
+}
+
+#[test]
+fn input_ramps_never_overlap_and_follow_the_clock() {
+    let mux = source("lu_dcvsmux2_1");
+    let dut = Dut::new(&mux).unwrap();
+    let cycles = dut.share_cycles();
+    // eight orders of eight vectors after two lead-in cycles
+    assert_eq!(cycles.len(), 66);
+    let schedule = Schedule { high: 2.0, low: 2.0, cycles: cycles.len() };
+    let changes = margins::changes(&dut, &cycles, &schedule).unwrap();
+    // the two rails of a pair are never high together in a high phase
+    for k in 0..cycles.len() {
+        let t = schedule.rise(k) + 1.9;
+        let level = |pin: &str| changes[pin].iter().take_while(|c| c.0 <= t).last().map(|c| c.1).unwrap_or(false);
+        for (a, b) in &dut.pairs {
+            assert!(level(a) != level(b), "cycle {k}: {a} and {b}");
+        }
+    }
+    // at the shortest phase the ramps meet but do not overlap
+    let cycles = dut.phase_cycles();
+    let schedule = Schedule { high: margins::EDGE, low: 2.0, cycles: cycles.len() };
+    assert!(margins::changes(&dut, &cycles, &schedule).is_ok());
+}
+
+#[test]
+fn header_of_another_corner_fails() {
+    let tt = lutile::liberty::corner("tt").unwrap();
+    assert!(margins::check_header(".include x\n.temp 25\n.param vdd=1.8\n", tt).is_ok());
+    assert!(margins::check_header(".temp 100\n.param vdd=1.8\n", tt).unwrap_err().contains("temperature"));
+    assert!(margins::check_header(".temp 25\n.param vdd=1.6\n", tt).unwrap_err().contains("vdd"));
+    assert!(margins::check_header(".param vdd=1.8\n", tt).unwrap_err().contains("no .temp"));
+    assert!(margins::check_header(".temp hot\n", tt).is_err());
+}
+
+#[test]
+fn command_line_errors() {
+    let run = |args: &[&str]| {
+        let out = std::process::Command::new(env!("CARGO_BIN_EXE_lutile")).args(args).current_dir(root()).output().unwrap();
+        (out.status.success(), String::from_utf8_lossy(&out.stderr).into_owned())
+    };
+    let (ok, err) = run(&["margins", "--corner", "nokit"]);
+    assert!(!ok && err.contains("unknown corner 'nokit'"), "{err}");
+    let dir = std::env::temp_dir().join("lutile-margins-missing");
+    let (ok, err) = run(&["margins", dir.to_str().unwrap(), "--corner", "tt", "--dir", dir.to_str().unwrap()]);
+    assert!(!ok && err.contains("no extracted netlist"), "{err}");
+    let (ok, err) = run(&["margins", "--corner", "tt", "--header", "/nonexistent/header.spice"]);
+    assert!(!ok && err.contains("cannot read"), "{err}");
+}
+
+// ----------------------------------------------------------------------------
+// Second simulation of the phase figures
+// ----------------------------------------------------------------------------
+
+/// The kit's models of a corner's process, as deck lines.
+fn models(process: &str) -> String {
+    let kit = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    lutile::characterise::model_lines(&std::path::Path::new(&kit).join(lutile::characterise::MODELS), process).unwrap()
+}
+
+/// The netlist that signoff extract wrote for the cell, which make char characterised.
+fn extracted(cell: &str) -> PathBuf {
+    let netlist = root().join("build/extracted").join(format!("{cell}.spice"));
+    assert!(netlist.exists(), "{} is missing: run make char first, which extracts every cell", netlist.display());
+    netlist
+}
+
+/// Runs a deck in build/tests/margins/RUN on one thread and gives its output.
+fn ngspice(run: &str, deck: &str) -> String {
+    let dir = root().join("build/tests/margins").join(run);
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::write(dir.join(".spiceinit"), lutile::cycles::SPICE_INIT).unwrap();
+    std::fs::write(dir.join("run.sp"), deck).unwrap();
+    let out = std::process::Command::new("ngspice").args(["-b", "run.sp"]).current_dir(&dir).output().expect("ngspice, which this test needs");
+    let text = String::from_utf8_lossy(&out.stdout).into_owned() + &String::from_utf8_lossy(&out.stderr);
+    assert!(out.status.success(), "ngspice failed in {}:\n{text}", dir.display());
+    text
+}
+
+/// Figures of the margins bench at tt_025C_1v80: min_precharge_ps set by lu_rzdff_1 and
+/// min_evaluate_ps set by lu_dcvsmux2_1 (the signoff run named in doc/spec.rst 8).
+const MIN_PRECHARGE_PS: f64 = 232.8;
+const MIN_EVALUATE_PS: f64 = 278.5;
+
+/// A plain transient of an extracted cell at tt with 5 fF on each output, its clock high for
+/// `high` and low for `low` ns.  Each input rail that is 1 in a cycle rises with the clock and
+/// falls with it.  It gives the judged cycles whose outputs are wrong: the output that is 1
+/// below 90 % of VDD at the end of its high phase, the other above 10 % in it, or either above
+/// 10 % at the end of the low phase.
+fn plain_wrong_cycles(run: &str, cell: &str, ports: &str, rails: &[(&str, Vec<u8>)], outputs: &[(&str, Vec<Option<u8>>)], high: f64, low: f64) -> Vec<usize> {
+    let (models, netlist) = (models("tt"), extracted(cell));
+    let cycles = rails[0].1.len();
+    let (vdd, edge, period) = (1.8, 0.05, high + low);
+    let rise = |k: usize| 1.0 + k as f64 * period;
+    let ramp = |cycles_high: Vec<usize>| {
+        let mut points = vec!["0 0".to_string()];
+        for k in cycles_high {
+            let (r, f) = (rise(k), rise(k) + high);
+            points.push(format!("{:.4}n 0 {:.4}n {vdd} {:.4}n {vdd} {:.4}n 0", r - edge / 2.0, r + edge / 2.0, f - edge / 2.0, f + edge / 2.0));
+        }
+        format!("pwl({})", points.join(" "))
+    };
+    let mut deck = format!("* {cell} plain transient\n{models}.temp 25\n.include {}\n", netlist.display());
+    deck += &format!("xdut {ports} {cell}\nvpwr vpwr 0 1.8\nvgnd vgnd 0 0\n");
+    deck += &format!("vclk clk 0 {}\n", ramp((0..cycles).collect()));
+    for (pin, bits) in rails {
+        deck += &format!("v{pin} {pin} 0 {}\n", ramp((0..cycles).filter(|&k| bits[k] == 1).collect()));
+    }
+    for (out, _) in outputs {
+        deck += &format!("c{out} {out} 0 5f\n");
+    }
+    deck += &format!(".control\ntran 5p {:.3}n 0 5p\n", rise(cycles) + 0.1);
+    let judged: Vec<usize> = (0..cycles).filter(|&k| outputs.iter().all(|(_, e)| e[k].is_some())).collect();
+    for &k in &judged {
+        let (r, f, next) = (rise(k), rise(k) + high, rise(k + 1));
+        let mut names = Vec::new();
+        for (i, (out, _)) in outputs.iter().enumerate() {
+            deck += &format!("meas tran e{i}_{k} find v({out}) at={f:.4}n\n");
+            deck += &format!("meas tran m{i}_{k} max v({out}) from={r:.4}n to={f:.4}n\n");
+            deck += &format!("meas tran r{i}_{k} find v({out}) at={next:.4}n\n");
+            names.push(format!("$&e{i}_{k} $&m{i}_{k} $&r{i}_{k}"));
+        }
+        deck += &format!("echo \"@@ {k} {}\"\n", names.join(" "));
+    }
+    deck += ".endc\n.end\n";
+
+    let text = ngspice(run, &deck);
+    let mut wrong = Vec::new();
+    let mut seen = 0;
+    for line in text.lines().filter_map(|l| l.strip_prefix("@@ ")) {
+        let v: Vec<f64> = line.split_whitespace().map(|w| w.parse().unwrap_or_else(|_| panic!("'{w}' in '{line}'"))).collect();
+        let k = v[0] as usize;
+        let mut ok = true;
+        for (i, (_, expected)) in outputs.iter().enumerate() {
+            let (end, max, next) = (v[1 + 3 * i], v[2 + 3 * i], v[3 + 3 * i]);
+            ok &= if expected[k] == Some(1) { end >= 0.9 * vdd } else { max <= 0.1 * vdd };
+            ok &= next <= 0.1 * vdd;
+        }
+        if !ok {
+            wrong.push(k);
+        }
+        seen += 1;
+    }
+    assert_eq!(seen, judged.len(), "result lines in:\n{text}");
+    wrong
+}
+
+/// lu_rzdff_1 over the data 0 0 0 1 0 1 1 1 after two cycles of 1, and one more cycle.
+fn dff_wrong_cycles(run: &str, high: f64, low: f64) -> Vec<usize> {
+    let d: Vec<u8> = vec![1, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0];
+    let q: Vec<Option<u8>> = (0..d.len()).map(|k| if k < 2 { None } else { Some(d[k - 1]) }).collect();
+    let q_n: Vec<Option<u8>> = q.iter().map(|b| b.map(|b| 1 - b)).collect();
+    let d_n: Vec<u8> = d.iter().map(|b| 1 - b).collect();
+    plain_wrong_cycles(run, "lu_rzdff_1", "clk d d_n q q_n vpwr vgnd vpwr vgnd", &[("d", d), ("d_n", d_n)], &[("q", q), ("q_n", q_n)], high, low)
+}
+
+/// lu_dcvsmux2_1 over its eight vectors of S, A0 and A1 in counting order after two cycles of
+/// 111.
+fn mux_wrong_cycles(run: &str, high: f64, low: f64) -> Vec<usize> {
+    let vectors: Vec<u8> = [7, 7].into_iter().chain(0..8).collect();
+    let bit = |i: u8| vectors.iter().map(move |v| (v >> i) & 1).collect::<Vec<u8>>();
+    let (s, a0, a1) = (bit(2), bit(1), bit(0));
+    let x: Vec<u8> = (0..vectors.len()).map(|k| if s[k] == 1 { a1[k] } else { a0[k] }).collect();
+    let lead = |bits: &[u8]| bits.iter().enumerate().map(|(k, b)| if k < 2 { None } else { Some(*b) }).collect::<Vec<_>>();
+    let not = |bits: &[u8]| bits.iter().map(|b| 1 - b).collect::<Vec<u8>>();
+    let rails = [("s", s.clone()), ("s_n", not(&s)), ("a0", a0.clone()), ("a0_n", not(&a0)), ("a1", a1.clone()), ("a1_n", not(&a1))];
+    plain_wrong_cycles(run, "lu_dcvsmux2_1", "clk s s_n a0 a0_n a1 a1_n x x_n vpwr vgnd vpwr vgnd", &rails, &[("x", lead(&x)), ("x_n", lead(&not(&x)))], high, low)
+}
+
+#[test]
+fn shortest_low_phase_in_a_plain_transient() {
+    let at = MIN_PRECHARGE_PS / 1000.0;
+    assert_eq!(dff_wrong_cycles("precharge_at", 2.0, at), Vec::<usize>::new(), "wrong at {MIN_PRECHARGE_PS} ps");
+    assert!(!dff_wrong_cycles("precharge_less", 2.0, at - 0.02).is_empty(), "correct 20 ps under {MIN_PRECHARGE_PS} ps");
+}
+
+#[test]
+fn shortest_high_phase_in_a_plain_transient() {
+    let at = MIN_EVALUATE_PS / 1000.0;
+    assert_eq!(mux_wrong_cycles("evaluate_at", at, 2.0), Vec::<usize>::new(), "wrong at {MIN_EVALUATE_PS} ps");
+    assert!(!mux_wrong_cycles("evaluate_less", at - 0.02, 2.0).is_empty(), "correct 20 ps under {MIN_EVALUATE_PS} ps");
+}
+
+/// share_droop_pct at tt, set by lu_dcvsmux2_1 on D_N in cycle 35 of its droop run: the
+/// vector S A0 A1 = 001 with A1 rising with the clock and S and A0 60 % of the high phase
+/// later, after 000 in the same order and 111 with A0 late (the run named in doc/spec.rst 8).
+const SHARE_DROOP_PCT: f64 = 5.81;
+
+/// The same cycles in a transient written here: D_N's lowest level in the high phase of the
+/// last cycle, as a droop in percent of VDD, lies within 10 % of the figure.
+#[test]
+fn worst_droop_in_a_plain_transient() {
+    let (models, netlist) = (models("tt"), extracted("lu_dcvsmux2_1"));
+    let (vdd, edge, late) = (1.8, 0.05, 1.2);
+    let rise = |k: usize| 1.0 + 4.0 * k as f64;
+    // (cycle, delay after the rise) of each rail's high pulses; every pulse ends at the fall
+    let rails: [(&str, Vec<(usize, f64)>); 6] = [
+        ("s", vec![(0, 0.0), (1, 0.0), (2, 0.0)]),
+        ("s_n", vec![(3, late), (4, late)]),
+        ("a0", vec![(0, 0.0), (1, 0.0), (2, late)]),
+        ("a0_n", vec![(3, late), (4, late)]),
+        ("a1", vec![(0, 0.0), (1, 0.0), (2, 0.0), (4, 0.0)]),
+        ("a1_n", vec![(3, 0.0)]),
+    ];
+    let pulse = |pulses: &[(usize, f64)]| {
+        let mut points = vec!["0 0".to_string()];
+        for &(k, delay) in pulses {
+            let (up, down) = (rise(k) + delay, rise(k) + 2.0);
+            points.push(format!("{:.4}n 0 {:.4}n {vdd} {:.4}n {vdd} {:.4}n 0", up - edge / 2.0, up + edge / 2.0, down - edge / 2.0, down + edge / 2.0));
+        }
+        format!("pwl({})", points.join(" "))
+    };
+    let clock: Vec<(usize, f64)> = (0..5).map(|k| (k, 0.0)).collect();
+    let mut deck = format!("* lu_dcvsmux2_1 droop\n{models}.temp 25\n.include {}\n", netlist.display());
+    deck += "xdut clk s s_n a0 a0_n a1 a1_n x x_n vpwr vgnd vpwr vgnd lu_dcvsmux2_1\nvpwr vpwr 0 1.8\nvgnd vgnd 0 0\ncx x 0 5f\ncxn x_n 0 5f\n";
+    deck += &format!("vclk clk 0 {}\n", pulse(&clock));
+    for (pin, pulses) in &rails {
+        deck += &format!("v{pin} {pin} 0 {}\n", pulse(pulses));
+    }
+    deck += &format!(".control\ntran 5p 21n 0 5p\nmeas tran low min v(xdut.d_n) from={:.3}n to={:.3}n\n", rise(4), rise(4) + 2.0);
+    deck += &format!("meas tran xn find v(x_n) at={:.3}n\necho \"@@ $&low $&xn\"\n.endc\n.end\n", rise(4) + 2.0);
+
+    let text = ngspice("droop", &deck);
+    let line = text.lines().find_map(|l| l.strip_prefix("@@ ")).unwrap_or_else(|| panic!("no result in:\n{text}"));
+    let v: Vec<f64> = line.split_whitespace().map(|w| w.parse().unwrap()).collect();
+    let droop = (vdd - v[0]) / vdd * 100.0;
+    assert!(v[1] > 0.9 * vdd, "X_N does not rise in the cycle: {line}");
+    assert!((droop - SHARE_DROOP_PCT).abs() <= 0.1 * SHARE_DROOP_PCT, "droop {droop:.2} % against {SHARE_DROOP_PCT} %");
+}
+
+/// longest_evaluate_ns is the search's upper bound at every corner.  The limit of a high
+/// phase that never ends is the operating point with CLK high: there the MUX at ff, after
+/// evaluating S A0 A1 = 111, must keep D at VDD and X_N at 0 while D_N and X settle at 0
+/// and VDD.  With A1 = 0 the same point keeps D_N high instead, so the check reads the side
+/// that the inputs evaluate and not one fixed answer.
+#[test]
+fn held_node_stays_high_with_the_clock_stopped_high() {
+    let (models, netlist) = (models("ff"), extracted("lu_dcvsmux2_1"));
+    let run = |name: &str, a1: f64| {
+        let a1_n = 1.95 - a1;
+        let deck = format!(
+            "* lu_dcvsmux2_1 clock stopped high\n{models}.temp 100\n.include {}\n\
+             xdut clk s s_n a0 a0_n a1 a1_n x x_n vpwr vgnd vpwr vgnd lu_dcvsmux2_1\n\
+             vpwr vpwr 0 1.95\nvgnd vgnd 0 0\nvclk clk 0 1.95\nvs s 0 1.95\nvsn s_n 0 0\nva0 a0 0 1.95\nva0n a0_n 0 0\n\
+             va1 a1 0 {a1}\nva1n a1_n 0 {a1_n}\ncx x 0 5f\ncxn x_n 0 5f\n\
+             .nodeset v(xdut.d)={} v(xdut.d_n)={}\n\
+             .control\nop\necho \"@@ $&v(xdut.d) $&v(xdut.d_n) $&v(x) $&v(x_n)\"\n.endc\n.end\n",
+            netlist.display(),
+            if a1 > 0.0 { 1.95 } else { 0.0 },
+            if a1 > 0.0 { 0.0 } else { 1.95 }
+        );
+        let text = ngspice(name, &deck);
+        let line = text.lines().find_map(|l| l.strip_prefix("@@ ")).unwrap_or_else(|| panic!("no result in:\n{text}"));
+        line.split_whitespace().map(|w| w.parse().unwrap()).collect::<Vec<f64>>()
+    };
+    // S = 1 and A1 = 1: D_N discharges, D is held
+    let v = run("stopped_a1", 1.95);
+    assert!(v[0] > 0.99 * 1.95 && v[1] < 0.05 && v[2] > 0.99 * 1.95 && v[3] < 0.05, "D D_N X X_N = {v:?}");
+    // S = 1 and A1 = 0: the other side
+    let v = run("stopped_a1_n", 0.0);
+    assert!(v[1] > 0.99 * 1.95 && v[0] < 0.05 && v[3] > 0.99 * 1.95 && v[2] < 0.05, "D D_N X X_N = {v:?}");
+}

@@ -66,6 +66,8 @@ lutile cellpair [DIR]        capacitance mismatch of the true/complement net pai
                              extracted dual-rail cells
 lutile charge WAVE ...       per-cycle supply charge of an ngspice current waveform
 lutile skew LOG              clock skew that the rzhold bench's receiving flip-flops tolerate
+lutile margins --corner C    charge-sharing droop, shortest clock phases and longest high
+                             phase of the extracted dynamic cells at one corner
 ```
 
 `lutile --help` and `lutile COMMAND --help` give every option.
