@@ -329,6 +329,11 @@ X and X_N rise on the evaluate edge, which lies on the critical path of the high
 (architecture section 4), so PX and PXN take the widest pfet finger, 0.61 um. At
 0.42 um the evaluate delay at ss and 10 fF grows from 369 ps to 434 ps.
 
+The margins bench later found one finger too weak for min_evaluate at ss on the
+extracted cell, and PX and PXN now have a second finger of the same size in parallel,
+PX2 and PXN2, as the flip-flop's POS and POSN have POS2 and POS2N (specification 8.3).
+The figures of this document were run before that change and were not run again.
+
 MX and MXN only return the outputs to zero during the 2 ns low phase. They are pair
 devices and are drawn at W = 0.55 um and L = 0.18 um (section 4.1). MX and MXN also
 share their VGND contact with a 0.55 um foot, so the n diffusion keeps one height
