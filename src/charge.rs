@@ -5,27 +5,8 @@
 /// Samples of time in s and of the current into a supply source's positive terminal in A,
 /// as ngspice's wrdata writes them (one scale column, then the value).
 pub fn read_wave(text: &str) -> Result<Vec<(f64, f64)>, String> {
-    let mut samples: Vec<(f64, f64)> = Vec::new();
-    for (k, line) in text.lines().enumerate() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if words.is_empty() {
-            continue;
-        }
-        let numbers: Option<Vec<f64>> = words.iter().map(|w| w.parse::<f64>().ok().filter(|v| v.is_finite())).collect();
-        let Some(numbers) = numbers.filter(|n| n.len() == 2) else {
-            return Err(format!("line {}: garbled sample '{line}'", k + 1));
-        };
-        if let Some((t, _)) = samples.last() {
-            if numbers[0] < *t {
-                return Err(format!("line {}: time {} runs backwards", k + 1, numbers[0]));
-            }
-        }
-        samples.push((numbers[0], numbers[1]));
-    }
-    if samples.len() < 2 {
-        return Err("the waveform holds fewer than two samples".into());
-    }
-    Ok(samples)
+    let wave = crate::wave::Wave::read(text, &["i".to_string()])?;
+    Ok(wave.time.into_iter().zip(wave.values.into_iter().next().unwrap_or_default()).collect())
 }
 
 /// Current at time t, interpolated between samples.

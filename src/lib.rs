@@ -22,3 +22,4 @@ pub mod source;
 pub mod template;
 pub mod verilog;
 pub mod views;
+pub mod wave;

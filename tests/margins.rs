@@ -330,6 +330,17 @@ fn extracted(cell: &str) -> PathBuf {
     netlist
 }
 
+/// A source of 0 and `vdd` with a pulse from `up` to `down` ns for each pair, as the 50 %
+/// points of 50 ps ramps.
+fn pulses(list: &[(f64, f64)], vdd: f64) -> String {
+    let edge = 0.05;
+    let mut points = vec!["0 0".to_string()];
+    for &(up, down) in list {
+        points.push(format!("{:.4}n 0 {:.4}n {vdd} {:.4}n {vdd} {:.4}n 0", up - edge / 2.0, up + edge / 2.0, down - edge / 2.0, down + edge / 2.0));
+    }
+    format!("pwl({})", points.join(" "))
+}
+
 /// Runs a deck in build/tests/margins/RUN on one thread and gives its output.
 fn ngspice(run: &str, deck: &str) -> String {
     let dir = root().join("build/tests/margins").join(run);
@@ -355,16 +366,9 @@ const MIN_EVALUATE_PS: f64 = 278.5;
 fn plain_wrong_cycles(run: &str, cell: &str, ports: &str, rails: &[(&str, Vec<u8>)], outputs: &[(&str, Vec<Option<u8>>)], high: f64, low: f64) -> Vec<usize> {
     let (models, netlist) = (models("tt"), extracted(cell));
     let cycles = rails[0].1.len();
-    let (vdd, edge, period) = (1.8, 0.05, high + low);
+    let (vdd, period) = (1.8, high + low);
     let rise = |k: usize| 1.0 + k as f64 * period;
-    let ramp = |cycles_high: Vec<usize>| {
-        let mut points = vec!["0 0".to_string()];
-        for k in cycles_high {
-            let (r, f) = (rise(k), rise(k) + high);
-            points.push(format!("{:.4}n 0 {:.4}n {vdd} {:.4}n {vdd} {:.4}n 0", r - edge / 2.0, r + edge / 2.0, f - edge / 2.0, f + edge / 2.0));
-        }
-        format!("pwl({})", points.join(" "))
-    };
+    let ramp = |cycles_high: Vec<usize>| pulses(&cycles_high.iter().map(|&k| (rise(k), rise(k) + high)).collect::<Vec<_>>(), vdd);
     let mut deck = format!("* {cell} plain transient\n{models}.temp 25\n.include {}\n", netlist.display());
     deck += &format!("xdut {ports} {cell}\nvpwr vpwr 0 1.8\nvgnd vgnd 0 0\n");
     deck += &format!("vclk clk 0 {}\n", ramp((0..cycles).collect()));
@@ -456,7 +460,7 @@ const SHARE_DROOP_PCT: f64 = 5.81;
 #[test]
 fn worst_droop_in_a_plain_transient() {
     let (models, netlist) = (models("tt"), extracted("lu_dcvsmux2_1"));
-    let (vdd, edge, late) = (1.8, 0.05, 1.2);
+    let (vdd, late) = (1.8, 1.2);
     let rise = |k: usize| 1.0 + 4.0 * k as f64;
     // (cycle, delay after the rise) of each rail's high pulses; every pulse ends at the fall
     let rails: [(&str, Vec<(usize, f64)>); 6] = [
@@ -467,14 +471,7 @@ fn worst_droop_in_a_plain_transient() {
         ("a1", vec![(0, 0.0), (1, 0.0), (2, 0.0), (4, 0.0)]),
         ("a1_n", vec![(3, 0.0)]),
     ];
-    let pulse = |pulses: &[(usize, f64)]| {
-        let mut points = vec!["0 0".to_string()];
-        for &(k, delay) in pulses {
-            let (up, down) = (rise(k) + delay, rise(k) + 2.0);
-            points.push(format!("{:.4}n 0 {:.4}n {vdd} {:.4}n {vdd} {:.4}n 0", up - edge / 2.0, up + edge / 2.0, down - edge / 2.0, down + edge / 2.0));
-        }
-        format!("pwl({})", points.join(" "))
-    };
+    let pulse = |list: &[(usize, f64)]| pulses(&list.iter().map(|&(k, delay)| (rise(k) + delay, rise(k) + 2.0)).collect::<Vec<_>>(), vdd);
     let clock: Vec<(usize, f64)> = (0..5).map(|k| (k, 0.0)).collect();
     let mut deck = format!("* lu_dcvsmux2_1 droop\n{models}.temp 25\n.include {}\n", netlist.display());
     deck += "xdut clk s s_n a0 a0_n a1 a1_n x x_n vpwr vgnd vpwr vgnd lu_dcvsmux2_1\nvpwr vpwr 0 1.8\nvgnd vgnd 0 0\ncx x 0 5f\ncxn x_n 0 5f\n";

@@ -7,7 +7,8 @@ use std::collections::BTreeMap;
 
 pub type Figures = BTreeMap<String, f64>;
 
-fn is_error(line: &str) -> bool {
+/// Whether a line of ngspice output reports an error, a failed measure or an aborted run.
+pub fn is_error(line: &str) -> bool {
     let lower = line.to_ascii_lowercase();
     lower.contains("error") || lower.contains("failed") || lower.contains("aborted") || lower.contains("too small")
 }

@@ -112,7 +112,7 @@ fn legal(values: &Values, pairs: &[(String, String)]) -> bool {
     pairs.iter().all(|(a, b)| !(values.get(a) == Some(&true) && values.get(b) == Some(&true)))
 }
 
-fn functions(source: &CellSource) -> Result<Vec<(String, Expr)>, String> {
+pub fn functions(source: &CellSource) -> Result<Vec<(String, Expr)>, String> {
     let cell = &source.cell;
     cell.outputs
         .iter()
