@@ -2,6 +2,7 @@
 // cellpair.rs  Capacitance of true/complement net pairs in extracted cells
 // ============================================================================
 
+use crate::extracted::Netlist;
 use crate::source::{CellSource, SUPPLIES};
 use std::collections::BTreeMap;
 
@@ -10,37 +11,14 @@ use std::collections::BTreeMap;
 pub fn capacitances(netlist: &str) -> Result<BTreeMap<String, f64>, String> {
     let supply = |n: &str| SUPPLIES.iter().any(|s| s.eq_ignore_ascii_case(n)) || n == "0";
     let mut total: BTreeMap<String, f64> = BTreeMap::new();
-    for (k, line) in netlist.lines().enumerate() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let Some(first) = words.first() else { continue };
-        if !first.starts_with(['C', 'c']) {
-            continue;
-        }
-        let [_, a, b, value] = words.as_slice() else {
-            return Err(format!("line {}: garbled capacitor '{line}'", k + 1));
-        };
-        let value = parse_value(value).ok_or_else(|| format!("line {}: capacitor value '{value}' is not a number", k + 1))?;
+    for (a, b, value) in Netlist::read(netlist)?.capacitors {
         for net in [a, b] {
-            if !supply(net) {
+            if !supply(&net) {
                 *total.entry(net.to_ascii_uppercase()).or_default() += value;
             }
         }
     }
     Ok(total)
-}
-
-/// A SPICE number with an optional scale suffix (f, p, n, u, m).
-fn parse_value(text: &str) -> Option<f64> {
-    let lower = text.to_ascii_lowercase();
-    let (number, scale) = match lower.chars().last()? {
-        'f' => (&lower[..lower.len() - 1], 1e-15),
-        'p' => (&lower[..lower.len() - 1], 1e-12),
-        'n' => (&lower[..lower.len() - 1], 1e-9),
-        'u' => (&lower[..lower.len() - 1], 1e-6),
-        'm' => (&lower[..lower.len() - 1], 1e-3),
-        _ => (lower.as_str(), 1.0),
-    };
-    number.parse::<f64>().ok().filter(|v| v.is_finite()).map(|v| v * scale)
 }
 
 /// The net pairs of a dual-rail cell: each net X with a net X_N, and the nets that the

@@ -4,8 +4,8 @@
 
 use crate::characterise::plan::{ArcKind, Check, Sense};
 use crate::characterise::table::Table;
-use crate::characterise::CellResult;
-use crate::liberty::Corner;
+use crate::characterise::{CellResult, ConstraintResult};
+use crate::corner::Corner;
 use crate::source::CellSource;
 use crate::verilog::{SPECIFY_CHECK_SLEW, SPECIFY_LOAD, SPECIFY_SLEW};
 
@@ -37,6 +37,17 @@ fn at(t: &Table, x: f64, y: f64) -> String {
     t.at(x, y).map(|v| format!("{:.0}", v * 1000.0)).unwrap_or_else(|_| "-".into())
 }
 
+/// A constraint at the point of the specify blocks, marked where it is the search's bound.
+fn constraint_entry(c: &ConstraintResult) -> String {
+    let value = at(&c.table, SPECIFY_CHECK_SLEW, SPECIFY_CHECK_SLEW);
+    let i = c.table.index_1.iter().position(|x| *x == SPECIFY_CHECK_SLEW);
+    let j = c.table.index_2.iter().position(|x| *x == SPECIFY_CHECK_SLEW);
+    match (i, j) {
+        (Some(i), Some(j)) if c.bounds[i][j] => format!("{value} (bound)"),
+        _ => value,
+    }
+}
+
 /// The datasheet of one cell.  `results` holds each corner's figures, where the cell has any.
 pub fn render(source: &CellSource, results: &[(&Corner, Option<&CellResult>)], run: &str) -> String {
     let c = &source.cell;
@@ -63,6 +74,9 @@ pub fn render(source: &CellSource, results: &[(&Corner, Option<&CellResult>)], r
                 None => format!("``{}``", r.clocked_on),
             };
             t += &format!("The register stores ``{}`` at {edge}, and its complement rail ``{}`` on its own.\n\n", r.next_state, r.complement);
+            if let Some(rule) = r.input_rule() {
+                t += &format!("Input rule: {rule}. An input that breaks it, such as a rail that falls while the other rises in the same phase, can store both rails.\n\n");
+            }
         }
     }
     let sites = if c.sites == 1 { "1 site".to_string() } else { format!("{} sites", c.sites) };
@@ -128,7 +142,7 @@ pub fn render(source: &CellSource, results: &[(&Corner, Option<&CellResult>)], r
 
     if !first.constraints.is_empty() {
         t += &format!(
-            "Setup and hold are taken to the clock's falling edge, in ps, at a clock and pin slew of {:.0} ps. Setup is the latest rise of the pin that the master stores with at most 10 % more delay than early data. Hold is the earliest return to zero after the edge with the same result. A hold of {:.0} ps is the end of the searched range, so the pin may return to zero earlier still.\n\n",
+            "Setup and hold are taken to the clock's falling edge, in ps, at a clock and pin slew of {:.0} ps. Setup is the latest rise of the pin that the master stores with at most 10 % more delay than early data. Hold is the earliest return to zero after the edge with the same result. An entry marked (bound) is the end of the searched range, {:.0} ps, where the pin was still stored, so the true limit lies beyond it.\n\n",
             SPECIFY_CHECK_SLEW * 1000.0,
             crate::characterise::deck::SEARCH_LOW * 1000.0
         );
@@ -139,7 +153,7 @@ pub fn render(source: &CellSource, results: &[(&Corner, Option<&CellResult>)], r
             let check = if con.constraint.check == Check::Setup { "setup (rise)" } else { "hold (fall)" };
             let mut row = vec![con.constraint.pin.clone(), check.to_string()];
             for (_, r) in results {
-                row.push(r.and_then(|r| r.constraints.get(k)).map(|x| at(&x.table, SPECIFY_CHECK_SLEW, SPECIFY_CHECK_SLEW)).unwrap_or_else(|| "-".into()));
+                row.push(r.and_then(|r| r.constraints.get(k)).map(constraint_entry).unwrap_or_else(|| "-".into()));
             }
             rows.push(row);
         }

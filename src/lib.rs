@@ -3,11 +3,14 @@
 // ============================================================================
 
 pub mod block;
+pub mod cellpair;
 pub mod characterise;
 pub mod charge;
-pub mod cellpair;
+pub mod corner;
 pub mod cycles;
 pub mod datasheet;
+pub mod decks;
+pub mod extracted;
 pub mod gds;
 pub mod generate;
 pub mod geom;
@@ -19,6 +22,7 @@ pub mod mag;
 pub mod netlist;
 pub mod skew;
 pub mod source;
+pub mod spice;
 pub mod template;
 pub mod verilog;
 pub mod views;

@@ -4,27 +4,11 @@
 
 use crate::characterise::plan::{ArcKind, Check, Sense};
 use crate::characterise::table::Table;
-use crate::characterise::{CellResult, EdgeTables};
+use crate::characterise::{CellResult, ConstraintResult, EdgeTables};
 use crate::logic::Values;
+use crate::corner::Corner;
 use crate::source::{CellKind, CellSource};
 use std::collections::{BTreeMap, BTreeSet};
-
-pub struct Corner {
-    pub name: &'static str,
-    pub process: &'static str,
-    pub vdd: f64,
-    pub temp: f64,
-}
-
-pub const CORNERS: [Corner; 3] = [
-    Corner { name: "tt_025C_1v80", process: "tt", vdd: 1.80, temp: 25.0 },
-    Corner { name: "ss_100C_1v60", process: "ss", vdd: 1.60, temp: 100.0 },
-    Corner { name: "ff_100C_1v95", process: "ff", vdd: 1.95, temp: 100.0 },
-];
-
-pub fn corner(name: &str) -> Option<&'static Corner> {
-    CORNERS.iter().find(|c| c.name == name || c.process == name)
-}
 
 /// Where the figures of a characterised library come from.
 pub struct Characterised<'a> {
@@ -109,6 +93,9 @@ fn cell(source: &CellSource, result: Option<&CellResult>) -> String {
     }
     // Liberty holds IQN as !IQ, so this view leaves out a cycle with neither rail high.
     if let Some(register) = &c.register {
+        if let Some(rule) = register.input_rule() {
+            t += &format!("        /* Input rule: {rule}. A rail that falls while the other rises in one phase can store both. */\n");
+        }
         t += "        ff (IQ, IQN) {\n";
         t += &format!("            clocked_on : \"{}\";\n", register.clocked_on);
         t += &format!("            next_state : \"{}\";\n", register.next_state);
@@ -266,10 +253,35 @@ fn input_pin(r: &CellResult, pin: &str, clock: Option<&str>) -> String {
             Check::Hold => ("hold_falling", "fall_constraint"),
         };
         t += &format!("            timing () {{\n                related_pin : \"{clock}\";\n                timing_type : {kind};\n");
+        t += &bound_comment(c);
         t += &table("                ", table_kind, &constraint_template(&c.table), &c.table, 1.0, false);
         t += "            }\n";
     }
     t
+}
+
+/// A comment naming the entries of a constraint table that are the search's bound.
+pub fn bound_comment(c: &ConstraintResult) -> String {
+    let t = &c.table;
+    let mut entries = Vec::new();
+    for (i, row) in c.bounds.iter().enumerate() {
+        for (j, bound) in row.iter().enumerate() {
+            if *bound {
+                entries.push(format!("({}, {})", t.index_1[i], t.index_2[j]));
+            }
+        }
+    }
+    let end = crate::characterise::deck::SEARCH_LOW;
+    match entries.len() {
+        0 => String::new(),
+        n if n == t.index_1.len() * t.index_2.len() => {
+            format!("                /* Every entry is the search's bound of {end:.3} ns, where the pin was still stored: the true limit lies beyond it. */\n")
+        }
+        _ => format!(
+            "                /* Entries at the search's bound of {end:.3} ns, where the pin was still stored (clock slew, pin slew in ns): {}. */\n",
+            entries.join(", ")
+        ),
+    }
 }
 
 fn edge(indent: &str, kind: &str, tables: &EdgeTables) -> String {

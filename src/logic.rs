@@ -17,9 +17,12 @@ pub enum Expr {
 pub type Values = BTreeMap<String, bool>;
 
 impl Expr {
-    /// Reads a Liberty-style function: names, 0, 1, !, &, |, ^ and parentheses.
+    /// Reads a Liberty-style function: names, 0, 1, !, &, |, ^ and parentheses.  Liberty
+    /// binds ^ before &, and this parser & before ^, so ^ beside & or | in one group
+    /// without parentheses is refused rather than read in one of the two ways.
     pub fn parse(text: &str) -> Result<Expr, String> {
         let tokens = tokens(text)?;
+        mixed_xor(&tokens).map_err(|e| format!("'{text}': {e}"))?;
         let mut parser = Parser { tokens: &tokens, at: 0 };
         let expr = parser.or()?;
         if parser.at != tokens.len() {
@@ -67,6 +70,31 @@ fn tokens(text: &str) -> Result<Vec<String>, String> {
         return Err("empty function".into());
     }
     Ok(out)
+}
+
+/// Fails where one parenthesised group holds ^ and & or |.
+fn mixed_xor(tokens: &[String]) -> Result<(), String> {
+    let mut groups: Vec<Vec<&str>> = vec![Vec::new()];
+    for token in tokens {
+        match token.as_str() {
+            "(" => groups.push(Vec::new()),
+            ")" => {
+                groups.pop();
+                if groups.is_empty() {
+                    return Err("unbalanced parenthesis".into());
+                }
+            }
+            op @ ("&" | "|" | "^") => {
+                let group = groups.last_mut().expect("the outermost group stays");
+                group.push(op);
+                if group.contains(&"^") && (group.contains(&"&") || group.contains(&"|")) {
+                    return Err("^ stands beside & or | without parentheses, which Liberty and this tool would read differently".into());
+                }
+            }
+            _ => {}
+        }
+    }
+    Ok(())
 }
 
 struct Parser<'a> {
@@ -166,8 +194,12 @@ mod tests {
 
     #[test]
     fn precedence_and_constants() {
-        let f = Expr::parse("!A | B & 0 ^ 1").unwrap();
+        let f = Expr::parse("!A | (B & 0) ^ 1").unwrap_err();
+        assert!(f.contains("without parentheses"), "{f}");
+        let f = Expr::parse("!A | ((B & 0) ^ 1)").unwrap();
         assert!(f.eval(&values(&[("A", true), ("B", true)])).unwrap());
+        let f = Expr::parse("!A | B & 0").unwrap();
+        assert!(!f.eval(&values(&[("A", true), ("B", true)])).unwrap());
         assert!(Expr::parse("A &").is_err());
         assert!(Expr::parse("(A").is_err());
         assert!(Expr::parse("A $ B").is_err());

@@ -34,6 +34,15 @@ enum Command {
     /// Dynamic margins of the extracted cells at one corner: charge-sharing droop, the
     /// shortest clock phases and the longest high phase
     Margins(MarginsArgs),
+    /// The charge and rzhold bench decks
+    Decks(DecksArgs),
+}
+
+#[derive(Args)]
+struct DecksArgs {
+    /// Folder of the benches
+    #[arg(short, long, default_value = "benches")]
+    out: PathBuf,
 }
 
 #[derive(Args)]
@@ -144,6 +153,10 @@ struct SkewArgs {
 struct ChargeArgs {
     /// wrdata file: time and the current into the supply source
     wave: PathBuf,
+    /// Output of the deck's run, which states its window and its own integral of the first
+    /// counted cycle
+    #[arg(long)]
+    log: PathBuf,
     /// Start of the first counted cycle, in ns
     #[arg(long)]
     start: f64,
@@ -209,7 +222,7 @@ fn lib(args: &OutArgs) -> Result<(), String> {
         all.push(CellSource::read(&file).map_err(|e| e.to_string())?);
     }
     std::fs::create_dir_all(&args.out).map_err(|e| e.to_string())?;
-    for corner in &lutile::liberty::CORNERS {
+    for corner in &lutile::corner::CORNERS {
         let path = args.out.join(format!("lutile__{}.lib", corner.name));
         std::fs::write(&path, lutile::liberty::render(&all, corner, None)).map_err(|e| e.to_string())?;
         println!("{} written", path.display());
@@ -225,7 +238,7 @@ fn characterise(args: &CharArgs) -> Result<(), String> {
     }
     let mut corners = Vec::new();
     for name in args.corners.split([',', ' ']).filter(|w| !w.is_empty()) {
-        corners.push(lutile::liberty::corner(name).ok_or(format!("unknown corner '{name}' (known: tt, ss, ff)"))?);
+        corners.push(lutile::corner::named(name)?);
     }
     if corners.is_empty() {
         return Err("no corner to characterise".into());
@@ -256,7 +269,7 @@ fn characterise(args: &CharArgs) -> Result<(), String> {
             println!("{} written", path.display());
         }
     }
-    let typical = lutile::liberty::CORNERS[0].name;
+    let typical = lutile::corner::CORNERS[0].name;
     let Some(typical_results) = results.get(typical) else {
         println!("the Verilog views keep no specify block: {typical} was not characterised");
         return Ok(());
@@ -295,13 +308,7 @@ fn given_netlists(paths: &[PathBuf]) -> Result<std::collections::BTreeMap<String
     let mut given = std::collections::BTreeMap::new();
     for path in paths {
         let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
-        let cell = text
-            .lines()
-            .find_map(|l| {
-                let words: Vec<&str> = l.split_whitespace().collect();
-                (words.first().map(|w| w.eq_ignore_ascii_case(".subckt")) == Some(true)).then(|| words.get(1).map(|w| w.to_string())).flatten()
-            })
-            .ok_or_else(|| format!("{} holds no .subckt", path.display()))?;
+        let cell = lutile::extracted::Netlist::cell_of(&text).map_err(|e| format!("{}: {e}", path.display()))?;
         given.insert(cell, path.clone());
     }
     Ok(given)
@@ -314,11 +321,14 @@ fn cellpair(args: &CellpairArgs) -> Result<(), String> {
     let mut worst: Option<(String, lutile::cellpair::PairFigure)> = None;
     for file in sources(&args.cells)? {
         let source = CellSource::read(&file).map_err(|e| e.to_string())?;
-        let pairs = lutile::cellpair::pairs(&source);
-        if pairs.is_empty() {
+        if source.cell.kind != lutile::source::CellKind::Dcvs {
             continue;
         }
         let name = &source.cell.name;
+        let pairs = lutile::cellpair::pairs(&source);
+        if pairs.is_empty() {
+            return Err(format!("{name} is a dual-rail cell, but no net of it has a partner (X and X_N, or a swap pair of its layout)"));
+        }
         let path = given.get(name).cloned().unwrap_or_else(|| netlists.join(format!("{name}.spice")));
         let text = std::fs::read_to_string(&path).map_err(|e| format!("{name}: cannot read {}: {e}", path.display()))?;
         let caps = lutile::cellpair::capacitances(&text).map_err(|e| format!("{}: {e}", path.display()))?;
@@ -332,7 +342,7 @@ fn cellpair(args: &CellpairArgs) -> Result<(), String> {
             }
         }
     }
-    let (cell, f) = worst.ok_or("no dual-rail cell has a pair to compare")?;
+    let (cell, f) = worst.ok_or("no cell source is a dual-rail cell")?;
     println!("worst pair: {cell} {}/{}", f.a, f.b);
     println!("worst_pct = {:.3}", f.pct);
     Ok(())
@@ -342,6 +352,10 @@ fn charge(args: &ChargeArgs) -> Result<(), String> {
     let text = std::fs::read_to_string(&args.wave).map_err(|e| format!("cannot read {}: {e}", args.wave.display()))?;
     let samples = lutile::charge::read_wave(&text).map_err(|e| format!("{}: {e}", args.wave.display()))?;
     let c = lutile::charge::cycles(&samples, args.start * 1e-9, args.period * 1e-9, args.cycles).map_err(|e| format!("{}: {e}", args.wave.display()))?;
+    let log = std::fs::read_to_string(&args.log).map_err(|e| format!("cannot read {}: {e}", args.log.display()))?;
+    let stated = lutile::charge::stated(&log).map_err(|e| format!("{}: {e}", args.log.display()))?;
+    lutile::charge::agrees(&stated, args.start, args.period, args.cycles, c.charges[0])?;
+    println!("window and first-cycle charge agree with the deck ({:.4} fC against ngspice's {:.4} fC)", c.charges[0] * 1e15, -stated.first_cycle_integral * 1e15);
     for (k, q) in c.charges.iter().enumerate() {
         println!("cycle {k}: {:.4} fC", q * 1e15);
     }
@@ -356,8 +370,8 @@ fn charge(args: &ChargeArgs) -> Result<(), String> {
 fn skew(args: &SkewArgs) -> Result<(), String> {
     let text = std::fs::read_to_string(&args.log).map_err(|e| format!("cannot read {}: {e}", args.log.display()))?;
     let fail = |e: String| format!("{}: {e}", args.log.display());
-    let (vdd, bits) = lutile::skew::header(&text).map_err(fail)?;
-    let steps = lutile::skew::read(&text, &bits, vdd).map_err(fail)?;
+    let header = lutile::skew::header(&text).map_err(fail)?;
+    let steps = lutile::skew::read(&text, &header).map_err(fail)?;
     for s in &steps {
         println!("skew {} ps: {}", s.skew_ps, if s.captured { "captured" } else { "lost" });
     }
@@ -373,32 +387,30 @@ fn skew(args: &SkewArgs) -> Result<(), String> {
 
 fn margins(args: &MarginsArgs) -> Result<(), String> {
     use lutile::margins::{cell_margins, trials_text, worst, CellFigure, Dut, Longest, Setup};
-    let corner = lutile::liberty::corner(&args.corner).ok_or(format!("unknown corner '{}' (known: tt, ss, ff)", args.corner))?;
+    let corner = lutile::corner::named(&args.corner)?;
     let header = match &args.header {
         Some(path) => {
             let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
             lutile::margins::check_header(&text, corner).map_err(|e| format!("{}: {e}", path.display()))?;
             format!(".include {}\n", std::fs::canonicalize(path).map_err(|e| e.to_string())?.display())
         }
-        None => {
-            let models = lutile::characterise::model_lines(&lutile::characterise::kit_models(), corner.process)?;
-            format!("{models}.temp {}\n", corner.temp)
-        }
+        None => lutile::corner::header(corner)?,
     };
     let given = given_netlists(&args.cells.netlist)?;
-    let mut dynamic = Vec::new();
+    let mut clocked = Vec::new();
     for file in sources(&args.cells.cells)? {
         let source = CellSource::read(&file).map_err(|e| e.to_string())?;
-        if !source.circuit.held.is_empty() {
-            dynamic.push(source);
+        if source.cell.clock.is_some() {
+            clocked.push(source);
         }
     }
-    let sources = dynamic;
-    if sources.is_empty() {
-        return Err(format!("no cell in {} names a held node", args.cells.cells.display()));
+    if clocked.is_empty() {
+        return Err(format!("no cell in {} has a clock", args.cells.cells.display()));
     }
+    // every clocked cell is judged, so one that the bench cannot run stops it before any run
+    let duts = clocked.iter().map(Dut::new).collect::<Result<Vec<_>, _>>()?;
     let mut netlists = std::collections::BTreeMap::new();
-    for source in &sources {
+    for source in &clocked {
         let name = &source.cell.name;
         let path = given.get(name).cloned().unwrap_or_else(|| args.cells.netlists.join(format!("{name}.spice")));
         if !path.exists() {
@@ -409,17 +421,11 @@ fn margins(args: &MarginsArgs) -> Result<(), String> {
     let setup = Setup { header, netlists, vdd: corner.vdd, corner: corner.name.to_string() };
     let dir = args.dir.join(corner.name);
     let (mut droops, mut precharges, mut evaluates, mut longests) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
-    for source in &sources {
-        let dut = Dut::new(source)?;
+    for dut in &duts {
         let name = dut.name().to_string();
-        let m = cell_margins(&setup, &dut, &dir, args.longest)?;
+        let m = cell_margins(&setup, dut, &dir, args.longest)?;
         println!("{name} share_droop: {:.2} % of VDD on {} in cycle {} ({})", m.droop.pct, m.droop.net, m.droop.cycle, m.droop_order);
-        if m.droop_wrong.is_empty() {
-            println!("{name} outputs in the droop run: correct in every judged cycle");
-        }
-        for line in &m.droop_wrong {
-            println!("{name} wrong output in the droop run: {line}");
-        }
+        println!("{name} outputs in the droop run: correct in every judged cycle");
         droops.push(CellFigure { cell: name.clone(), value: m.droop.pct, detail: m.droop.net.clone() });
         for (what, found, list) in [("min_precharge", &m.min_precharge, &mut precharges), ("min_evaluate", &m.min_evaluate, &mut evaluates)] {
             println!("{name} {what}: {:.1} ps, last bracket {:.1} ps; {}", found.value * 1000.0, found.step * 1000.0, trials_text(found, 1000.0, "ps"));
@@ -461,6 +467,18 @@ fn margins(args: &MarginsArgs) -> Result<(), String> {
     Ok(())
 }
 
+fn decks(args: &DecksArgs) -> Result<(), String> {
+    for deck in lutile::decks::all() {
+        let path = args.out.join(&deck.path);
+        if let Some(folder) = path.parent() {
+            std::fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
+        }
+        std::fs::write(&path, &deck.text).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
+        println!("{} written", path.display());
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
@@ -472,6 +490,7 @@ fn main() -> ExitCode {
         Command::Charge(a) => charge(a),
         Command::Skew(a) => skew(a),
         Command::Margins(a) => margins(a),
+        Command::Decks(a) => decks(a),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

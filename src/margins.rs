@@ -9,23 +9,20 @@
 // points of the ramps.  The phase searches are bisections with a fixed number of steps
 // between stated bounds.
 
-use crate::characterise::measure::is_error;
 use crate::characterise::plan::{functions, pairs};
-use crate::cycles::{ONE_ABOVE, SPICE_INIT, ZERO_BELOW};
+use crate::cycles::{ONE_ABOVE, ZERO_BELOW};
+use crate::spice::{de_bruijn, EDGE, FIRST_RISE, HIGH};
 use crate::logic::{Expr, Values};
 use crate::source::{CellSource, Phase};
 pub use crate::wave::Wave;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
-/// Ramp of the clock and of every input, ns.
-pub const EDGE: f64 = 0.05;
 /// Each phase of the 250 MHz clock, ns.
-pub const NOMINAL: f64 = 2.0;
+pub const NOMINAL: f64 = HIGH;
 /// Middle of the first clock rise, ns.
-pub const START: f64 = 1.0;
+pub const START: f64 = FIRST_RISE;
 pub const LOAD_FF: f64 = 5.0;
 /// A late input rises this fraction of the high phase after the clock.
 pub const LATE: f64 = 0.6;
@@ -178,28 +175,6 @@ pub struct Cycle {
     pub order: String,
     /// Whether the outputs of the cycle are judged.
     pub judged: bool,
-}
-
-/// Sequence over k symbols in which every word of length n appears once, cyclically.
-pub fn de_bruijn(k: usize, n: usize) -> Vec<usize> {
-    fn db(t: usize, p: usize, k: usize, n: usize, a: &mut Vec<usize>, out: &mut Vec<usize>) {
-        if t > n {
-            if n % p == 0 {
-                out.extend_from_slice(&a[1..p + 1]);
-            }
-        } else {
-            a[t] = a[t - p];
-            db(t + 1, p, k, n, a, out);
-            for j in a[t - p] + 1..k {
-                a[t] = j;
-                db(t + 1, t, k, n, a, out);
-            }
-        }
-    }
-    let mut a = vec![0; k * n + 1];
-    let mut out = Vec::new();
-    db(1, 1, k, n, &mut a, &mut out);
-    out
 }
 
 fn bits_of(vector: usize, pairs: usize) -> Vec<bool> {
@@ -379,18 +354,6 @@ impl<'a> Dut<'a> {
 // Waves
 // ----------------------------------------------------------------------------
 
-/// Level changes of one net: the 50 % point of each ramp and the level after it.
-fn pwl(changes: &[(f64, bool)], vdd: f64) -> String {
-    let mut points = vec!["0 0".to_string()];
-    let mut level = 0.0;
-    for &(at, high) in changes {
-        points.push(format!("{:.4}n {level}", at - EDGE / 2.0));
-        level = if high { vdd } else { 0.0 };
-        points.push(format!("{:.4}n {level}", at + EDGE / 2.0));
-    }
-    format!("pwl({})", points.join(" "))
-}
-
 /// Level changes of the clock and of every input rail, by pin name.
 pub fn changes(dut: &Dut, cycles: &[Cycle], schedule: &Schedule) -> Result<BTreeMap<String, Vec<(f64, bool)>>, String> {
     let mut out: BTreeMap<String, Vec<(f64, bool)>> = BTreeMap::new();
@@ -494,6 +457,16 @@ pub fn worst_droop(windows: &[(String, usize, f64, f64)], wave: &Wave, vdd: f64)
     worst.ok_or_else(|| "no window in which a held net must stay high".into())
 }
 
+/// The droop of a droop run.  A wrong output in any judged cycle fails the run, because a
+/// node that droops into a false evaluation may still droop less than the limit.
+pub fn judge_droop(dut: &Dut, cycles: &[Cycle], schedule: &Schedule, wave: &Wave, vdd: f64) -> Result<Droop, String> {
+    let wrong = wrong_outputs(dut, cycles, schedule, wave, vdd)?;
+    if !wrong.is_empty() {
+        return Err(format!("{} wrong output(s) in the droop run: {}", wrong.len(), wrong.join("; ")));
+    }
+    worst_droop(&dut.held_windows(cycles, schedule)?, wave, vdd)
+}
+
 // ----------------------------------------------------------------------------
 // Runs
 // ----------------------------------------------------------------------------
@@ -508,27 +481,48 @@ pub struct Setup {
     pub corner: String,
 }
 
-/// A header given by signoff must be of the corner asked for: its temperature, and its vdd
-/// parameter where it has one.
-pub fn check_header(text: &str, corner: &crate::liberty::Corner) -> Result<(), String> {
+/// A header given by signoff must be of the corner asked for: its temperature, its vdd
+/// parameter and the process of its model section (the kit's parameters_fet_PROCESS file).
+/// ss and ff run at the same temperature, so each of the three is required.
+pub fn check_header(text: &str, corner: &crate::corner::Corner) -> Result<(), String> {
     let mut temp = None;
+    let mut vdd = None;
+    let mut processes = Vec::new();
     for line in text.lines() {
         let lower = line.trim().to_ascii_lowercase();
         if let Some(rest) = lower.strip_prefix(".temp") {
             temp = Some(rest.trim().parse::<f64>().map_err(|_| format!("unreadable temperature line '{line}'"))?);
-        }
-        if let Some(rest) = lower.strip_prefix(".param vdd=") {
-            let vdd: f64 = rest.trim().parse().map_err(|_| format!("unreadable supply line '{line}'"))?;
-            if (vdd - corner.vdd).abs() > 1e-9 {
-                return Err(format!("vdd {vdd} V differs from {} V of {}", corner.vdd, corner.name));
+        } else if let Some(rest) = lower.strip_prefix(".param") {
+            let joined = rest.split('=').map(|part| part.trim()).collect::<Vec<_>>().join("=");
+            for assignment in joined.split_whitespace() {
+                if let Some(value) = assignment.strip_prefix("vdd=") {
+                    vdd = Some(value.parse::<f64>().map_err(|_| format!("unreadable supply line '{line}'"))?);
+                }
+            }
+        } else if lower.starts_with(".include") || lower.starts_with(".lib") {
+            if let Some(at) = lower.find("parameters_fet_") {
+                let process: String = lower[at + "parameters_fet_".len()..].chars().take_while(|c| c.is_ascii_alphanumeric()).collect();
+                processes.push(process);
             }
         }
     }
     match temp {
-        Some(t) if (t - corner.temp).abs() < 1e-9 => Ok(()),
-        Some(t) => Err(format!("temperature {t} C differs from {} C of {}", corner.temp, corner.name)),
-        None => Err("no .temp line".into()),
+        Some(t) if (t - corner.temp).abs() < 1e-9 => {}
+        Some(t) => return Err(format!("temperature {t} C differs from {} C of {}", corner.temp, corner.name)),
+        None => return Err("no .temp line".into()),
     }
+    match vdd {
+        Some(v) if (v - corner.vdd).abs() < 1e-9 => {}
+        Some(v) => return Err(format!("vdd {v} V differs from {} V of {}", corner.vdd, corner.name)),
+        None => return Err("no vdd parameter".into()),
+    }
+    if processes.is_empty() {
+        return Err("no model section of the kit (no parameters_fet file is included)".into());
+    }
+    if let Some(other) = processes.iter().find(|p| **p != corner.process) {
+        return Err(format!("the models are of process {other}, not {} of {}", corner.process, corner.name));
+    }
+    Ok(())
 }
 
 /// The deck of one run: the cell, its loads and sources, and a wrdata of the outputs and
@@ -554,7 +548,9 @@ pub fn deck(setup: &Setup, dut: &Dut, cycles: &[Cycle], schedule: &Schedule, wha
         let _ = writeln!(t, "c{0} {0} 0 {LOAD_FF}f", output.to_ascii_lowercase());
     }
     for (pin, list) in changes(dut, cycles, schedule)? {
-        let _ = writeln!(t, "v{0} {0} 0 {1}", pin.to_ascii_lowercase(), pwl(&list, vdd));
+        // the changes are the ramps' middles
+        let starts: Vec<(f64, bool)> = list.iter().map(|&(at, high)| (at - EDGE / 2.0, high)).collect();
+        let _ = writeln!(t, "v{0} {0} 0 {1}", pin.to_ascii_lowercase(), crate::spice::pwl(false, &starts, EDGE, &vdd.to_string()));
     }
     // The ramps' corners are breakpoints and the truncation error sets the step on the
     // edges; between them the step may grow to 1/200 of the longer phase, and to no more
@@ -570,27 +566,10 @@ pub fn deck(setup: &Setup, dut: &Dut, cycles: &[Cycle], schedule: &Schedule, wha
 
 /// Runs one deck in `folder` on one thread and reads its waveform.
 pub fn simulate(folder: &Path, text: &str, probes: &[String]) -> Result<Wave, String> {
-    std::fs::create_dir_all(folder).map_err(|e| format!("cannot make {}: {e}", folder.display()))?;
-    std::fs::write(folder.join(".spiceinit"), SPICE_INIT).map_err(|e| e.to_string())?;
-    std::fs::write(folder.join("margins.sp"), text).map_err(|e| e.to_string())?;
     let _ = std::fs::remove_file(folder.join("wave.txt"));
-    let output = Command::new("ngspice")
-        .args(["-b", "margins.sp"])
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .map_err(|e| format!("cannot run ngspice: {e}"))?;
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    std::fs::write(folder.join("margins.out"), &log).map_err(|e| e.to_string())?;
-    let place = folder.display();
-    if !output.status.success() {
-        return Err(format!("{place}: ngspice stopped with {}", output.status));
-    }
-    if let Some(line) = log.lines().find(|l| is_error(l)) {
-        return Err(format!("{place}: ngspice: {}", line.trim()));
-    }
-    let text = std::fs::read_to_string(folder.join("wave.txt")).map_err(|e| format!("{place}: no waveform: {e}"))?;
-    Wave::read(&text, probes).map_err(|e| format!("{place}/wave.txt: {e}"))
+    crate::spice::run_clean(folder, "margins", text)?;
+    let text = std::fs::read_to_string(folder.join("wave.txt")).map_err(|e| format!("{}: no waveform: {e}", folder.display()))?;
+    Wave::read(&text, probes).map_err(|e| format!("{}/wave.txt: {e}", folder.display()))
 }
 
 /// Nets written by a run: the outputs, then the held nets inside the cell.
@@ -612,8 +591,6 @@ pub fn probes(dut: &Dut) -> Vec<String> {
 pub struct CellMargins {
     pub droop: Droop,
     pub droop_order: String,
-    /// Wrong outputs of the droop deck, which should hold none.
-    pub droop_wrong: Vec<String>,
     pub min_precharge: Found,
     pub min_evaluate: Found,
     /// The longest high phase, where it was asked for: found by bisection, or the upper
@@ -679,9 +656,8 @@ pub fn cell_margins(setup: &Setup, dut: &Dut, root: &Path, longest: bool) -> Res
     let probes = probes(dut);
     let text = deck(setup, dut, &cycles, &schedule, "charge sharing", &probes)?;
     let wave = simulate(&root.join("share"), &text, &probes)?;
-    let droop = worst_droop(&dut.held_windows(&cycles, &schedule)?, &wave, setup.vdd)?;
+    let droop = judge_droop(dut, &cycles, &schedule, &wave, setup.vdd).map_err(|e| format!("{} share_droop: {e}", dut.name()))?;
     let droop_order = cycles[droop.cycle].order.clone();
-    let droop_wrong = wrong_outputs(dut, &cycles, &schedule, &wave, setup.vdd)?;
 
     // shortest phases
     let cycles = dut.phase_cycles();
@@ -710,25 +686,10 @@ pub fn cell_margins(setup: &Setup, dut: &Dut, root: &Path, longest: bool) -> Res
     } else {
         None
     };
-    Ok(CellMargins { droop, droop_order, droop_wrong, min_precharge, min_evaluate, longest })
+    Ok(CellMargins { droop, droop_order, min_precharge, min_evaluate, longest })
 }
 
 /// One line of a search's trials, in ps or ns.
 pub fn trials_text(found: &Found, scale: f64, unit: &str) -> String {
     found.trials.iter().map(|(x, ok)| format!("{:.1} {unit} {}", x * scale, if *ok { "passes" } else { "fails" })).collect::<Vec<_>>().join(", ")
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn de_bruijn_holds_every_word() {
-        let s = de_bruijn(2, 3);
-        assert_eq!(s.len(), 8);
-        let mut words: Vec<usize> = (0..8).map(|i| s[i] * 4 + s[(i + 1) % 8] * 2 + s[(i + 2) % 8]).collect();
-        words.sort();
-        assert_eq!(words, (0..8).collect::<Vec<_>>());
-        assert_eq!(de_bruijn(8, 2).len(), 64);
-    }
 }

@@ -2,6 +2,7 @@
 // skew.rs  Clock skew that a receiving flip-flop tolerates
 // ============================================================================
 
+use crate::cycles::{ONE_ABOVE, ZERO_BELOW};
 use std::collections::BTreeMap;
 
 /// One step of the sweep: the receiving clock's offset in ps (positive: later) and whether
@@ -19,41 +20,99 @@ pub struct Levels {
     pub q_n: Vec<f64>,
 }
 
-/// Whether the levels carry `bits`: Q above 90 % of `vdd` where the bit is 1 and below 10 %
-/// where it is 0, Q_N the other way.
+/// Whether the levels carry `bits`: Q above ONE_ABOVE of `vdd` where the bit is 1 and below
+/// ZERO_BELOW where it is 0, Q_N the other way.
 pub fn carries(levels: &Levels, bits: &[bool], vdd: f64) -> Result<bool, String> {
     if levels.q.len() != bits.len() || levels.q_n.len() != bits.len() {
         return Err(format!("{} and {} levels for {} bits", levels.q.len(), levels.q_n.len(), bits.len()));
     }
-    let high = |v: f64| v > 0.9 * vdd;
-    let low = |v: f64| v < 0.1 * vdd;
+    let high = |v: f64| v > ONE_ABOVE * vdd;
+    let low = |v: f64| v < ZERO_BELOW * vdd;
     Ok(bits.iter().zip(levels.q.iter().zip(&levels.q_n)).all(|(b, (q, qn))| if *b { high(*q) && low(*qn) } else { low(*q) && high(*qn) }))
 }
 
-/// Steps from the bench's lines "skew = S PATH q = V ... q_n = V ...", one line per path and
-/// step, every path judged against `bits`.
-pub fn read(output: &str, bits: &[bool], vdd: f64) -> Result<Vec<Step>, String> {
-    let mut by_skew: BTreeMap<i64, bool> = BTreeMap::new();
+/// What the bench states before its steps: the supply, the bits, the receiving paths and
+/// the sweep of the receiving clock in ps (first, last and step).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Header {
+    pub vdd: f64,
+    pub bits: Vec<bool>,
+    pub paths: Vec<String>,
+    pub sweep: Vec<i64>,
+}
+
+/// The header from the bench's lines "vdd = V", "bits = B ...", "paths = P ..." and
+/// "sweep = FIRST LAST STEP".
+pub fn header(output: &str) -> Result<Header, String> {
+    let value = |key: &str| output.lines().find_map(|l| l.trim().strip_prefix(key).map(|r| r.trim().to_string()));
+    let vdd: f64 = value("vdd =").and_then(|v| v.parse().ok()).filter(|v: &f64| *v > 0.0).ok_or("the bench printed no line 'vdd = V'")?;
+    let bits = value("bits =").ok_or("the bench printed no line 'bits = B ...'")?;
+    let bits: Vec<bool> = bits
+        .split_whitespace()
+        .map(|w| match w {
+            "0" => Ok(false),
+            "1" => Ok(true),
+            other => Err(format!("bit '{other}' is neither 0 nor 1")),
+        })
+        .collect::<Result<_, _>>()?;
+    if bits.is_empty() {
+        return Err("the bench printed no bits".into());
+    }
+    let paths: Vec<String> = value("paths =").ok_or("the bench printed no line 'paths = P ...'")?.split_whitespace().map(|w| w.to_string()).collect();
+    if paths.is_empty() {
+        return Err("the bench printed no path".into());
+    }
+    let sweep = value("sweep =").ok_or("the bench printed no line 'sweep = FIRST LAST STEP'")?;
+    let numbers: Vec<i64> = sweep.split_whitespace().map(|w| w.parse::<i64>().map_err(|_| format!("sweep value '{w}' is not a whole number of ps"))).collect::<Result<_, _>>()?;
+    let [first, last, step] = numbers.as_slice() else {
+        return Err(format!("the sweep '{sweep}' is not FIRST LAST STEP"));
+    };
+    if *step <= 0 || first > last || (last - first) % step != 0 {
+        return Err(format!("the sweep '{sweep}' does not run from FIRST to LAST in whole steps"));
+    }
+    let sweep = (0..=(last - first) / step).map(|k| first + k * step).collect();
+    Ok(Header { vdd, bits, paths, sweep })
+}
+
+/// Steps from the bench's lines "skew = S PATH q = V ... q_n = V ...", one line for each path
+/// at each step of the stated sweep, every path judged against the stated bits.  A path or
+/// a step that is missing, repeated or not stated fails.
+pub fn read(output: &str, header: &Header) -> Result<Vec<Step>, String> {
+    let mut seen: BTreeMap<(i64, String), bool> = BTreeMap::new();
     for line in output.lines().filter(|l| l.trim_start().starts_with("skew =")) {
         let words: Vec<&str> = line.split_whitespace().collect();
         let garbled = || format!("garbled line '{line}'");
         let skew: i64 = words.get(2).and_then(|w| w.parse().ok()).ok_or_else(garbled)?;
+        let path = words.get(3).ok_or_else(garbled)?.to_string();
+        if !header.paths.contains(&path) {
+            return Err(format!("path '{path}' is not one of the stated paths ({}) in '{line}'", header.paths.join(" ")));
+        }
+        if !header.sweep.contains(&skew) {
+            return Err(format!("skew {skew} ps is not a step of the stated sweep in '{line}'"));
+        }
         let q_at = words.iter().position(|w| *w == "q").ok_or_else(garbled)?;
         let q_n_at = words.iter().position(|w| *w == "q_n").ok_or_else(garbled)?;
-        if words.get(q_at + 1) != Some(&"=") || words.get(q_n_at + 1) != Some(&"=") || q_n_at < q_at {
+        if q_at != 4 || words.get(q_at + 1) != Some(&"=") || words.get(q_n_at + 1) != Some(&"=") || q_n_at < q_at {
             return Err(garbled());
         }
         let number = |w: &&str| w.parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(garbled);
         let q: Vec<f64> = words[q_at + 2..q_n_at].iter().map(number).collect::<Result<_, _>>()?;
         let q_n: Vec<f64> = words[q_n_at + 2..].iter().map(number).collect::<Result<_, _>>()?;
-        let ok = carries(&Levels { q, q_n }, bits, vdd).map_err(|e| format!("{e} in '{line}'"))?;
-        let entry = by_skew.entry(skew).or_insert(true);
-        *entry &= ok;
+        let ok = carries(&Levels { q, q_n }, &header.bits, header.vdd).map_err(|e| format!("{e} in '{line}'"))?;
+        if seen.insert((skew, path.clone()), ok).is_some() {
+            return Err(format!("path {path} at {skew} ps is printed twice"));
+        }
     }
-    if by_skew.is_empty() {
-        return Err("the bench printed no skew step".into());
+    let mut steps = Vec::new();
+    for &skew in &header.sweep {
+        let mut captured = true;
+        for path in &header.paths {
+            let ok = seen.get(&(skew, path.clone())).ok_or_else(|| format!("path {path} has no line at {skew} ps; the run stops short of the stated sweep or left the path out"))?;
+            captured &= *ok;
+        }
+        steps.push(Step { skew_ps: skew, captured });
     }
-    Ok(by_skew.into_iter().map(|(skew_ps, captured)| Step { skew_ps, captured }).collect())
+    Ok(steps)
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -92,23 +151,4 @@ pub fn tolerance(steps: &[Step]) -> Result<Tolerance, String> {
         std::cmp::Ordering::Equal => early_end && late_end,
     };
     Ok(Tolerance { symmetric_ps: early.min(late), early_ps: early, late_ps: late, bounded })
-}
-
-/// The supply and the bits from the bench's lines "vdd = V" and "bits = B ...".
-pub fn header(output: &str) -> Result<(f64, Vec<bool>), String> {
-    let value = |key: &str| output.lines().find_map(|l| l.trim().strip_prefix(key).map(|r| r.trim().to_string()));
-    let vdd: f64 = value("vdd =").and_then(|v| v.parse().ok()).ok_or("the bench printed no line 'vdd = V'")?;
-    let bits = value("bits =").ok_or("the bench printed no line 'bits = B ...'")?;
-    let bits: Vec<bool> = bits
-        .split_whitespace()
-        .map(|w| match w {
-            "0" => Ok(false),
-            "1" => Ok(true),
-            other => Err(format!("bit '{other}' is neither 0 nor 1")),
-        })
-        .collect::<Result<_, _>>()?;
-    if bits.is_empty() {
-        return Err("the bench printed no bits".into());
-    }
-    Ok((vdd, bits))
 }

@@ -126,6 +126,17 @@ pub enum Edge {
 }
 
 impl Register {
+    /// The rule that the register's rails must keep: each rises at most once in the phase
+    /// before the capturing edge, and both are 0 in the other phase.
+    pub fn input_rule(&self) -> Option<String> {
+        let (clock, edge) = self.clock_edge()?;
+        let (open, shut) = if edge == Edge::Falling { (1, 0) } else { (0, 1) };
+        Some(format!(
+            "each of {} and {} rises at most once while {clock} = {open}, and both are 0 while {clock} = {shut}",
+            self.next_state, self.complement
+        ))
+    }
+
     /// The clock pin and its edge, when `clocked_on` is one name or its inverse.
     pub fn clock_edge(&self) -> Option<(String, Edge)> {
         let text = self.clocked_on.trim();
@@ -468,6 +479,7 @@ impl CellSource {
             if !cell.outputs.contains(output) {
                 return Err(format!("function given for '{output}', which is not an output"));
             }
+            crate::logic::Expr::parse(expr).map_err(|e| format!("function of '{output}': {e}"))?;
             for word in expression_names(expr) {
                 let state = STATES.contains(&word.as_str());
                 if cell.inputs.contains(&word) || (state && cell.register.is_some()) {

@@ -5,7 +5,8 @@
 use lutile::characterise::deck::{Builder, Run};
 use lutile::characterise::plan::{self, ArcKind, Check, Plan};
 use lutile::characterise::table::{self, Sample};
-use lutile::characterise::{measure, model_lines};
+use lutile::characterise::measure;
+use lutile::corner::model_lines;
 use lutile::source::CellSource;
 use std::path::{Path, PathBuf};
 
@@ -149,6 +150,59 @@ fn failed_measure_fails() {
     let error = measure::parse(&text, std::slice::from_ref(&run), CORNER).unwrap_err();
     assert!(error.contains("failed"), "{error}");
     assert_names_point(&error);
+}
+
+#[test]
+fn levels_just_either_side_of_the_thresholds() {
+    use lutile::characterise::judge_levels;
+    let figures = |name: &str, v: f64| [(name.to_string(), v)].into_iter().collect::<measure::Figures>();
+    // 90 % and 10 % of 1.8 V are 1.62 V and 0.18 V
+    assert!(judge_levels(&figures("v_high", 1.621), 1.8).is_ok());
+    assert!(judge_levels(&figures("v_high", 1.619), 1.8).unwrap_err().contains("reached only 1.619"));
+    for name in ["other_x_n", "v_before", "max_x"] {
+        assert!(judge_levels(&figures(name, 0.179), 1.8).is_ok(), "{name}");
+        assert!(judge_levels(&figures(name, 0.181), 1.8).unwrap_err().contains("0.181"), "{name}");
+    }
+}
+
+/// A search's result line, as the deck echoes it.
+fn constraint(value: &str, low_passes: &str, safe_passes: &str) -> measure::Figures {
+    [("value", value), ("reference", "1e-10"), ("low_passes", low_passes), ("safe_passes", safe_passes)]
+        .iter()
+        .map(|(k, v)| (k.to_string(), v.parse::<f64>().unwrap()))
+        .collect()
+}
+
+#[test]
+fn constraint_search_whose_safe_end_fails_has_no_value() {
+    use lutile::characterise::constraint_value;
+    // every trial failed, the start value stood: refused, since the safe end failed too
+    let error = constraint_value(&constraint("0.5e-9", "0", "0")).unwrap_err();
+    assert!(error.contains("safe end"), "{error}");
+    // a found value, and the search's bound marked as one
+    assert_eq!(constraint_value(&constraint("0.075e-9", "0", "1")).unwrap(), (0.075, false));
+    assert_eq!(constraint_value(&constraint("-0.3e-9", "1", "1")).unwrap(), (-0.3, true));
+    // a flag that is neither 0 nor 1, or missing
+    assert!(constraint_value(&constraint("0.075e-9", "0.5", "1")).is_err());
+    let mut missing = constraint("0.075e-9", "0", "1");
+    missing.remove("safe_passes");
+    assert!(constraint_value(&missing).unwrap_err().contains("safe_passes is missing"));
+}
+
+/// A search deck judges its safe end as every trial is, and prints the flag.
+#[test]
+fn search_deck_judges_its_safe_end() {
+    let source = source("lu_rzdff_1");
+    let plan = lutile::characterise::plan::plan(&source).unwrap();
+    let builder = Builder { plan: &plan, inputs: &source.cell.inputs, outputs: &source.cell.outputs, vdd: 1.8 };
+    let run = builder.constraint(0, &plan.constraints[0], 0.1, 0.1);
+    let corner = lutile::corner::named("tt").unwrap();
+    let ports = source.ports();
+    let setup = lutile::characterise::deck::Setup { cell: "lu_rzdff_1", ports: &ports, supplies: source.supplies(), netlist: "x.spice", models: "", corner };
+    let text = lutile::characterise::deck::render(&setup, std::slice::from_ref(&run));
+    let before_search = &text[..text.find("let const.lo =").unwrap()];
+    assert!(before_search.contains("let const.safe_passes ="), "{text}");
+    assert!(text.contains("safe_passes=$&safe_passes"), "{text}");
 }
 
 // ----------------------------------------------------------------------------

@@ -77,8 +77,62 @@ fn bad_waveforms_fail() {
     let error = charge::cycles(&samples, 0.0, 4e-9, 3).unwrap_err();
     assert!(error.contains("short of the 3 cycles"), "{error}");
 
-    let (ok, text) = lutile(&["charge", "build/tests/no_such_wave.txt", "--start", "0", "--period", "4", "--cycles", "2"]);
+    let (ok, text) = lutile(&["charge", "build/tests/no_such_wave.txt", "--log", "build/tests/no_such_log.txt", "--start", "0", "--period", "4", "--cycles", "2"]);
     assert!(!ok && text.contains("cannot read"), "{text}");
+    let (ok, text) = lutile(&["charge", "build/tests/no_such_wave.txt", "--start", "0", "--period", "4", "--cycles", "2"]);
+    assert!(!ok && text.contains("--log"), "{text}");
+}
+
+// ----------------------------------------------------------------------------
+// The deck's own window
+// ----------------------------------------------------------------------------
+
+const STATED: &str = "window_start_ns = 8.5\nwindow_period_ns = 4\nwindow_cycles = 64\nfirst_cycle_integral = -3.7e-14\n";
+
+#[test]
+fn window_must_be_the_decks() {
+    let stated = charge::stated(STATED).unwrap();
+    assert_eq!((stated.start_ns, stated.period_ns, stated.cycles), (8.5, 4.0, 64));
+    assert!(charge::agrees(&stated, 8.5, 4.0, 64, 37e-15).is_ok());
+    for (start, period, cycles) in [(8.0, 4.0, 64), (8.5, 2.0, 64), (8.5, 4.0, 63), (8.5, 4.0, 65)] {
+        let error = charge::agrees(&stated, start, period, cycles, 37e-15).unwrap_err();
+        assert!(error.contains("differs from the deck's"), "{error}");
+    }
+}
+
+#[test]
+fn first_cycle_within_one_percent_of_the_decks_integral() {
+    let stated = charge::stated(STATED).unwrap();
+    // 37 fC from the deck: 0.99 % off passes and 1.01 % fails, on either side
+    for (ours, ok) in [(37e-15 / 1.0099, true), (37e-15 / 0.9901, true), (37e-15 / 1.0101, false), (37e-15 / 0.9899, false)] {
+        assert_eq!(charge::agrees(&stated, 8.5, 4.0, 64, ours).is_ok(), ok, "{ours}");
+    }
+    // the current of another source, drawing nothing in the cycle, or a sign turned round
+    assert!(charge::agrees(&stated, 8.5, 4.0, 64, 0.0).is_err());
+    assert!(charge::agrees(&stated, 8.5, 4.0, 64, -37e-15).unwrap_err().contains("another source"));
+}
+
+#[test]
+fn missing_or_garbled_statement_fails() {
+    for line in ["window_start_ns = 8.5\n", "window_period_ns = 4\n", "window_cycles = 64\n", "first_cycle_integral = -3.7e-14\n"] {
+        let error = charge::stated(&STATED.replace(line, "")).unwrap_err();
+        assert!(error.contains("no line"), "{error}");
+    }
+    assert!(charge::stated(&STATED.replace("= 64", "= 6.4")).unwrap_err().contains("whole number"));
+    assert!(charge::stated(&STATED.replace("-3.7e-14", "nan")).unwrap_err().contains("not a number"));
+    assert!(charge::stated(&(STATED.to_string() + "window_cycles = 16\n")).unwrap_err().contains("2 times"));
+}
+
+/// The committed decks state the window that signoff/lutile.toml gives lutile charge.
+#[test]
+fn committed_decks_state_the_configured_window() {
+    let config = std::fs::read_to_string(root().join("signoff/lutile.toml")).unwrap();
+    for (deck, window) in lutile::decks::charge_decks() {
+        let name = deck.path.trim_start_matches("charge/").trim_end_matches(".sp");
+        let post = config.lines().find(|l| l.starts_with("post") && l.contains(&format!("{name}.txt"))).unwrap_or_else(|| panic!("no post line of {name}"));
+        let expected = format!("--start {} --period {} --cycles {}", window.start_ns, window.period_ns, window.cycles);
+        assert!(post.contains(&expected) && post.contains("--log"), "{post} against {expected}");
+    }
 }
 
 /// One cycle of a real run against ngspice's own integral of the same current.
@@ -86,16 +140,12 @@ fn bad_waveforms_fail() {
 fn cycle_charge_matches_ngspice_integral() {
     let dir = root().join("build/tests/charge_integral");
     let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    std::fs::write(dir.join(".spiceinit"), lutile::cycles::SPICE_INIT).unwrap();
     // an RC load switched by a clocked switch, drawing from vdd every cycle
     let deck = "* integral check\nvdd vdd 0 1.8\nvclk clk 0 pulse(0 1.8 1n 50p 50p 1.95n 4n)\n\
                 s1 vdd a clk 0 sw\n.model sw sw(vt=0.9 ron=1k roff=1e9)\nc1 a 0 20f\nr1 a 0 20k\n\
                 .control\nset wr_singlescale\ntran 5p 14n\nwrdata wave.txt i(vdd)\n\
                 meas tran q integ i(vdd) from=5n to=9n\necho \"@@ $&q\"\n.endc\n.end\n";
-    std::fs::write(dir.join("run.sp"), deck).unwrap();
-    let output = Command::new("ngspice").args(["-b", "run.sp"]).current_dir(&dir).output().expect("ngspice is needed by this test");
-    let text = String::from_utf8_lossy(&output.stdout).into_owned();
+    let text = lutile::spice::run_clean(&dir, "run", deck).unwrap_or_else(|e| panic!("{e}"));
     let line = text.lines().find(|l| l.starts_with("@@ ")).unwrap_or_else(|| panic!("no result:\n{text}"));
     let spice: f64 = line[3..].trim().parse().unwrap();
     let samples = read_wave(&std::fs::read_to_string(dir.join("wave.txt")).unwrap()).unwrap();
@@ -140,6 +190,17 @@ fn missing_partner_and_garbled_capacitor_fail() {
     assert!(cellpair::capacitances("C0 D VGND 1x\n").unwrap_err().contains("not a number"));
 }
 
+#[test]
+fn dual_rail_cell_without_a_pair_fails() {
+    let dir = root().join("build/tests/cellpair_no_pair");
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::copy(root().join("tests/cases/dcvs_no_pair.toml"), dir.join("dcvs_no_pair.toml")).unwrap();
+    std::fs::copy(root().join("cells/lu_inv_1.toml"), dir.join("lu_inv_1.toml")).unwrap();
+    let (ok, text) = lutile(&["cellpair", "build/extracted", "--cells", dir.to_str().unwrap()]);
+    assert!(!ok && text.contains("dcvs_no_pair is a dual-rail cell, but no net of it has a partner"), "{text}");
+}
+
 // ----------------------------------------------------------------------------
 // Command line
 // ----------------------------------------------------------------------------
@@ -154,4 +215,14 @@ fn help_and_unknown_options() {
     }
     let (ok, text) = lutile(&["cell", "all", "-o", "build/tests/x", "--bogus"]);
     assert!(!ok && text.contains("--bogus"), "{text}");
+}
+
+/// The decks under benches/ are the ones that lutile decks writes.
+#[test]
+fn committed_decks_are_the_generated_ones() {
+    for deck in lutile::decks::all() {
+        let path = root().join("benches").join(&deck.path);
+        let committed = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
+        assert!(committed == deck.text, "{} differs from what lutile decks writes; run it again", path.display());
+    }
 }

@@ -2,10 +2,10 @@
 // liberty_figures.rs  Committed Liberty figures against second calculations
 // ============================================================================
 
-use lutile::characterise::{deck, model_lines};
+use lutile::characterise::deck;
+use lutile::corner::model_lines;
 use lutile::verilog::{SPECIFY_LOAD, SPECIFY_SLEW};
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 const TYPICAL: &str = "lib/lutile__tt_025C_1v80.lib";
 
@@ -74,17 +74,7 @@ fn timing<'a>(lib: &'a str, cell: &str, pin: &str, related: &str, kind: &str) ->
 }
 
 fn ngspice(dir: &Path, deck: &str) -> String {
-    std::fs::create_dir_all(dir).unwrap();
-    std::fs::write(dir.join(".spiceinit"), lutile::cycles::SPICE_INIT).unwrap();
-    std::fs::write(dir.join("run.sp"), deck).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "run.sp"])
-        .current_dir(dir)
-        .output()
-        .unwrap_or_else(|e| panic!("ngspice could not be started ({e}), and this test needs it"));
-    let text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "ngspice failed in {}:\n{text}", dir.display());
-    text
+    lutile::spice::run_clean(dir, "run", deck).unwrap_or_else(|e| panic!("{e}"))
 }
 
 fn results(text: &str) -> Vec<f64> {
@@ -93,8 +83,7 @@ fn results(text: &str) -> Vec<f64> {
 }
 
 fn models() -> String {
-    let kit = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    model_lines(&Path::new(&kit).join(lutile::characterise::MODELS), "tt").unwrap_or_else(|e| panic!("{e}"))
+    model_lines(&lutile::corner::kit_models(), "tt").unwrap_or_else(|e| panic!("{e}"))
 }
 
 /// The netlist that `signoff extract` wrote for the cell, which make char characterised.

@@ -248,6 +248,24 @@ fn droop_counts_only_the_node_that_must_stay_high() {
 }
 
 #[test]
+fn droop_run_with_a_wrong_output_fails() {
+    let mux = source("lu_dcvsmux2_1");
+    let dut = Dut::new(&mux).unwrap();
+    let cycles = mux_cycles(&dut);
+    let schedule = Schedule { high: 2.0, low: 2.0, cycles: cycles.len() };
+    let good = [(0.0, 0.0), (0.0, 0.0), (VDD, 0.0), (0.0, VDD), (VDD, 0.0)];
+    // D_N, held in cycle 3, droops by 5 % of VDD, well under the 15 % of the row
+    let droop = [(0.0, 0.0), (0.0, 0.0), (0.0, 0.0), (0.0, 0.09), (0.0, 0.0)];
+    let d = margins::judge_droop(&dut, &cycles, &schedule, &mux_wave(&schedule, &good, &droop), VDD).unwrap();
+    assert!((d.pct - 5.0).abs() < 1e-9 && d.net == "D_N", "{d:?}");
+    // X rises just past 10 % of VDD in that cycle, where X_N is the output that is 1
+    let mut highs = good;
+    highs[3] = (0.1 * VDD + 0.002, VDD);
+    let error = margins::judge_droop(&dut, &cycles, &schedule, &mux_wave(&schedule, &highs, &droop), VDD).unwrap_err();
+    assert!(error.contains("1 wrong output") && error.contains("cycle 3: X reaches"), "{error}");
+}
+
+#[test]
 fn register_outputs_follow_the_cycle_before() {
     let dff = source("lu_rzdff_1");
     let dut = Dut::new(&dff).unwrap();
@@ -284,18 +302,75 @@ fn input_ramps_never_overlap_and_follow_the_clock() {
     }
     // at the shortest phase the ramps meet but do not overlap
     let cycles = dut.phase_cycles();
-    let schedule = Schedule { high: margins::EDGE, low: 2.0, cycles: cycles.len() };
+    let schedule = Schedule { high: lutile::spice::EDGE, low: 2.0, cycles: cycles.len() };
     assert!(margins::changes(&dut, &cycles, &schedule).is_ok());
+}
+
+/// A header in the form that signoff writes: the model section's lines, the seed, the
+/// temperature and the supply.
+fn header(process: &str, temp: f64, supply: &str) -> String {
+    format!(
+        "* {process}\n.param MC_MM_SWITCH=0\n.include /kit/continuous/parameters_fet_{process}.spice\n\
+         .include /kit/continuous/models_fet.spice\n.include /kit/corners/{process}.spice\n.option seed=1\n.temp {temp}\n{supply}\n"
+    )
 }
 
 #[test]
 fn header_of_another_corner_fails() {
-    let tt = lutile::liberty::corner("tt").unwrap();
-    assert!(margins::check_header(".include x\n.temp 25\n.param vdd=1.8\n", tt).is_ok());
-    assert!(margins::check_header(".temp 100\n.param vdd=1.8\n", tt).unwrap_err().contains("temperature"));
-    assert!(margins::check_header(".temp 25\n.param vdd=1.6\n", tt).unwrap_err().contains("vdd"));
+    let corner = |name: &str| lutile::corner::named(name).unwrap();
+    let (tt, ss, ff) = (corner("tt"), corner("ss"), corner("ff"));
+    // the supply with or without spaces around =
+    for supply in [".param vdd=1.8", ".param vdd = 1.8", ".PARAM vdd =1.8", ".param corner=1 vdd= 1.8"] {
+        assert!(margins::check_header(&header("tt", 25.0, supply), tt).is_ok(), "{supply}");
+    }
+    assert!(margins::check_header(&header("ss", 100.0, ".param vdd=1.6"), ss).is_ok());
+    assert!(margins::check_header(&header("ff", 100.0, ".param vdd = 1.95"), ff).is_ok());
+    // no supply line, or another supply, with or without spaces
+    assert!(margins::check_header(&header("tt", 25.0, ""), tt).unwrap_err().contains("no vdd"));
+    assert!(margins::check_header(&header("tt", 25.0, ".param vdd = 1.6"), tt).unwrap_err().contains("vdd 1.6"));
+    assert!(margins::check_header(&header("ss", 100.0, ".param vdd=1.95"), ss).unwrap_err().contains("vdd 1.95"));
+    // ss and ff share 100 C: the model section tells them apart, in both directions
+    assert!(margins::check_header(&header("ff", 100.0, ".param vdd=1.6"), ss).unwrap_err().contains("process ff"));
+    assert!(margins::check_header(&header("ss", 100.0, ".param vdd=1.95"), ff).unwrap_err().contains("process ss"));
+    assert!(margins::check_header(".temp 25\n.param vdd=1.8\n", tt).unwrap_err().contains("no model section"));
+    // temperature
+    assert!(margins::check_header(&header("tt", 100.0, ".param vdd=1.8"), tt).unwrap_err().contains("temperature"));
     assert!(margins::check_header(".param vdd=1.8\n", tt).unwrap_err().contains("no .temp"));
     assert!(margins::check_header(".temp hot\n", tt).is_err());
+    assert!(margins::check_header(&header("tt", 25.0, ".param vdd=high"), tt).unwrap_err().contains("unreadable supply"));
+    // the kit's own section, as lutile writes it without signoff
+    let own = lutile::corner::header(tt).unwrap() + ".param vdd=1.8\n";
+    assert!(margins::check_header(&own, tt).is_ok());
+    assert!(margins::check_header(&own, ff).is_err());
+}
+
+/// A folder of cell sources: the named cells and the named test cases.
+fn cell_folder(name: &str, cells: &[&str], cases: &[&str]) -> PathBuf {
+    let dir = root().join("build/tests").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    for cell in cells {
+        std::fs::copy(root().join("cells").join(format!("{cell}.toml")), dir.join(format!("{cell}.toml"))).unwrap();
+    }
+    for case in cases {
+        std::fs::copy(root().join("tests/cases").join(format!("{case}.toml")), dir.join(format!("{case}.toml"))).unwrap();
+    }
+    dir
+}
+
+#[test]
+fn clocked_cell_without_held_nodes_fails() {
+    // register is clocked and names no held node; it was left out before, now it stops the run
+    let cells = cell_folder("margins_no_held", &["lu_dcvsmux2_1", "lu_inv_1"], &["register"]);
+    let out = std::process::Command::new(env!("CARGO_BIN_EXE_lutile"))
+        .args(["margins", "build/extracted", "--corner", "tt", "--dir", "build/tests/margins_no_held_runs", "--cells"])
+        .arg(&cells)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let err = String::from_utf8_lossy(&out.stderr);
+    assert!(!out.status.success() && err.contains("register: the source names no held node"), "{err}");
+    assert!(!root().join("build/tests/margins_no_held_runs").exists(), "a run started before the source was refused");
 }
 
 #[test]
@@ -319,8 +394,7 @@ fn command_line_errors() {
 
 /// The kit's models of a corner's process, as deck lines.
 fn models(process: &str) -> String {
-    let kit = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    lutile::characterise::model_lines(&std::path::Path::new(&kit).join(lutile::characterise::MODELS), process).unwrap()
+    lutile::corner::model_lines(&lutile::corner::kit_models(), process).unwrap()
 }
 
 /// The netlist that signoff extract wrote for the cell, which make char characterised.
@@ -333,24 +407,14 @@ fn extracted(cell: &str) -> PathBuf {
 /// A source of 0 and `vdd` with a pulse from `up` to `down` ns for each pair, as the 50 %
 /// points of 50 ps ramps.
 fn pulses(list: &[(f64, f64)], vdd: f64) -> String {
-    let edge = 0.05;
-    let mut points = vec!["0 0".to_string()];
-    for &(up, down) in list {
-        points.push(format!("{:.4}n 0 {:.4}n {vdd} {:.4}n {vdd} {:.4}n 0", up - edge / 2.0, up + edge / 2.0, down - edge / 2.0, down + edge / 2.0));
-    }
-    format!("pwl({})", points.join(" "))
+    use lutile::spice::EDGE;
+    let changes: Vec<(f64, bool)> = list.iter().flat_map(|&(up, down)| [(up - EDGE / 2.0, true), (down - EDGE / 2.0, false)]).collect();
+    lutile::spice::pwl(false, &changes, EDGE, &vdd.to_string())
 }
 
 /// Runs a deck in build/tests/margins/RUN on one thread and gives its output.
 fn ngspice(run: &str, deck: &str) -> String {
-    let dir = root().join("build/tests/margins").join(run);
-    std::fs::create_dir_all(&dir).unwrap();
-    std::fs::write(dir.join(".spiceinit"), lutile::cycles::SPICE_INIT).unwrap();
-    std::fs::write(dir.join("run.sp"), deck).unwrap();
-    let out = std::process::Command::new("ngspice").args(["-b", "run.sp"]).current_dir(&dir).output().expect("ngspice, which this test needs");
-    let text = String::from_utf8_lossy(&out.stdout).into_owned() + &String::from_utf8_lossy(&out.stderr);
-    assert!(out.status.success(), "ngspice failed in {}:\n{text}", dir.display());
-    text
+    lutile::spice::run_clean(&root().join("build/tests/margins").join(run), "run", deck).unwrap_or_else(|e| panic!("{e}"))
 }
 
 /// Figures of the margins bench at tt_025C_1v80: min_precharge_ps set by lu_rzdff_1 and

@@ -3,13 +3,13 @@
 // ============================================================================
 
 use lutile::cycles::{self, Cycle, Data, Sequence};
+use lutile::spice;
 use lutile::source::CellSource;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
 const CELL:     &str = "cells/lu_rzdff_1.toml";
 const SEQUENCE: &str = "tests/cases/rzdff_sequence.toml";
-const MODELS:   &str = "sky130A/libs.tech/combined/sky130.lib.spice";
 
 // ----------------------------------------------------------------------------
 // Helpers
@@ -147,15 +147,15 @@ fn waves_keep_the_return_to_zero_rules() {
 
     for cycle in &sequence.cycle {
         let rise = cycles::rise(cycle.n as isize);
-        let fall = rise + cycles::CLOCK_HIGH;
+        let fall = rise + spice::HIGH;
         let next = cycles::rise(cycle.n as isize + 1);
         let k = cycle.n;
-        assert!(level(&clock, cycles::sample(k)) && cycles::sample(k) + cycles::EDGE < fall, "cycle {k}: sample outside the high phase");
-        assert!(!level(&clock, next - cycles::EDGE), "cycle {k}: clock high before the next rise");
-        for at in [rise, fall + cycles::EDGE, next] {
+        assert!(level(&clock, cycles::sample(k)) && cycles::sample(k) + spice::EDGE < fall, "cycle {k}: sample outside the high phase");
+        assert!(!level(&clock, next - spice::EDGE), "cycle {k}: clock high before the next rise");
+        for at in [rise, fall + spice::EDGE, next] {
             assert!(!(level(&data, at) && level(&complement, at)), "cycle {k}: both rails high at {at} ns");
         }
-        let edge = fall + cycles::EDGE / 2.0;
+        let edge = fall + spice::EDGE / 2.0;
         assert_eq!([level(&data, edge), level(&complement, edge)], captured(cycle), "cycle {k}: rails at the falling edge");
         assert!(!level(&data, next) && !level(&complement, next), "cycle {k}: a rail still high at the next rise");
     }
@@ -191,22 +191,15 @@ fn verilog_model_follows_the_table() {
 fn schematic_follows_the_table() {
     let source = flip_flop();
     let sequence = sequence();
-    let corner = lutile::liberty::corner("tt").expect("the tt corner");
-    let kit = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    let models = Path::new(&kit).join(MODELS);
+    let corner = lutile::corner::named("tt").unwrap_or_else(|e| panic!("{e}"));
+    let models = lutile::corner::kit_models();
     assert!(models.exists(), "the kit's models are not at {}", models.display());
 
     let dir = run_folder("rzdff_spice");
     let deck = cycles::spice_deck(&source, &sequence, "lu_rzdff_1.cdl", &models, corner).unwrap_or_else(|e| panic!("{e}"));
-    write(&dir, ".spiceinit", cycles::SPICE_INIT);
     write(&dir, "lu_rzdff_1.cdl", &lutile::netlist::render(&source, CELL));
-    write(&dir, "lu_rzdff_1_cycles.sp", &deck);
-
-    // ngspice writes every message into the log in the order printed
-    let (ok, output) = run("ngspice", &["-b", "-o", "run.log", "lu_rzdff_1_cycles.sp"], &dir);
-    let log = std::fs::read_to_string(dir.join("run.log")).unwrap_or_else(|e| panic!("ngspice wrote no run.log in {} ({e}):\n{output}", dir.display()));
+    let log = spice::run(&dir, "lu_rzdff_1_cycles", &deck).unwrap_or_else(|e| panic!("{e}"));
     let levels = cycles::levels(&log, sequence.cycle.len()).unwrap_or_else(|e| panic!("ngspice in {}: {e}", dir.display()));
-    assert!(ok, "ngspice failed in {}:\n{output}", dir.display());
     let found = cycles::bits(&levels, corner.vdd).unwrap_or_else(|e| panic!("ngspice in {}: {e}", dir.display()));
     assert_table(&found, &sequence, "the schematic");
 }

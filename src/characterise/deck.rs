@@ -3,7 +3,8 @@
 // ============================================================================
 
 use super::plan::{Arc, ArcKind, Check, Constraint, Plan, Sense, State};
-use crate::liberty::Corner;
+use crate::corner::Corner;
+use crate::cycles::ZERO_BELOW;
 use crate::logic::Values;
 use std::collections::BTreeMap;
 use std::fmt::Write;
@@ -474,7 +475,7 @@ pub fn render(setup: &Setup, runs: &[Run]) -> String {
     t += ".control\n";
     if runs.iter().any(|r| r.search.is_some()) {
         // The search's vectors live in the const plot, so that "destroy all" keeps them.
-        let names = ["sign", "offset", "limit", "reference_time", "lo", "hi", "middle", "step", "low_passes", "at0", "at1", "at2", "at3", "at4", "at5"];
+        let names = ["sign", "offset", "limit", "reference_time", "lo", "hi", "middle", "step", "low_passes", "safe_passes", "at0", "at1", "at2", "at3", "at4", "at5"];
         for name in names {
             let _ = writeln!(t, "let {name} = 0");
         }
@@ -513,27 +514,23 @@ pub fn render(setup: &Setup, runs: &[Run]) -> String {
 
 /// Nets of the extracted cell that its sources do not drive: inner nets and outputs, as the
 /// deck names them.
-pub fn driven_nodes(netlist: &str, inputs: &[String], supplies: &[&str]) -> Vec<String> {
+pub fn driven_nodes(netlist: &str, inputs: &[String], supplies: &[&str]) -> Result<Vec<String>, String> {
+    let netlist = crate::extracted::Netlist::read(netlist)?;
     let fixed: Vec<String> = inputs.iter().map(|s| spice(s)).chain(supplies.iter().map(|s| spice(s))).collect();
-    let mut ports = Vec::new();
+    let ports: Vec<String> = netlist.ports.iter().map(|p| spice(p)).collect();
     let mut nodes = std::collections::BTreeSet::new();
-    for line in netlist.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let Some(first) = words.first() else { continue };
-        let first = first.to_ascii_lowercase();
-        if first == ".subckt" {
-            ports = words[2..].iter().map(|w| w.to_ascii_lowercase()).collect();
-        } else if first.starts_with('x') && words.len() >= 6 {
-            nodes.extend(words[1..5].iter().map(|w| w.to_ascii_lowercase()));
-        } else if first.starts_with('c') && words.len() >= 4 {
-            nodes.extend(words[1..3].iter().map(|w| w.to_ascii_lowercase()));
-        }
+    for device in &netlist.devices {
+        nodes.extend(device.iter().map(|n| spice(n)));
     }
-    nodes
+    for (a, b, _) in &netlist.capacitors {
+        nodes.insert(spice(a));
+        nodes.insert(spice(b));
+    }
+    Ok(nodes
         .into_iter()
         .filter(|n| !fixed.contains(n) && n != "0")
         .map(|n| if ports.contains(&n) { n } else { format!("xdut.{n}") })
-        .collect()
+        .collect())
 }
 
 /// One operating point for every leakage state: each state is its own copy of the cell and
@@ -594,7 +591,8 @@ fn search_text(run: &Run, search: &Search, vdd: f64) -> String {
     let edge = number(search.edge_mid * 1e-9);
     let net = &search.net;
     let other = &search.other;
-    let low = number(SEARCH_LOW * 1e-9);
+    let low = ZERO_BELOW * vdd;
+    let search_low = number(SEARCH_LOW * 1e-9);
     let high = number(SEARCH_HIGH * 1e-9);
 
     let _ = writeln!(t, "let const.sign = {}", search.sign);
@@ -604,15 +602,20 @@ fn search_text(run: &Run, search: &Search, vdd: f64) -> String {
     let _ = writeln!(t, "meas tran reference trig at={edge} targ v({net}) val={half} rise=1 td={edge}");
     let _ = writeln!(t, "let const.reference_time = reference");
     let _ = writeln!(t, "let const.limit = {edge} + {PUSHOUT} * reference");
+    // the safe end is judged as every trial is, so that a search in which nothing stores
+    // fails rather than giving its start value
+    let _ = writeln!(t, "meas tran stored find v({net}) at=$&limit");
+    let _ = writeln!(t, "meas tran leaked max v({other}) from={edge} to=$&limit");
+    let _ = writeln!(t, "let const.safe_passes = (stored gt {half}) and (leaked lt {low})");
     t += "destroy all\n";
-    let _ = writeln!(t, "let const.lo = {low}");
+    let _ = writeln!(t, "let const.lo = {search_low}");
     let _ = writeln!(t, "let const.hi = {high}");
     let _ = writeln!(t, "let const.offset = sign * lo");
     alter(&mut t);
     let _ = writeln!(t, "{tran}");
     let _ = writeln!(t, "meas tran stored find v({net}) at=$&limit");
     let _ = writeln!(t, "meas tran leaked max v({other}) from={edge} to=$&limit");
-    let _ = writeln!(t, "let const.low_passes = (stored gt {half}) and (leaked lt {})", 0.1 * vdd);
+    let _ = writeln!(t, "let const.low_passes = (stored gt {half}) and (leaked lt {low})");
     t += "if low_passes\n  let const.hi = lo\nend\n";
     t += "destroy all\n";
     let _ = writeln!(t, "let const.step = 0\nwhile (step lt {}) and (low_passes eq 0)", SEARCH_STEPS);
@@ -621,8 +624,8 @@ fn search_text(run: &Run, search: &Search, vdd: f64) -> String {
     let _ = writeln!(t, "  {tran}");
     let _ = writeln!(t, "  meas tran stored find v({net}) at=$&limit");
     let _ = writeln!(t, "  meas tran leaked max v({other}) from={edge} to=$&limit");
-    let _ = writeln!(t, "  if (stored gt {half}) and (leaked lt {})\n    let const.hi = middle\n  else\n    let const.lo = middle\n  end", 0.1 * vdd);
+    let _ = writeln!(t, "  if (stored gt {half}) and (leaked lt {low})\n    let const.hi = middle\n  else\n    let const.lo = middle\n  end");
     t += "  destroy all\n  let const.step = step + 1\nend\n";
-    let _ = writeln!(t, "echo \"@@ {} value=$&hi reference=$&reference_time low_passes=$&low_passes\"", run.id);
+    let _ = writeln!(t, "echo \"@@ {} value=$&hi reference=$&reference_time low_passes=$&low_passes safe_passes=$&safe_passes\"", run.id);
     t
 }

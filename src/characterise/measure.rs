@@ -3,15 +3,10 @@
 // ============================================================================
 
 use super::deck::Run;
+use crate::spice::is_error;
 use std::collections::BTreeMap;
 
 pub type Figures = BTreeMap<String, f64>;
-
-/// Whether a line of ngspice output reports an error, a failed measure or an aborted run.
-pub fn is_error(line: &str) -> bool {
-    let lower = line.to_ascii_lowercase();
-    lower.contains("error") || lower.contains("failed") || lower.contains("aborted") || lower.contains("too small")
-}
 
 /// Figures of every run, from the lines "@@ begin ID" and "@@ ID NAME=VALUE ...".  An error
 /// line is charged to the run that was last begun.  `place` names the cell's corner.
@@ -60,7 +55,7 @@ pub fn parse(output: &str, runs: &[Run], place: &str) -> Result<BTreeMap<String,
             return Err(format!("{}: no result in the run's output", at(&run.id)));
         };
         let expected: Vec<&str> = if run.search.is_some() {
-            vec!["value", "reference", "low_passes"]
+            vec!["value", "reference", "low_passes", "safe_passes"]
         } else {
             run.measures.iter().map(|(n, _)| n.as_str()).collect()
         };

@@ -7,7 +7,8 @@ pub mod measure;
 pub mod plan;
 pub mod table;
 
-use crate::liberty::Corner;
+use crate::corner::{kit_models, model_lines, Corner, MODELS};
+use crate::cycles::{ONE_ABOVE, ZERO_BELOW};
 use crate::logic::Values;
 use crate::source::CellSource;
 use deck::{Builder, Purpose, Run};
@@ -19,8 +20,6 @@ use std::process::Command;
 use std::sync::Mutex;
 use std::time::Instant;
 use table::{Sample, Table};
-
-pub const MODELS: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
 
 // ----------------------------------------------------------------------------
 // Results
@@ -55,6 +54,28 @@ pub struct PinResult {
 pub struct ConstraintResult {
     pub constraint: Constraint,
     pub table: Table,
+    /// Entries at the end of the searched range, where the pin was still stored: the true
+    /// limit lies beyond them.
+    pub bounds: Vec<Vec<bool>>,
+}
+
+/// The value in ns of one constraint search and whether it is the search's bound.  A search
+/// whose safe end did not store the pin has no value.
+pub fn constraint_value(figures: &Figures) -> Result<(f64, bool), String> {
+    let flag = |name: &str| match figures.get(name) {
+        Some(v) if *v == 1.0 => Ok(true),
+        Some(v) if *v == 0.0 => Ok(false),
+        Some(v) => Err(format!("{name} is {v}, neither 0 nor 1")),
+        None => Err(format!("{name} is missing")),
+    };
+    if !flag("safe_passes")? {
+        return Err(format!(
+            "the search's safe end ({} ns from the clock edge) did not store the pin, so no offset is known to work",
+            deck::SEARCH_HIGH
+        ));
+    }
+    let value = figures.get("value").ok_or("value is missing")?;
+    Ok((value * 1e9, flag("low_passes")?))
 }
 
 #[derive(Debug, Clone)]
@@ -111,27 +132,11 @@ impl Job<'_> {
     }
 
     fn run_deck(&self, stage: &str, runs: &[Run], text: &dyn Fn(&deck::Setup) -> String) -> Result<BTreeMap<String, Figures>, String> {
-        let cell = &self.source.cell.name;
-        std::fs::create_dir_all(&self.folder).map_err(|e| format!("cannot make {}: {e}", self.folder.display()))?;
-        std::fs::write(self.folder.join(".spiceinit"), crate::cycles::SPICE_INIT).map_err(|e| e.to_string())?;
         let ports = self.source.ports();
         let netlist = self.netlist.display().to_string();
         let models = model_lines(&self.models, self.corner.process)?;
-        let setup = deck::Setup { cell, ports: &ports, supplies: self.source.supplies(), netlist: &netlist, models: &models, corner: self.corner };
-        let deck_path = self.folder.join(format!("{stage}.sp"));
-        std::fs::write(&deck_path, text(&setup)).map_err(|e| format!("cannot write {}: {e}", deck_path.display()))?;
-        let output = Command::new("ngspice")
-            .arg("-b")
-            .arg(format!("{stage}.sp"))
-            .current_dir(&self.folder)
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .map_err(|e| format!("{cell} at {}: cannot run ngspice: {e}", self.place()))?;
-        let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-        std::fs::write(self.folder.join(format!("{stage}.out")), &text).map_err(|e| e.to_string())?;
-        if !output.status.success() {
-            return Err(format!("{cell} at {}: ngspice stopped with {} (see {}/{stage}.out)", self.place(), output.status, self.folder.display()));
-        }
+        let setup = deck::Setup { cell: &self.source.cell.name, ports: &ports, supplies: self.source.supplies(), netlist: &netlist, models: &models, corner: self.corner };
+        let text = crate::spice::run(&self.folder, stage, &text(&setup)).map_err(|e| format!("{} at {}: {e}", self.source.cell.name, self.place()))?;
         measure::parse(&text, runs, &self.place())
     }
 }
@@ -227,21 +232,21 @@ fn chosen_states(plan: &Plan, arc: &Arc, index: usize, collected: &Collected, vd
     states
 }
 
-fn check_levels(job: &Job, run: &Run, figures: &Figures) -> Result<(), String> {
-    let vdd = job.corner.vdd;
-    let at = || format!("{} at {}", run.label, job.place());
+/// The levels that a run's figures must keep: other outputs and outputs in precharge below
+/// ZERO_BELOW of `vdd`, an evaluated output above ONE_ABOVE before the clock falls.
+pub fn judge_levels(figures: &Figures, vdd: f64) -> Result<(), String> {
     for (name, v) in figures {
-        if name.starts_with("other_") && *v > 0.1 * vdd {
-            return Err(format!("{}: output {} rose to {v:.3} V, where it must stay low", at(), &name[6..]));
+        if name.starts_with("other_") && *v > ZERO_BELOW * vdd {
+            return Err(format!("output {} rose to {v:.3} V, where it must stay low", &name[6..]));
         }
-        if name == "v_high" && *v < 0.9 * vdd {
-            return Err(format!("{}: the output reached only {v:.3} V before the clock fell; the phase is too short", at()));
+        if name == "v_high" && *v < ONE_ABOVE * vdd {
+            return Err(format!("the output reached only {v:.3} V before the clock fell; the phase is too short"));
         }
-        if name == "v_before" && *v > 0.1 * vdd {
-            return Err(format!("{}: the output was {v:.3} V before the data rose", at()));
+        if name == "v_before" && *v > ZERO_BELOW * vdd {
+            return Err(format!("the output was {v:.3} V before the data rose"));
         }
-        if name.starts_with("max_") && *v > 0.1 * vdd {
-            return Err(format!("{}: output {} rose to {v:.3} V in precharge", at(), &name[4..]));
+        if name.starts_with("max_") && *v > ZERO_BELOW * vdd {
+            return Err(format!("output {} rose to {v:.3} V in precharge", &name[4..]));
         }
     }
     Ok(())
@@ -262,7 +267,7 @@ pub fn characterise(job: &Job) -> Result<CellResult, String> {
             }
         }
     }
-    let nodes = deck::driven_nodes(&job.netlist_text()?, &job.source.cell.inputs, job.source.supplies());
+    let nodes = deck::driven_nodes(&job.netlist_text()?, &job.source.cell.inputs, job.source.supplies()).map_err(|e| format!("{}: {e}", job.netlist.display()))?;
     for k in 0..plan.leakage.len() {
         first.push(builder.leakage(k, &nodes));
     }
@@ -325,7 +330,7 @@ pub fn characterise(job: &Job) -> Result<CellResult, String> {
     }
 
     for run in &collected.runs {
-        check_levels(job, run, &collected.figures[&run.id])?;
+        judge_levels(&collected.figures[&run.id], job.corner.vdd).map_err(|e| format!("{} at {}: {e}", run.label, job.place()))?;
     }
 
     // leakage at the operating points that the transients ended in
@@ -476,12 +481,18 @@ fn assemble(job: &Job, collected: &Collected, slews: &[f64], loads: &[f64]) -> R
     // setup and hold
     let mut constraints = Vec::new();
     for (k, c) in plan.constraints.iter().enumerate() {
+        let what = || format!("{} of {}", if c.check == plan::Check::Setup { "setup" } else { "hold" }, c.pin);
         let mut samples = Vec::new();
+        let mut bounds = vec![vec![false; table::CONSTRAINT_SLEWS.len()]; table::CONSTRAINT_SLEWS.len()];
         for (r, f) in collected.of(Purpose::Constraint, k) {
-            samples.push(Sample { x: r.point.slew, y: r.point.load, state: 0, value: value(f, "value") * 1e9 });
+            let (v, bound) = constraint_value(f).map_err(|e| place(&format!("{} at clock slew {} ns and pin slew {} ns: {e}", what(), r.point.slew, r.point.load)))?;
+            samples.push(Sample { x: r.point.slew, y: r.point.load, state: 0, value: v });
+            let i = table::position(&table::CONSTRAINT_SLEWS, r.point.slew, "clock slew").map_err(|e| place(&e))?;
+            let j = table::position(&table::CONSTRAINT_SLEWS, r.point.load, "pin slew").map_err(|e| place(&e))?;
+            bounds[i][j] = bound;
         }
-        let (t, _) = table::slowest(&table::CONSTRAINT_SLEWS, &table::CONSTRAINT_SLEWS, &samples).map_err(|e| place(&format!("{} of {}: {e}", if c.check == plan::Check::Setup { "setup" } else { "hold" }, c.pin)))?;
-        constraints.push(ConstraintResult { constraint: c.clone(), table: t });
+        let (t, _) = table::slowest(&table::CONSTRAINT_SLEWS, &table::CONSTRAINT_SLEWS, &samples).map_err(|e| place(&format!("{}: {e}", what())))?;
+        constraints.push(ConstraintResult { constraint: c.clone(), table: t, bounds });
     }
 
     Ok(CellResult { cell: plan.cell.clone(), arcs, pins, leakage, constraints, slews: slews.to_vec(), loads: loads.to_vec(), runs: 0, seconds: 0.0 })
@@ -497,38 +508,6 @@ pub struct Options {
     pub config: PathBuf,
     pub work: PathBuf,
     pub jobs: usize,
-}
-
-pub fn kit_models() -> PathBuf {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    Path::new(&root).join(MODELS)
-}
-
-/// The lines of the corner's section of the kit's combined library, with absolute includes.
-/// Reading the section's files directly takes a fraction of a second where `.lib` on the
-/// whole library takes several.
-pub fn model_lines(library: &Path, process: &str) -> Result<String, String> {
-    let text = std::fs::read_to_string(library).map_err(|e| format!("cannot read {}: {e}", library.display()))?;
-    let folder = library.parent().unwrap_or(Path::new("."));
-    let mut inside = false;
-    let mut out = String::new();
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.as_slice() {
-            [".lib", name] if name.eq_ignore_ascii_case(process) => inside = true,
-            [".endl", ..] if inside => return Ok(out),
-            [".include", file] if inside => {
-                let file = file.trim_matches('"');
-                out += &format!(".include {}\n", folder.join(file).display());
-            }
-            _ if inside && !line.trim().is_empty() && !line.starts_with('*') => {
-                out += line;
-                out += "\n";
-            }
-            _ => {}
-        }
-    }
-    Err(format!("{} has no section '{process}'", library.display()))
 }
 
 /// Runs `signoff extract` for one cell and gives the netlist it wrote.

@@ -33,10 +33,13 @@ The project needs the following on the machine.
 | ngspice                       | the characterisation (`make char`)                     |
 | OpenROAD and KLayout          | the adder block (`make block`)                         |
 | Icarus Verilog and ngspice    | run by the unit tests on lu_rzdff_1                    |
+| Yosys                         | read by the unit test that compares function precedence with Liberty's |
 | the SKY130 kit in `$PDK_ROOT` | rules, device models and the comparison cells          |
 
 Only the last line of `signoff run`, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending` with its reason.
+that everything that failed is listed in `signoff/pending` with its reason. A unit test case
+that fails on the present design stays in as a listed miss in `tests/misses`, with its reason,
+and `.ci/run` prints that list beside `signoff/pending`.
 
 The tool uses the crates `gds21` (GDS), `lef21` (LEF), `clap`, `serde`, `toml` and `chrono`.
 
@@ -47,10 +50,10 @@ The tool uses the crates `gds21` (GDS), `lef21` (LEF), `clap`, `serde`, `toml` a
 | `src/`         | the lutile crate                                              |
 | `cells/`       | one source per cell: circuit and layout recipe                |
 | `lef/`, `verilog/`, `lib/` | committed views, written by `make views`          |
-| `benches/`     | ngspice decks: sizing runs, and the charge and rzhold benches with their generator `decks.py` |
+| `benches/`     | ngspice decks: sizing runs, the flip-flop's load and clock-slew sweep (`make dffdrive`), and the charge and rzhold benches, which `lutile decks` writes |
 | `flow/block/`  | OpenROAD and KLayout scripts of the adder block               |
 | `signoff/`     | sign-off configuration, locked limits and the pending list    |
-| `tests/`       | unit tests, test inputs (`cases/`) and fault patches (`faults/`) |
+| `tests/`       | unit tests, test inputs (`cases/`), fault patches (`faults/`) and the listed misses (`misses`) |
 | `doc/`         | specification, sizing, design review and the cell datasheets (`doc/cells/`) |
 
 ## Commands
@@ -64,10 +67,13 @@ lutile char -o DIR           Liberty files characterised on the extracted cells,
 lutile block CASE -o DIR     structural Verilog of the adder that CASE describes
 lutile cellpair [DIR]        capacitance mismatch of the true/complement net pairs of the
                              extracted dual-rail cells
-lutile charge WAVE ...       per-cycle supply charge of an ngspice current waveform
+lutile charge WAVE --log LOG ...
+                             per-cycle supply charge of an ngspice current waveform, in the
+                             window that the deck's output LOG states
 lutile skew LOG              clock skew that the rzhold bench's receiving flip-flops tolerate
 lutile margins --corner C    charge-sharing droop, shortest clock phases and longest high
-                             phase of the extracted dynamic cells at one corner
+                             phase of the extracted clocked cells at one corner
+lutile decks [-o DIR]        the charge and rzhold bench decks, into benches/
 ```
 
 `lutile --help` and `lutile COMMAND --help` give every option.
