@@ -15,15 +15,15 @@ Cross-coupled pfets hold the dynamic node that stays high. lu_inv_1 is a static
 inverter.
 
 The sizes were first chosen on the schematic. The cell was then drawn with three
-changes, made for reasons of the layout and of the pair rule (section 4), and the
-benches now hold the drawn circuit of ``cells/lu_dcvsmux2_1.toml`` and
-``cells/lu_inv_1.toml``. The models are sky130_fd_pr__nfet_01v8 and
-sky130_fd_pr__pfet_01v8 from the combined sky130 model library. Every source and drain
-carries an estimated contacted diffusion 0.29 um long, and no wiring capacitance is
-included. The figures below are therefore schematic figures, and they will move once
-the extracted netlist replaces the schematic. ``benches/sizing/run.sh`` also runs
-``benches/sizing/dff_sizing.sp`` on lu_rzdff_1, whose figures are given in section 5.5
-of the specification.
+changes, made for reasons of the layout and of the pair rule (section 4), and a second
+pull-up finger was later added to each output inverter (section 4.5). The benches hold
+the drawn circuit of ``cells/lu_dcvsmux2_1.toml`` and ``cells/lu_inv_1.toml``. The
+models are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 from the combined sky130
+model library. Every source and drain carries an estimated contacted diffusion 0.29 um
+long, and no wiring capacitance is included. The figures below are therefore schematic
+figures, and they will move once the extracted netlist replaces the schematic.
+``benches/sizing/run.sh`` also runs ``benches/sizing/dff_sizing.sp`` on lu_rzdff_1,
+whose figures are given in section 5.5 of the specification.
 
 
 1. Devices
@@ -62,8 +62,10 @@ MS1    sky130_fd_pr__nfet_01v8  0.55  0.18  select, C1 to D_N, gate S
 MSN1   sky130_fd_pr__nfet_01v8  0.55  0.18  select, C3 to D_N, gate S_N
 MX     sky130_fd_pr__nfet_01v8  0.55  0.18  output pull-down of X, gate D_N
 PX     sky130_fd_pr__pfet_01v8  0.61  0.18  output pull-up of X, gate D_N
+PX2    sky130_fd_pr__pfet_01v8  0.61  0.18  second output pull-up of X, gate D_N
 MXN    sky130_fd_pr__nfet_01v8  0.55  0.18  output pull-down of X_N, gate D
 PXN    sky130_fd_pr__pfet_01v8  0.61  0.18  output pull-up of X_N, gate D
+PXN2   sky130_fd_pr__pfet_01v8  0.61  0.18  second output pull-up of X_N, gate D
 =====  =======================  ====  ====  ===============================================
 
 1.2 lu_inv_1
@@ -98,6 +100,7 @@ charge runs            select and data rise 100 ps after the CLK rise
 input return to zero   100 ps after the CLK fall unless stated
 MUX loads              3 fF on X and on X_N, 2 to 10 fF for the delay sweep
 inverter input         ideal ramp with 50 ps edges, 5 fF on Y
+simulator              ngspice 45 with ngbehavior=hsa and ng_nomodcheck, one thread
 =====================  ===============================================================
 
 Every delay run starts with one settling cycle and then applies the eight input vectors
@@ -106,14 +109,25 @@ vectors, so that each of the 64 transitions between vectors occurs once. The cha
 a cycle is the integral of the current of the ideal VPWR source from one CLK rise to
 the next. It is counted over the 64 cycles of the sequence, after ten settling cycles.
 
+The MUX deck gives W and L as parameters, while the flip-flop deck and the extracted
+netlists give them as numbers. Under ngbehavior=hsa a device with W = 0.55 um or
+L = 0.18 um, both on model bin edges, takes a different bin when its size is written as
+a number than when it comes from a parameter. The two bins give the same currents at tt
+and different ones at ss and ff. A copy of the MUX deck with every W and L written as a
+number was run at ss and ff in ``build/sizing/bins/``. It moved no delay or precharge
+time by more than 3.5 %, no droop by more than 3.1 % and no mean charge by more than
+0.6 %, and it gave a spread over all 64 cycles of 0.041 % instead of 0.023 % at ss and
+0.016 % instead of 0.025 % at ff.
+
 
 3. Measured figures
 ===================
 
-The figures in this section were produced by one run of ``benches/sizing/run.sh`` on the
-drawn circuit, which ran ``benches/sizing/mux_sizing.sp`` and
-``benches/sizing/inv_sizing.sp`` at each corner in ``build/sizing/CORNER/``. Every figure
-is the worst over the eight input vectors unless stated. Times are in ps.
+The figures in this section come from one run of ``bash benches/sizing/run.sh`` on the
+decks as they now stand, with PX2 and PXN2 in the MUX deck. It ran
+``benches/sizing/mux_sizing.sp`` and ``benches/sizing/inv_sizing.sp`` at tt (1.80 V,
+25 C), ss (1.60 V, 100 C) and ff (1.95 V, 100 C), each corner in ``build/sizing/CORNER/``.
+Every figure is the worst over the eight input vectors unless stated. Times are in ps.
 
 3.1 Evaluate and return to zero
 -------------------------------
@@ -125,12 +139,12 @@ table for each load.
 =========  ========  ========  ========  =======  =======  =======
 load (fF)  eval tt   eval ss   eval ff   rtz tt   rtz ss   rtz ff
 =========  ========  ========  ========  =======  =======  =======
-2          146       234       112       90       133      65
-3          159       254       122       96       142      70
-4          172       272       132       102      151      74
-6          197       305       150       112      166      83
-8          221       337       166       121      181      91
-10         244       369       183       130      194      99
+2          135       220       105       102      152      74
+3          143       233       111       109      162      79
+4          151       244       117       114      170      84
+6          165       264       128       125      186      93
+8          179       283       138       135      201      101
+10         191       301       147       144      215      109
 =========  ========  ========  ========  =======  =======  =======
 
 3.2 Data arrival
@@ -142,11 +156,11 @@ output, is given in the following table.
 ==============================================  ====  ====  ====
 case                                            tt    ss    ff
 ==============================================  ====  ====  ====
-late select, 3 fF                               136   212   104
-late select, 10 fF                              221   327   164
-late data, 3 fF                                 155   247   119
-late data, 10 fF                                240   362   179
-select and data 100 ps after CLK, 3 fF          159   254   123
+late select, 3 fF                               120   191   92
+late select, 10 fF                              168   259   128
+late data, 3 fF                                 139   226   108
+late data, 10 fF                                187   294   144
+select and data 100 ps after CLK, 3 fF          143   233   112
 ==============================================  ====  ====  ====
 
 3.3 Precharge
@@ -161,12 +175,12 @@ tt and ss this sets the precharge time of C1 to C4.
 ==========  ====  ====  ====
 node        tt    ss    ff
 ==========  ====  ====  ====
-D           139   183   108
-D_N         139   183   108
-C1          126   140   70
-C2          126   140   70
-C3          126   140   70
-C4          126   140   70
+D           154   221   124
+D_N         154   221   124
+C1          126   141   73
+C2          126   141   73
+C3          126   141   73
+C4          126   141   73
 ==========  ====  ====  ====
 
 3.4 Supply charge
@@ -179,21 +193,21 @@ spread of the charge are given in the following table. Charge is in fC and the s
 =============================================  =========  =========  =========
 vector (S A1 A0)                               tt         ss         ff
 =============================================  =========  =========  =========
-0 (0 0 0)                                      24.7885    22.5754    27.2152
-1 (0 0 1)                                      24.7889    22.5756    27.2174
-2 (0 1 0)                                      24.7890    22.5756    27.2174
-3 (0 1 1)                                      24.7884    22.5754    27.2153
-4 (1 0 0)                                      24.7885    22.5754    27.2153
-5 (1 0 1)                                      24.7889    22.5755    27.2174
-6 (1 1 0)                                      24.7889    22.5757    27.2174
-7 (1 1 1)                                      24.7884    22.5754    27.2154
-mean of all cycles                             24.7887    22.5755    27.2163
-lowest cycle                                   24.7866    22.5726    27.2125
-highest cycle                                  24.7905    22.5784    27.2202
-spread over all 64 cycles (%)                  0.016      0.026      0.028
+0 (0 0 0)                                      27.0398    24.6077    30.0038
+1 (0 0 1)                                      27.0402    24.6080    30.0059
+2 (0 1 0)                                      27.0400    24.6079    30.0059
+3 (0 1 1)                                      27.0398    24.6078    30.0039
+4 (1 0 0)                                      27.0397    24.6077    30.0039
+5 (1 0 1)                                      27.0401    24.6079    30.0060
+6 (1 1 0)                                      27.0401    24.6079    30.0060
+7 (1 1 1)                                      27.0397    24.6077    30.0039
+mean of all cycles                             27.0399    24.6078    30.0049
+lowest cycle                                   27.0383    24.6050    30.0010
+highest cycle                                  27.0418    24.6106    30.0086
+spread over all 64 cycles (%)                  0.013      0.023      0.025
 spread of the vector means (%)                 0.002      0.001      0.008
-mean, inputs fall with the CLK fall            21.6049    20.0650    23.8094
-mean, inputs fall 200 ps after the CLK fall    25.0190    22.9966    27.3783
+mean, inputs fall with the CLK fall            23.8878    22.1328    26.6280
+mean, inputs fall 200 ps after the CLK fall    27.2819    25.0554    30.1711
 =============================================  =========  =========  =========
 
 The last two rows show that the charge per cycle depends on how long the inputs stay
@@ -214,8 +228,8 @@ keep CLK high after one rising edge. The figures are given in the following tabl
 ======================================================================  ========  ========  ========
 figure                                                                  tt        ss        ff
 ======================================================================  ========  ========  ========
-droop, worst vector (%)                                                 1.22      1.02      1.54
-droop, best vector (%)                                                  1.22      1.02      1.54
+droop, worst vector (%)                                                 1.03      0.87      1.29
+droop, best vector (%)                                                  1.03      0.87      1.28
 all inputs 0, lowest level of floating D in 1 ms (% of VDD)             97.22     99.89     99.99
 all inputs 0, D reaches VDD/2 within 1 ms                               no        no        no
 legal vector held 1000 ns, lowest level of the held node (% of VDD)     100.00    100.00    100.00
@@ -258,44 +272,51 @@ and A1_N, S and S_N, D and D_N). Architecture section 3.1 asks for W of at least
 and L of at least 0.18 um on every pair device, to limit mismatch. The data and select
 devices sit at W = 0.55 um, the widest nfet finger, and L = 0.18 um. MX and MXN are
 gated by D_N and D, and PK and PKN by D and D_N, so both pairs are drawn at
-W = 0.55 um and L = 0.18 um as well. PX and PXN are wider for the reason of section 4.5.
+W = 0.55 um and L = 0.18 um as well. PX, PX2, PXN and PXN2 are wider for the reason of
+section 4.5.
 
 4.2 Alternatives
 ----------------
 
 The following table compares the drawn sizes with alternatives that each change one
-group of devices, at tt and ss. The drawn row comes from the run of section 3, and every
-other row was run for this revision with ``benches/sizing/mux_sizing.sp`` changed only
-in the devices named, each at tt and ss in its own folder under
-``build/sizing/alternatives/``. ``run.sh`` does not run them. Delays are in ps with the
-inputs ready, the droop is the worst over every run, and the charge is the mean per
-cycle at 3 fF.
+group of devices, at tt and ss. The drawn row comes from the run of section 3. The
+one-finger row is the drawn circuit without PX2 and PXN2. It was run from the deck as
+it stood before those devices were added, with the settings of section 5, in
+``build/sizing/before/``, and gave the figures of the earlier run of that deck. Every
+row below it was run on that one-finger deck, changed only in the devices named, each
+at tt and ss in its own folder under ``build/sizing/alternatives/``. Those rows date
+from before PX2 and PXN2 were added and were not run again, so each differs from the
+one-finger row, not from the drawn row, in the devices named. ``run.sh`` does not run
+them. Delays are in ps with the inputs ready, the droop is the worst over every run, and
+the charge is the mean per cycle at 3 fF.
 
 =================================  =========  ==========  =========  =========  ======  ===========  ==========
 sizes                              eval 3 fF  eval 10 fF  rtz 10 fF  precharge  droop   charge (fC)  spread (%)
                                                                      of D
                                    ss         ss          ss         ss         tt (%)  tt           ss
 =================================  =========  ==========  =========  =========  ======  ===========  ==========
-drawn                              254        369         194        183        1.22    24.79        0.026
+drawn                              233        301         215        221        1.03    27.04        0.023
+one pull-up finger                 254        369         194        183        1.22    24.79        0.026
 earlier schematic sizes            246        360         213        136        0.41    24.20        0.026
 feet L = 0.18                      261        377         195        184        1.21    24.89        0.030
 feet W = 0.42                      276        394         194        181        1.18    24.49        0.024
 PD and PDN, two 0.42 um fingers    261        376         177        153        0.79    25.21        0.025
 PD and PDN W = 0.42                248        363         233        255        1.81    24.47        0.026
 MX and MXN W = 0.42                245        360         235        168        1.31    24.19        0.026
-PX and PXN W = 0.42                277        434         188        174        1.30    24.08        0.027
+PX and PXN, one 0.42 um finger     277        434         188        174        1.30    24.08        0.027
 keepers W = 0.42                   247        362         190        175        0.70    24.38        0.025
 keepers W = 0.61                   256        372         196        189        1.44    24.97        0.026
 keepers L = 0.30                   261        378         200        197        2.50    25.35        0.026
 keepers L = 0.50                   270        389         209        212        4.92    26.16        0.024
 =================================  =========  ==========  =========  =========  ======  ===========  ==========
 
-The earlier schematic sizes are two 0.42 um precharge fingers on each of D and D_N and
-0.42 um for MX, MXN, PK and PKN. That row gives exactly the figures of the schematic
-pass before layout, so the renamed deck differs from the earlier one only in the three
-changes. The spread stays at or below 0.030 % for every row, so it does not decide
-between them. Every evaluated node discharges fully long before CLK falls, and the
-charge per cycle is then set by which nodes discharge, not by how fast they do.
+The earlier schematic sizes are two 0.42 um precharge fingers on each of D and D_N,
+0.42 um for MX, MXN, PK and PKN, and one pull-up finger. That row gives exactly the
+figures of the schematic pass before layout, so the one-finger deck differs from the
+earlier one only in the three changes. The spread stays at or below 0.030 % for every
+row, so it does not decide between them. Every evaluated node discharges fully long
+before CLK falls, and the charge per cycle is then set by which nodes discharge, not by
+how fast they do.
 
 4.3 Precharge pfets
 -------------------
@@ -303,14 +324,16 @@ charge per cycle is then set by which nodes discharge, not by how fast they do.
 D and D_N each have one precharge pfet, PD and PDN, at W = 0.61 um and L = 0.15 um. PD
 shares its gate column with the outer clocked foot MFA and its diffusion with the output
 pull-up PXN, which is 0.61 um wide. It is drawn at the same width to avoid a step in the
-diffusion height next to that gate, and PDN is its mirror image. Against two 0.42 um
-fingers this lengthens the precharge of D at ss from 153 ps to 183 ps, well inside the
-2 ns low phase, and the return to zero at ss and 10 fF from 177 ps to 194 ps. The lower
-capacitance on D and D_N shortens the evaluate delay at ss and 3 fF by 7 ps and saves
-0.4 fC per cycle at tt. A single 0.42 um pfet would take 255 ps at ss.
+diffusion height next to that gate, and PDN is its mirror image. On the one-finger deck
+of section 4.2, against two 0.42 um fingers, this lengthens the precharge of D at ss
+from 153 ps to 183 ps and the return to zero at ss and 10 fF from 177 ps to 194 ps. The
+lower capacitance on D and D_N shortens the evaluate delay at ss and 3 fF by 7 ps and
+saves 0.4 fC per cycle at tt. A single 0.42 um pfet would take 255 ps at ss. As drawn,
+with PX2 and PXN2 also on D and D_N, the precharge of D takes 221 ps at ss, well inside
+the 2 ns low phase.
 
 PC1 to PC4 are drawn at W = 0.42 um. Each intermediate node carries only a data device,
-a select device and its own precharge pfet, and reaches 95 % of VDD at ss within 140 ps,
+a select device and its own precharge pfet, and reaches 95 % of VDD at ss in 141 ps,
 before D and D_N do. Every precharge pfet has L = 0.15 um, the shortest length, which
 gives the fastest precharge and the smallest load on CLK.
 
@@ -318,28 +341,36 @@ gives the fastest precharge and the smallest load on CLK.
 ----------------
 
 The feet are drawn at the widest nfet finger, 0.55 um, and the shortest length, 0.15 um.
-A 0.42 um foot costs 23 ps at ss and 3 fF, and a length of 0.18 um costs 8 ps at ss and
-10 fF. The feet are not pair devices, and a mismatch between them moves the evaluate
-delay of one rail but not the charge, so they keep the shortest length.
+On the one-finger deck a 0.42 um foot costs 23 ps at ss and 3 fF, and a length of
+0.18 um costs 8 ps at ss and 10 fF. The feet are not pair devices, and a mismatch
+between them moves the evaluate delay of one rail but not the charge, so they keep the
+shortest length.
 
 4.5 Output inverters
 --------------------
 
 X and X_N rise on the evaluate edge, which lies on the critical path of the high phase
-(architecture section 4), so PX and PXN take the widest pfet finger, 0.61 um. At
-0.42 um the evaluate delay at ss and 10 fF grows from 369 ps to 434 ps.
+(architecture section 4), so each output pull-up is two fingers of the widest pfet,
+0.61 um, PX with PX2 and PXN with PXN2. The schematic pass had one finger. The margins
+bench found it too weak for min_evaluate at ss on the extracted cell, and the second
+finger was added, as the flip-flop's POS and POSN have POS2 and POS2N (specification
+8.3). On the one-finger deck a single 0.42 um finger made the evaluate delay at ss and
+10 fF 434 ps instead of 369 ps.
 
-The margins bench later found one finger too weak for min_evaluate at ss on the
-extracted cell, and PX and PXN now have a second finger of the same size in parallel,
-PX2 and PXN2, as the flip-flop's POS and POSN have POS2 and POS2N (specification 8.3).
-The figures of this document were run before that change and were not run again.
+Against one finger (section 4.2), the second finger shortens the evaluate delay at ss
+from 254 ps to 233 ps at 3 fF and from 369 ps to 301 ps at 10 fF. It adds gate
+capacitance to D and D_N and raises the switching point of the inverters, so the
+precharge of D at ss grows from 183 ps to 221 ps and the return to zero at ss and 10 fF
+from 194 ps to 215 ps. With the added drain capacitance on X and X_N, the charge per
+cycle at tt grows from 24.79 fC to 27.04 fC.
 
 MX and MXN only return the outputs to zero during the 2 ns low phase. They are pair
 devices and are drawn at W = 0.55 um and L = 0.18 um (section 4.1). MX and MXN also
 share their VGND contact with a 0.55 um foot, so the n diffusion keeps one height
-there. Against 0.42 um the return to zero at ss and 10 fF gains 40 ps, while the
-evaluate delay at ss grows by 8 to 9 ps and the charge per cycle at tt by 0.6 fC, because
-the wider devices load D and D_N and lower the switching point of the inverters.
+there. On the one-finger deck, against 0.42 um, the return to zero at ss and 10 fF
+gains 40 ps, while the evaluate delay at ss grows by 8 to 9 ps and the charge per cycle
+at tt by 0.6 fC, because the wider devices load D and D_N and lower the switching point
+of the inverters.
 
 4.6 Keepers
 -----------
@@ -349,21 +380,36 @@ pair device. The keeper of the falling node is gated by the other dynamic node, 
 still high, so it is off while its node discharges and never fights the evaluation.
 Weakening it with a longer channel therefore gains no speed. A longer or wider keeper
 adds capacitance to D and D_N, which slows the evaluation, raises the charge per cycle
-and raises the droop. Against 0.42 um the drawn keepers cost 6 ps at ss and 3 fF and
-0.4 fC per cycle at tt, and raise the droop at tt from 0.70 % to 1.22 %. They hold the
-high node above 99.99 % of VDD for 1000 ns at ff and 100 C (section 3.5).
+and raises the droop. On the one-finger deck, against 0.42 um, the drawn keepers cost
+6 ps at ss and 3 fF and 0.4 fC per cycle at tt, and raise the droop at tt from 0.70 % to
+1.22 %. They hold the high node above 99.99 % of VDD for 1000 ns at ff and 100 C
+(section 3.5).
 
 At the CLK rise both dynamic nodes are lifted above VDD through the gate-drain overlap
 of their precharge pfets. When one node falls, its fall couples into the held node
 through the keepers, and the keeper of the held node turns on and returns it to VDD.
 The droop figure is the dip below VDD that remains. The single 0.61 um precharge pfet
 has less overlap than two 0.42 um fingers, and the wider keepers add capacitance to D
-and D_N, so the drawn cell starts from a lower lift and its droop is about three times
-that of the earlier schematic sizes. A copy of the bench cut down to the inputs-ready
-run at tt and 3 fF, which also records the peak of the held node, gave a lift of 7.4 %
-of VDD for the drawn sizes, 8.8 % with two 0.42 um precharge fingers, 7.8 % with
-0.42 um keepers and 9.6 % with the earlier schematic sizes. These runs are kept in
+and D_N, so the drawn cell starts from a lower lift. On the one-finger deck its droop at
+tt was about three times the 0.41 % of the earlier schematic sizes. The gates of PX2
+and PXN2 add capacitance to D and D_N, which lowers both the lift and the dip coupled
+through the keepers, and the droop at tt falls from 1.22 % with one pull-up finger to
+1.03 % as drawn.
+
+A copy of the bench cut down to the inputs-ready run at tt and 3 fF, which also records
+the peak of the held node, gives the lifts in the following table, in percent of VDD.
+Each size set was run on the deck as it now stands and on the deck before PX2 and PXN2.
+The earlier schematic sizes have one pull-up finger in both. These runs are kept in
 ``build/sizing/droop_check/``.
+
+=================================  ========  ===================
+sizes                              deck now  before PX2 and PXN2
+=================================  ========  ===================
+drawn                              6.7       7.4
+PD and PDN, two 0.42 um fingers    8.0       8.8
+keepers W = 0.42                   7.0       7.8
+earlier schematic sizes            9.6       9.6
+=================================  ========  ===================
 
 4.7 Mismatch of the pair devices
 --------------------------------
@@ -378,22 +424,29 @@ every run. Decks that differ only in W or L take the same draws for a given seed
 their samples can be compared one by one.
 
 The spread over all 64 cycles of each set of 20 samples is given in the following
-table, in percent of the mean charge per cycle.
+table, in percent of the mean charge per cycle. The drawn row was run on the deck as it
+now stands. Every other row was run on the deck before PX2 and PXN2 were added, each
+differing from the one-finger row in the devices named, and was not run again. The
+earlier schematic sizes have one pull-up finger.
 
 =================================  ======  ======  =======
 sizes                              lowest  median  highest
 =================================  ======  ======  =======
-drawn                              0.28    0.58    1.06
+drawn                              0.26    0.59    0.92
+one pull-up finger                 0.28    0.58    1.06
 MX and MXN W = 0.42                0.28    0.59    1.09
 keepers W = 0.42                   0.29    0.59    1.08
 PD and PDN, two 0.42 um fingers    0.14    0.39    0.92
 earlier schematic sizes            0.12    0.39    0.96
 =================================  ======  ======  =======
 
-With the same draws, the 0.55 um output pull-downs gave a lower spread than 0.42 um
-ones in 19 of the 20 samples, and the 0.55 um keepers in all 20, each by at most
-0.03 % of the charge. Two precharge fingers add devices, so those decks take other draws
-and their samples cannot be paired with the drawn ones. Their median is lower, but a
+PX2 and PXN2 add devices, so the drawn deck now takes other draws than the one-finger
+deck, and its samples cannot be paired with those of the other rows. Its median lies
+within 0.01 % of the one-finger median. On the one-finger deck and with the same draws,
+the 0.55 um output pull-downs gave a lower spread than 0.42 um ones in 19 of the 20
+samples, and the 0.55 um keepers in all 20, each by at most 0.03 % of the charge. Two
+precharge fingers add devices as well, so those decks take other draws and their
+samples cannot be paired with the one-finger ones. Their median is lower, but a
 difference of that size lies within the scatter of 20 unpaired samples, where a
 permutation test on the means gives p = 0.06. More samples are needed to tell whether
 the single precharge pfet raises the spread.
@@ -422,13 +475,15 @@ MN W (um)   tphl    tplh    skew (%)
 ``benches/sizing/run.sh`` first compares each deck with its cell source. Every device of
 the cell must appear in the subcircuit of the deck as X followed by its name, with the
 same terminals, model, W and L, and the subcircuit may hold no other device. The script
-then copies both decks into ``build/sizing/tt``, ``ss`` and ``ff``, rewrites the
+then copies the three decks into ``build/sizing/tt``, ``ss`` and ``ff``, rewrites the
 ``.lib`` section and the ``vdd`` and ``tempc`` parameters of each copy for its corner,
-and writes a ``.spiceinit`` that sets one ngspice thread. It runs at most two ngspice
-processes at a time and prints every figure per corner. It exits non-zero if a deck
-differs from its cell source, if an ngspice run fails, if a log reports an error or a
-failed measurement, or if a figure is missing. The full run takes 4 to 5 minutes with
-two processes.
+and writes a ``.spiceinit`` with the kit's settings ``set ngbehavior=hsa`` and
+``set ng_nomodcheck`` and one ngspice thread. It also sets OMP_NUM_THREADS=1, runs at
+most two ngspice processes at a time and prints every figure per corner. It exits
+non-zero if a deck differs from its cell source, if an ngspice run fails, if a log
+reports an error or a failed measurement, or if a figure is missing. Two runs on the
+decks as they now stand took 7 and 5 minutes with two processes and printed the same
+figures.
 
 A deck can also be run by hand from a folder with such a ``.spiceinit``. The corner is
 selected on its ``.lib`` line and the ``.param vdd tempc`` line below it.

@@ -84,6 +84,7 @@ XPPS   YS     CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.
 XPKS   YS     Q      VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.5 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMOS   Q      YS     VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XPOS   Q      YS     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPOS2  Q      YS     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMDSN  YS_N   M_N    FS_N  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XMFSN  FS_N   CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XMHSN  YS_N   Q_N    GS_N  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
@@ -92,6 +93,7 @@ XPPSN  YS_N   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.
 XPKSN  YS_N   Q_N    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.5 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMOSN  Q_N    YS_N   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XPOSN  Q_N    YS_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPOS2N Q_N    YS_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 
 .ends lu_rzdff_1
 

@@ -68,8 +68,10 @@ XMSN1  D_N  S_N  C3   VNB sky130_fd_pr__nfet_01v8 w={wtree}         l={ltree} ad
 * output inverters
 XMX    X    D_N  VGND VNB sky130_fd_pr__nfet_01v8 w={wnout}         l={lout}  ad={area(wnout)} as={area(wnout)} pd={perimeter(wnout)} ps={perimeter(wnout)}
 XPX    X    D_N  VPWR VPB sky130_fd_pr__pfet_01v8 w={wpout}         l={lout}  ad={area(wpout)} as={area(wpout)} pd={perimeter(wpout)} ps={perimeter(wpout)}
+XPX2   X    D_N  VPWR VPB sky130_fd_pr__pfet_01v8 w={wpout}         l={lout}  ad={area(wpout)} as={area(wpout)} pd={perimeter(wpout)} ps={perimeter(wpout)}
 XMXN   X_N  D    VGND VNB sky130_fd_pr__nfet_01v8 w={wnout}         l={lout}  ad={area(wnout)} as={area(wnout)} pd={perimeter(wnout)} ps={perimeter(wnout)}
 XPXN   X_N  D    VPWR VPB sky130_fd_pr__pfet_01v8 w={wpout}         l={lout}  ad={area(wpout)} as={area(wpout)} pd={perimeter(wpout)} ps={perimeter(wpout)}
+XPXN2  X_N  D    VPWR VPB sky130_fd_pr__pfet_01v8 w={wpout}         l={lout}  ad={area(wpout)} as={area(wpout)} pd={perimeter(wpout)} ps={perimeter(wpout)}
 
 .ends lu_dcvsmux2_1
 

@@ -8,6 +8,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 benches=$root/benches/sizing
 out=$root/build/sizing
 jobs_max=2
+export OMP_NUM_THREADS=1
 
 corners=(tt ss ff)
 decks=(mux_sizing inv_sizing dff_sizing)
@@ -116,7 +117,7 @@ done
 for corner in "${corners[@]}"; do
     dir=$out/$corner
     mkdir -p "$dir"
-    echo 'set num_threads=1' > "$dir/.spiceinit"
+    printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > "$dir/.spiceinit"
     for deck in "${decks[@]}"; do
         sed -e "s|^\(\.lib .*/sky130\.lib\.spice\) tt\$|\1 $corner|" \
             -e "s|^\.param vdd=1\.80 tempc=25\$|.param vdd=${supply[$corner]} tempc=${temperature[$corner]}|" \
