@@ -11,12 +11,18 @@ plan. Rows 1 to 10 are the findings of the plan's review. Rows 11 to 14 are
 cases found by a second reading of the plan, in which nothing was simulated.
 Row 15 was found by the schematic sizing runs of the MUX
 (``benches/sizing/run.sh``), row 16 by the first measurement of the
-extracted MUX, and rows 17 to 21 by a review of the changed plan. Each row gives the case in which the
-plan as first written fails, its severity, the fix now in the plan or the
-rule that the later part must follow, and the test, bench row, fault or run
-that covers it. Where that cover belongs to a later step of the order of
-work (architecture 14), the step is named. Section numbers in parentheses
-refer to the architecture plan.
+extracted MUX, and rows 17 to 21 by a review of the changed plan. Rows 22 to
+24 were found by runs made for a later review on the routed block, on an
+extracted two-bit stage and on the extracted flip-flop, and rows 25 to 29 by
+one reviewer's reading of the plan as changed for them. Figures that a row
+takes from the reviews come from the reviewers' own estimates and runs, none
+of which is in the repository, and figures of the project's own runs name
+the run. Each row gives the case in which the plan as first written fails,
+its severity, the fix now in the plan or the rule that the later part must
+follow, and the test, bench row, fault or run that covers it. Where that
+cover belongs to a later step of the order of work (architecture 14), the
+step is named. Section numbers in parentheses refer to the architecture
+plan.
 
 
 1. Findings
@@ -176,10 +182,12 @@ The findings and cases are listed in the following table.
        be measured (architecture 3.2, 4, 6 and 7).
      - The dff_skew_tolerance row at every corner, which the rzhold bench
        meets with every step of its sweep from 100 ps early to 100 ps late
-       (step 4, specification 5.8), the hold report of the routed block
-       (``build/block/timing.rpt``, OpenSTA at tt only, 0.40 ns of slack,
-       gating nothing, since signoff's routed check judges no timing), and
-       the same check on the macro (step 5).
+       in the signoff run of commit 1cfbd79 (step 4, specification 5.8),
+       the hold report of the routed block (``build/block/timing.rpt``,
+       OpenSTA at tt only, gating nothing, since signoff's routed check
+       judges no timing), which gave 0.41 ns of hold slack in the
+       ``make block`` run of commit 1cfbd79, and the same check on the
+       macro (step 5).
    * - 12
      - Charge rows miss a moving current waveform
      - A carry that arrives one MUX delay later draws the same charge
@@ -219,14 +227,15 @@ The findings and cases are listed in the following table.
      - For lu_rzdff_1, min_precharge and min_evaluate must be the shortest
        phase that still gives correct Q and Q_N in the following cycles for
        both data values, and master evaluation joins the T_low condition
-       (architecture 4). The drawn master resolves 186, 288 and 144 ps
-       after the CLK fall at tt, ss and ff on the schematic
-       (specification 5.5).
+       (architecture 4). The drawn master resolves 186, 286 and 141 ps
+       after the CLK fall at tt, ss and ff on the schematic, in the run of
+       ``benches/sizing/run.sh`` on the decks with the second pull-up
+       fingers (specification 5.5).
      - The min_precharge and min_evaluate rows at every corner, from the
        margins bench (``lutile margins``, specification 8), which judges Q
        and Q_N of lu_rzdff_1 in every cycle of a run whose every low or
-       high phase is shortened. Both rows pass; lu_rzdff_1 sets
-       min_precharge at every corner.
+       high phase is shortened. Both rows pass in the signoff run of
+       commit 1cfbd79, and lu_rzdff_1 sets min_precharge at every corner.
 
    * - 15
      - Foot nodes charge while an input stays high
@@ -235,7 +244,8 @@ The findings and cases are listed in the following table.
        intermediate node, and the foot node draws charge from VPWR until the
        input returns to zero. At tt the schematic charge per cycle was
        21.60 fC with the inputs falling with CLK, 24.79 fC 100 ps after it and
-       25.02 fC 200 ps after it (sizing 3.4). The charge is equal for every
+       25.02 fC 200 ps after it, in the MUX run of ``benches/sizing/run.sh``
+       at commit 898b1ba (sizing 3.4). The charge is equal for every
        vector of one cell.
      - low
      - None in the cells. In a chain every input returns to zero along the
@@ -250,8 +260,11 @@ The findings and cases are listed in the following table.
      - Drawn MUX fails its own charge row
      - The extracted lu_dcvsmux2_1 at tt, with 5 fF on each output, drew
        31.04 to 32.07 fC per cycle, a spread of 3.26 % against the 2.0 %
-       of mux_charge_spread. D carries more wiring than D_N, and S couples
-       more strongly than S_N to both dynamic nodes.
+       of mux_charge_spread. That measurement was made for the review and
+       is not in the repository. A later run of the charge_mux bench on the
+       same drawing, also not committed, gave 3.0 % to 3.1 % at every
+       corner (specification 4.3). D carries more wiring than D_N, and S
+       couples more strongly than S_N to both dynamic nodes.
      - high
      - Every true/complement net pair of a cell, inner nodes included,
        carries equal total capacitance and couples equally to the other
@@ -276,7 +289,8 @@ The findings and cases are listed in the following table.
    * - 18
      - A gate's own return to zero breaks the 50 ps skew
      - A MUX between two flip-flops returns X to zero 65 to 74 ps after
-       CLK falls at ff. A receiving master that reads D after its own
+       CLK falls at ff, a figure of the review whose run is not in the
+       repository. A receiving master that reads D after its own
        edge and runs 50 ps late sees D = D_N = 0.
      - high
      - The driver's return to zero is designed against the receiving
@@ -286,15 +300,17 @@ The findings and cases are listed in the following table.
        bit. The rzhold bench must show it (architecture 4).
      - dff_skew_tolerance at every corner, met by the rzhold bench on
        both the flip-flop-to-flip-flop path and the MUX between two
-       flip-flops (step 4), and the routed block's hold report
-       (``build/block/timing.rpt``, at tt only, step 3).
+       flip-flops in the signoff run of commit 1cfbd79 (step 4), and the
+       routed block's hold report (``build/block/timing.rpt``, at tt only,
+       step 3).
    * - 19
      - CI budget counted a macro of 600 devices
      - 12 MUXes of 24 devices and 21 flip-flops of at least 24 devices
        make about 850, and the 780 simulated ns of the macro rows cost
-       about 53 CPU minutes. The drawn lu_rzdff_1 has 58 devices, so the
-       macro holds about 1,510 before its equalising cells, which raises
-       that estimate to about 94 CPU minutes.
+       about 53 CPU minutes. The drawn lu_rzdff_1 had 58 devices at
+       step 2, so the macro holds about 1,510 before its equalising cells,
+       which raises that estimate to about 94 CPU minutes. Row 26 counts
+       the 60 devices of the present flip-flop.
      - high
      - The budget is taken from the device count, and the first macro
        landing measures a macro run on 2 cores. Where the total is over,
@@ -323,6 +339,154 @@ The findings and cases are listed in the following table.
      - low
      - The plan uses the locked name and sense (architecture 9 and 11).
      - The spur rows once their bench exists (step 6).
+   * - 22
+     - The first block's clock tree fails setup, skew and slew at ss
+     - The routed block clocks its 33 cells through five levels of
+       lu_inv_1 pairs with unequal fan-out. Timed by OpenSTA with the kit's
+       OpenRCX parasitics at ss, it shows -59 ps of setup slack (r1_b2
+       through three MUXes to r2_s3/D_N), 203 ps of skew between a sum MUX
+       and the flip-flop it feeds (126 ps at tt), and clock slews of up to
+       0.35 ns on the CLK pins of 21 flip-flops against the Liberty's
+       0.25 ns. An Icarus run with delays from the same parasitics loses
+       every vector at ss, because the SDC gives no timing for the inputs'
+       return to zero and the input flip-flops' clock falls 1.06 to 1.12 ns
+       after the port's. The review's runs are not in the repository. The
+       block's own report covers tt without wires and gates nothing.
+     - high
+     - lu_buf_4 is drawn ahead of the other late cells and the block's
+       clock becomes a built tree of it. The SDC gives the timing of every
+       port, and the blocksta bench times the routed block at each corner
+       with OpenRCX parasitics under four locked rows (architecture 7 and
+       11).
+     - block_setup_slack, block_hold_slack, block_clock_skew and
+       block_slew_violations at every corner from the blocksta bench, and
+       the Icarus run with delays at ss and ff (step 5).
+   * - 23
+     - The later carry still moves with the data
+     - On an extracted two-bit stage of the balanced MUX and the landed
+       flip-flop, all gates on one clock, the carry of bit 1 crossed 50 %
+       between 582 and 802 ps after the clock's rise at tt (932 to 1300 ps
+       at ss), as the data chose C(1) or A(1). The external supply current
+       differed by 2.85 % of its peak at tt and 1.34 % at ss, while the
+       charge spread was 0.14 %, so no charge row would see it. A matched
+       MUX delay on A(i) still left 2.60 % (one level) and 1.95 % (two
+       levels) at tt, since C(i) arrives two levels after the flip-flops.
+       The stage and its runs are not in the repository.
+     - high
+     - Each later carry MUX takes a delayed clock that rises at least 50 ps
+       after its latest input at every corner, under mismatch and skew. On
+       the review's stage eight lu_inv_1 pairs did so with 72 ps of margin
+       at tt and 75 ps at ss, and brought the waveform difference to 0.14 %
+       at tt and 0.19 % at ss for 8 % more charge (architecture 6). A 5 ps
+       step added up to 1.9 % of false waveform difference there, so every
+       waveform bench shows that its step is small enough (architecture 9).
+     - The stage bench (step 5), then charge_sine_wave, charge_prbs_wave and
+       charge_sine_wave_mc on the macro (step 6).
+   * - 24
+     - The flip-flop stores both rails when D swaps without returning to
+       zero
+     - On the extracted lu_rzdff_1 at tt, D swapped from 1/0 to 0/1 directly
+       0.8 ns into the high phase, 1.2 ns before the capturing edge. The
+       master stored both rails, and Q and Q_N both rose in the next cycle.
+       signoff's ``legal = "D ^ D_N"`` admits that input and the Liberty's
+       setup gives no warning of it. The library's own dual-rail gates
+       never drive it, but a user can. The review's run is not in the
+       repository.
+     - medium
+     - The datasheet and the Liberty state the input rule: each rail of D
+       rises at most once while CLK = 1, and both are 0 while CLK = 0
+       (architecture 3.2). The case is a test on the extracted flip-flop,
+       kept as a listed miss unless the flip-flop is changed to survive it
+       without weakening any row.
+     - The test ``nrz_swap_without_return_to_zero`` in ``tests/nrz.rs``,
+       listed as a miss in ``tests/misses`` while it fails. It cannot be a
+       row of ``signoff/pending``, because the locked pending list lets the
+       project add only rows whose reason starts with ``tool:``
+       (architecture 10).
+   * - 25
+     - The delayed carry clock breaks the block's skew row
+     - The block is built from the same adder description as the macro, so
+       each later carry MUX is clocked through its delay chain and feeds a
+       flip-flop directly. Skew taken as the difference in clock arrival
+       between a cell and the flip-flop it drives is then the chain's
+       delay, 678 ps at tt and 1044 ps at ss in the review's figures
+       against the 50 ps row, and the tree builder cannot balance a CLK pin
+       that sits behind a chain.
+     - high
+     - Skew is taken at each cell's clock entry. The input of a delay chain
+       is the clock entry of the MUX behind it and a sink of the tree, and
+       the chain's delay is a designed offset (architecture 4 and 7, and the
+       description of block_clock_skew). Whether the chain rises after the
+       first carry is checked on the stage and on the macro.
+     - block_clock_skew at every corner once the block holds the chains,
+       and the arrival condition of the stage bench (step 5).
+   * - 26
+     - The CI budget counted the flip-flop at 24 devices
+     - The extracted lu_rzdff_1 has 60 devices and the MUX 26 (lvs in the
+       signoff run of commit 1cfbd79), so the macro holds about 1,650
+       devices, not 850. At the 6 ms per device and simulated ns that the
+       review measured on the two-bit stage (KLU, 5 ps step), the 780 ns of
+       macro rows cost about 130 CPU minutes, and about 320 with the 1 ps
+       step of row 23, against about 80 left in a 60-minute run on 2 cores.
+     - high
+     - The budget is counted again from the extracted cells (architecture
+       12). The flip-flop is redrawn with at most 40 transistors in at most
+       40 sites (architecture 3.2). Solver settings are chosen on the stage
+       where they move no figure by more than a tenth of itself, and the
+       stage bench and the first macro landing measure the cost on 2 cores.
+       No run is dropped to close the budget.
+     - The cost figure of the stage bench and the stage times of
+       ``.ci/run`` at the first macro landing (step 5).
+   * - 27
+     - The block's clock tree is built at tt and judged at ss
+     - The block script reads only the typical Liberty, while the slew and
+       skew rows hold at every corner. By the review's estimate a driver of
+       lu_buf_4's strength that gives 0.25 ns into about 89 fF at tt gives
+       0.40 ns at ss. The first block's skew grew from 126 ps at tt to
+       203 ps at ss (row 22), so 50 ps at ss needs about 31 ps at tt.
+       lu_inv_1 driving a single flip-flop CLK pin (14.2 fF in the ss
+       Liberty of commit 1cfbd79) already rises in 0.27 to 0.29 ns at ss by
+       the review's figures, past the 0.25 ns limit.
+     - high
+     - The tree is built from lu_buf_4 and repaired with the ss Liberty
+       loaded beside the typical one (architecture 7), and the redrawn
+       flip-flop accepts a clock slew of at least 0.5 ns (architecture
+       3.2).
+     - block_slew_violations and block_clock_skew at ss (step 5).
+   * - 28
+     - The high-phase budget counted the chain twice and bounded no
+       arrival
+     - As first written, t_cq + 2 t_mux + t_delay + t_mux + t_skew +
+       t_setup came to 2.42 to 2.53 ns at ss against the 2.0 ns high phase,
+       while the review's stage finished at 1.38 ns, because the later
+       carry starts from its delayed clock and not after the first carry.
+       Nothing required the first carry to arrive before the delayed
+       clock. With 50 ps of skew between an input flip-flop and a chain,
+       22 ps of the 72 ps margin at tt remain, and about 2.7 fF of route on
+       C(i) at 12.1 ps/fF (ss) takes them, after which the later carry
+       follows the data again. These figures come from the review's stage
+       and its estimates.
+     - medium
+     - Architecture 6 sets two conditions: the delayed path ends within the
+       high phase (1.59 ns at ss), and the first carry arrives at least
+       50 ps before the delayed clock at every corner. Both are checked on
+       the stage at tt, ss and ff with the route capacitance that the
+       placement may give C(i), and the placement keeps to it.
+     - The stage bench's figures at three corners (step 5), then the
+       macro's waveform rows (step 6).
+   * - 29
+     - The first four cells cannot meet the block's slew row
+     - The first four cells must pass every check and route before another
+       cell is drawn, but no tree of lu_inv_1 meets 0.25 ns at ss (row 27).
+       The four cells alone therefore cannot pass the block's slew row, and
+       the plan moved lu_buf_4 forward to step 5 with no written reason.
+     - medium
+     - The first four cells passed their checks and routed with clean DRC
+       and LVS at step 3, before lu_buf_4 (status sections 4 and 5 below).
+       Architecture 14 gives the reason for drawing lu_buf_4 next, and the
+       block's timing rows stay pending with that reason until it lands.
+     - The pending rows of the four block timing rows, dropped when
+       blocksta passes (step 5).
 
 2. Status at the first landing
 ==============================
@@ -367,21 +531,24 @@ flip-flop's 58 devices, and its new estimate stands in the row.
 ================================
 
 The first half of step 3 characterises lu_inv_1, lu_dcvsmux2_1 and lu_rzdff_1 on their
-extracted netlists (specification 6), and ``signoff run`` passes every liberty and arcs
-item of the four drawn cells at the three corners. Row 14 now has a measured input: the
-flip-flop's master follows the falling clock edge by the setup and delay tables of the
-Liberty, and row 11 has the flip-flop's setup and its hold bound. Neither row is covered
-until the rzhold and margins benches of step 4 judge them.
+extracted netlists (specification 6), and the signoff run of commit 46178e6 passes every
+liberty and arcs item of the four drawn cells at the three corners. Row 14 now has a
+measured input: the flip-flop's master follows the falling clock edge by the setup and
+delay tables of the Liberty, and row 11 has the flip-flop's setup and its hold bound.
+Neither row is covered until the rzhold and margins benches of step 4 judge them.
 
 Characterisation found a limit that no row names. The flip-flop's slave keeps YS low
 through MHS, whose gate is Q, and it must do so before the master returns M to zero at
 the clock's rise. A heavy load on Q or a slow clock edge loses that race, and Q then
-never rises. A one-off sweep of the extracted flip-flop (40 ps clock slew, not
-committed) lost Q from 24 fF at ss and 28 fF at tt and ff, and with 10 fF from a clock
-slew of 0.7 ns at ff. The Liberty therefore limits Q and Q_N to 12 fF and CLK to a
-0.25 ns slew, and the block and the macro must meet both. A slave keeper gated by an
-inner node rather than by Q would remove the load from the race, and is left to a
-redraw of the flip-flop.
+never rises. A one-off sweep of the extracted flip-flop, which is not committed, lost Q
+with a 40 ps clock slew from 24 fF at ss and 28 fF at tt and ff, and with 10 fF from a
+clock slew of 0.7 ns at ff and 1.0 ns at tt and ss. The Liberty therefore limits Q and
+Q_N to 12 fF and CLK to a 0.25 ns slew, and the block and the macro must meet both. The
+sweep was made before the second pull-up fingers and was not repeated. The sweep bench
+``benches/dffdrive/``, run by ``make dffdrive``, replaces it, and specification 6.1 gives
+its figures: with the second pull-up fingers, Q rises into 40 fF at ss at a 0.04 ns clock
+slew and is lost at ff from a clock slew of 0.7 ns with 5 fF. A slave keeper gated by an inner node rather than by Q would remove the load
+from the race, and is left to a redraw of the flip-flop.
 
 
 5. Status after the first block
@@ -389,27 +556,32 @@ redraw of the flip-flop.
 
 The second half of step 3 places and routes the 4-bit adder from the first four cells
 (specification 7). signoff's routed check passes its DRC and LVS on the block and finds
-every drawn row cell in it, and its item stays pending only for the six cells that are
-not drawn yet. This covers row 8. Row 7 is covered in part: the Icarus run of the block
-netlist compares the sums with a behavioural adder three cycles later and fails when
-told one cycle more or less. The flip-flop's width of 61 sites moved the tap spacing of
-specification 1.5 to 62 sites. Row 11 stays open: the block's hold report at tt shows
-0.40 ns of slack, but it covers one corner without wire parasitics and gates nothing.
+every drawn row cell in it, in the signoff runs of commits 46178e6 and 1cfbd79, and its
+item stays pending only for the six cells that are not drawn yet. This covers row 8.
+Row 7 is covered in part: the Icarus run of the block netlist compares the sums with a
+behavioural adder three cycles later and fails when told one cycle more or less. The
+flip-flop's width of 61 sites moved the tap spacing of specification 1.5 to 62 sites.
+Row 11 stays open. The block's hold report at tt shows 0.41 ns of slack in the
+``make block`` run of commit 1cfbd79, but it covers one corner without wire parasitics
+and gates nothing.
 
 
 6. Status of the balanced MUX
 =============================
 
 Step 4 brings the charge_mux and cellpair benches, the precharge_removed fault and a
-redrawn lu_dcvsmux2_1, two sites wider (specification 4.2 to 4.4). Its pairs agree
-within 0.25 %, mux_charge_spread reads 0.74 % to 0.76 % at the three corners,
-mux_charge_spread_mc 1.12 % in the worst of 20 samples, and the fault is caught with
-spreads of 18.2 % to 22.2 %. This covers row 16, and row 15 for the MUX, which the
-charge_mux bench drives through MUXes. The charge_dff bench drives lu_rzdff_1 the same
-way, and dff_charge_spread and dff_charge_spread_mc pass. The rzhold bench captures
-every bit on both of its paths with the receiving clock from 100 ps early to 100 ps late
-at every corner, so dff_skew_tolerance passes at the sweep's bound and rows 11 and 18 are
-covered for the cells. The margins of step 4 are still to come.
+redrawn lu_dcvsmux2_1, two sites wider (specification 4.2 to 4.4). In the signoff run of
+commit 46178e6 its pairs agree within 0.25 %, mux_charge_spread reads 0.74 % to 0.76 %
+at the three corners, mux_charge_spread_mc 1.12 % in the worst of 20 samples, and the
+fault is caught with spreads of 18.2 % to 22.2 %. With the second pull-up fingers of
+section 7 below, the signoff run of commit 1cfbd79 gives 0.24 %, 0.69 % to 0.72 %,
+0.97 % and 16.9 % to 20.9 % for the same four figures. This covers row 16, and row 15
+for the MUX, which the charge_mux bench drives through MUXes. The charge_dff bench
+drives lu_rzdff_1 the same way, and dff_charge_spread and dff_charge_spread_mc pass. The
+rzhold bench captures every bit on both of its paths with the receiving clock from
+100 ps early to 100 ps late at every corner in both runs, so dff_skew_tolerance passes
+at the sweep's bound and rows 11 and 18 are covered for the cells. The margins of step 4
+are still to come.
 
 
 7. Status of the margins
@@ -418,8 +590,21 @@ covered for the cells. The margins of step 4 are still to come.
 Step 4 ends with the margins bench (specification 8). ``lutile margins`` runs the
 extracted lu_dcvsmux2_1 and lu_rzdff_1 at each corner and prints share_droop_pct,
 min_precharge_ps, min_evaluate_ps and longest_evaluate_ns, and ``signoff run`` judges the
-four rows from it. min_evaluate missed its row at ss in the first run, 560 ps against
-500, because the outputs of both cells rose to 90 % of VDD through one pfet finger. Both
-cells now pull up through two fingers (specification 8.3), the MUX two sites wider, and
-every row passes at every corner. This covers rows 14 and 20.
+four rows from it. min_evaluate missed its row at ss in the first runs of the bench, on
+the cells of commit 46178e6, 560 ps against 500, because the outputs of both cells rose
+to 90 % of VDD through one pfet finger. Those runs are not in the repository. Both cells
+now pull up through two fingers (specification 8.3), the MUX two sites wider, and every
+row passes at every corner in the signoff run of commit 1cfbd79. This covers rows 14 and
+20.
+
+
+8. Status of rows 22 to 29
+==========================
+
+Rows 22 to 29 are open. Rows 22, 25, 27 and 29 wait for lu_buf_4, the built clock tree
+and the blocksta bench of step 5, and the four timing rows of the block stay in
+``signoff/pending`` under their own keys until blocksta passes. Rows 23, 26 and 28 wait
+for the two-bit stage bench of step 5 and then for the macro. Row 24 has the test
+``nrz_swap_without_return_to_zero`` in ``tests/nrz.rs``, which is listed in
+``tests/misses`` while it fails.
 

@@ -12,7 +12,13 @@ template below is set in ``src/template.rs``. The template was proved by the drc
 abutment checks of ``signoff run signoff/lutile.toml``, which placed lu_inv_1, lu_tap_1,
 lu_dcvsmux2_1 and lu_rzdff_1 between taps and side by side in every pair and flip, in
 rows that share rails, and found no violation in the kit's KLayout deck or in Magic's
-full rules.
+full rules. These checks passed on the present cells in the signoff run of
+commit 1cfbd79 and in CI at commits 1cfbd79, dfcd041 and 1833a30.
+
+Each measured figure below names the run that made it, or says that its run is not
+committed. The signoff run of a commit is one ``signoff run signoff/lutile.toml`` on the
+tree of that commit. Its benches run at the corners tt, ss and ff on the netlists that
+``signoff extract`` writes from the drawn cells of the same tree.
 
 
 1. Row template
@@ -98,7 +104,7 @@ first value, 60 sites, was set before the flip-flop was drawn.
 ========
 
 The cells drawn so far are listed in the following table. Areas are the figures
-``CELL.area_um2`` of ``signoff run signoff/lutile.toml``.
+``CELL.area_um2`` of the signoff run of commit 1cfbd79.
 
 ===============  =====  ==========  =============================================
 cell             sites  area um2    function
@@ -108,6 +114,11 @@ lu_inv_1         3      3.2844      Y = !A
 lu_rzdff_1       61     66.783      D captured at the CLK fall, Q = CLK & D, Q_N likewise
 lu_tap_1         1      1.0948      nwell and substrate ties
 ===============  =====  ==========  =============================================
+
+Each output's function is written in a cell source as Liberty writes it, and the same
+text goes into the Liberty and Verilog views. Liberty binds ^ before &, while the tool's
+own reader binds & first, so a source whose function has ^ beside & or | in one group
+without parentheses is refused when it is read.
 
 
 3. lu_inv_1
@@ -176,9 +187,10 @@ under the keepers.
 
 The cellpair bench (``lutile cellpair``) reads the netlist that ``signoff extract`` writes
 and sums the capacitors on each net, every capacitor counted in full on each of its nets
-and the supplies taken as ground. The pairs are the nets X and X_N and the nets that the
-mirror exchanges. The figures of the drawn cell, from the final ``signoff run`` of
-section 8, are given below in fF.
+and the supplies taken as ground. Every dual-rail cell (kind dcvs) is read. The pairs are
+the nets X and X_N and the nets that the mirror exchanges, and a dual-rail cell with no
+pair stops the bench. The figures of the drawn cell, from the cellpair bench at tt in the
+signoff run of commit 1cfbd79, are given below in fF.
 
 ==========  =====  =====  ==========
 pair        true   comp.  difference
@@ -192,21 +204,26 @@ A0, A0_N    0.29   0.29   under 0.1 %
 X, X_N      0.29   0.29   under 0.1 %
 ==========  =====  =====  ==========
 
-The first drawing, 25 sites wide, had D 10.9 % above D_N and S 11.7 % below S_N, and its
-charge spread was 3.0 % to 3.1 % at every corner (one run of the charge_mux bench). D's crossing ran on li1 beside the VGND rail and
-D_N's contact column stopped at its met1. Extending that column and raising D's crossing
-brought D and D_N to 0.25 % (0.24 % with the second pull-up fingers). S_N ran beside the VGND rail over its whole length, with
-0.78 fF to it, and S ran next to D and D_N. A D_N stub beside the VPWR rail and a longer
-S strap were tried on the extracted cell first and left out: the stub moved C1, C3 and X
-over 1 %, and the strap's added coupling to D and D_N raised the spread at tt from
-1.86 % to 2.15 %. The exchange of the straps needs li1 room between C2 and the VGND
-contact, which the two added sites give.
+The first drawing, 25 sites wide, had D 10.9 % above D_N and S 11.7 % below S_N. These
+were read once from its extracted netlist at commit 5f08bcb, before the cellpair bench
+existed, by summing the capacitors on each net. Its charge spread was 3.0 % to 3.1 % at
+every corner in one run of the charge_mux bench, which is not committed. D's crossing ran
+on li1 beside the VGND rail and D_N's contact column stopped at its met1. Extending that
+column and raising D's crossing brought D and D_N to 0.25 % (cellpair in the signoff run
+of commit 81b27b6), and the second pull-up fingers to 0.24 %. In the extracted netlist of
+that commit S_N ran beside the VGND rail over its whole length, with 0.78 fF to it, and S
+ran next to D and D_N. A D_N stub beside the VPWR rail and a longer S strap were tried on
+the extracted cell first and left out. The stub moved C1, C3 and X over 1 %, and the
+strap's added coupling to D and D_N raised the spread at tt from 1.86 % (charge_mux in
+the signoff run of commit 81b27b6) to 2.15 %. The runs of these two trials are not
+committed. The exchange of the straps needs li1 room between C2 and the VGND contact,
+which the two added sites give.
 
 4.4 Charge per cycle
 --------------------
 
 The charge_mux bench (``benches/charge/charge_mux.sp``, written by
-``benches/decks.py``) runs the extracted MUX at each corner with 5 fF on
+``lutile decks``) runs the extracted MUX at each corner with 5 fF on
 each output. Each input pair comes from a MUX clocked with it that passes one data pair,
 so the rails rise after the clock and return to zero after it falls as in a chain. The
 eight vectors of S, A0 and A1 follow a de Bruijn sequence of 64 cycles at 250 MHz, so
@@ -214,9 +231,19 @@ every vector follows every vector once, after two cycles of lead-in. ``lutile ch
 integrates the current of the MUX's own VPWR source over each cycle, from 0.5 ns before
 a clock rise to 0.5 ns before the next, and prints the spread, (max - min) / mean.
 
-The figures below come from the final ``signoff run signoff/lutile.toml`` (section 8),
-with the second pull-up fingers, charge per cycle in fC. The mismatch row ran 20 samples
-at tt.
+The deck prints its counted window (window_start_ns, window_period_ns, window_cycles)
+and ngspice's own integral of the counted source over the window's first cycle
+(first_cycle_integral, a ``meas ... integ``). ``lutile charge`` reads them from the
+run's output (``--log``) and fails where the window that signoff/lutile.toml gives it
+differs from the deck's, or where its own charge of that cycle differs from ngspice's by
+more than 1 %. A waveform of another source, or of another window, therefore fails. In a
+``signoff sim`` of charge_dff at tt with its 20 mismatch samples, the two charges of the
+first cycle differed by 0.16 % to 0.22 % (136.31 fC from the 10 ps samples of the
+waveform against ngspice's 136.03 fC at the nominal point).
+
+The figures below come from the charge_mux bench in the signoff run of commit 1cfbd79,
+on the cell with the second pull-up fingers, charge per cycle in fC. The mismatch row ran
+20 samples at tt.
 
 ====================================  ======  ======  ======
 figure                                tt      ss      ff
@@ -228,8 +255,8 @@ spread of the worst mismatch sample   0.97
 (limit 3.0 %, 20 samples)
 ====================================  ======  ======  ======
 
-The mean charge of each vector at tt is given below in fC. The vector before each cycle
-moved its charge by 0.015 fC at most at any corner.
+The mean charge of each vector at tt in the same run is given below in fC. The vector
+before each cycle moved its charge by 0.015 fC at most at any corner.
 
 ====  =====  =====  =====
 S     A0     A1     fC
@@ -245,12 +272,17 @@ S     A0     A1     fC
 ====  =====  =====  =====
 
 The select value no longer moves the charge. What remains follows the data pairs, as the
-unselected intermediate node couples to the dynamic node that stays high. The first
-drawing drew 34.53 to 35.17 fC at tt, with S = 1 about 1 % above S = 0, and the drawing
-with one pull-up finger 35.25 to 35.52 fC, a spread of 0.74 % to 0.76 %.
+unselected intermediate node couples to the dynamic node that stays high. The drawing of
+commit 81b27b6, with D and D_N balanced and the straps not yet exchanged, drew 34.53 to
+35.17 fC at tt in the signoff run of that commit, with S = 1 about 1 % above S = 0. The
+drawing with one pull-up finger drew 35.25 to 35.52 fC at tt in the signoff run of
+commit 46178e6, a spread of 0.74 % to 0.76 % over the three corners.
 
 The precharge_removed fault removes PC1, the precharge pfet of C1, from the source. The
-faults check of the same run found spreads of 16.9 % to 20.9 % with it.
+faults check of the signoff run of commit 1cfbd79 found spreads of 16.9 % to 20.9 % with
+it, and that of commit 46178e6, with one pull-up finger, 18.2 % to 22.2 %.
+
+
 5. lu_rzdff_1
 =============
 
@@ -277,6 +309,18 @@ VPWR, VGND, VPB, VNB  supply     as in the kit's cells
 The Liberty view holds one ff group with clocked_on "!CLK" and next_state "D", so
 Liberty takes IQN as the complement of IQ and does not describe a cycle without data.
 The Verilog model stores each rail on its own and stores nothing on an edge from x.
+
+The inputs must keep one rule, which the datasheet and a comment of the Liberty state:
+each of D and D_N rises at most once while CLK = 1, and both are 0 while CLK = 0. A
+dual-rail gate of the library never breaks it, but a user can. When D swaps from 1/0 to
+0/1 within a high phase without passing through 0/0, the master stores both rails, and
+Q and Q_N both rise in the next high phase. The test
+``swap_without_return_to_zero_on_the_extracted_flip_flop`` (``tests/nrz.rs``) runs that
+case on the extracted flip-flop at tt with the swap at 0.4, 0.8 and 1.2 ns into the high
+phase, beside a control without the swap. Both rails reached 1.800 V at every swap time,
+and the control and the following cycles were right. The case is kept as a listed miss
+in ``tests/misses``. signoff/pending cannot hold it, because the locked pending list lets
+the project add only rows whose reason starts with 'tool:'.
 
 5.2 Circuit
 -----------
@@ -306,7 +350,11 @@ evaluates.
 
 The slave reads M directly. M returns to zero only after CLKB has fallen and YM has been
 precharged, and MOM is drawn at L = 0.35 um to slow that return. This is the race at the
-rising edge of section 5.5.
+rising edge of section 5.5. The slave's keepers are gated by Q, so YS is held low only
+once Q has risen. Until then MHS is off and PKS still pulls YS up, and the slave needs M
+to keep YS low. A heavy load on Q or a slow clock edge delays Q past the fall of M, and
+Q then never rises. The Liberty limits the load on Q and the slew of CLK for this reason
+(section 6.1).
 
 Each hold nfet has its own foot (MGM, MGS) instead of sharing the data foot. With a
 shared foot node, the hold nfet charged it partly while the output stage was precharged,
@@ -375,48 +423,57 @@ refuses.
 5.5 Schematic figures
 ---------------------
 
-The figures below were produced by ``benches/sizing/run.sh``, which ran
-``benches/sizing/dff_sizing.sp`` on the drawn circuit at each corner. Every source and
-drain carries an estimated contacted diffusion 0.29 um long, and no wiring capacitance
-is included. The clock runs at 250 MHz with a 50 % duty cycle and 50 ps edges, each data
-rail rises 150 ps after the CLK rise and falls 70 ps after the CLK fall, as a chain
-delivers it, and Q and Q_N carry 5 fF each. The run holds 17 cycles, and its data hold
-every transition at least twice. Times are in ps, from the 50 % point of the CLK edge,
-and each is the worst over the run.
+The figures below were produced by ``benches/sizing/run.sh`` on the decks as they stand
+since the second pull-up fingers (POS2 and POS2N, section 8.3), with the kit's ngspice
+settings in the run's ``.spiceinit``. It runs ``benches/sizing/dff_sizing.sp`` on the
+schematic of the drawn circuit at each corner. Every source and drain carries an
+estimated contacted diffusion 0.29 um long, and no wiring capacitance is included. The
+clock runs at 250 MHz with a 50 % duty cycle and 50 ps edges, each data rail rises 150 ps
+after the CLK rise and falls 70 ps after the CLK fall, as a chain delivers it, and Q and
+Q_N carry 5 fF each. The run holds 17 cycles, and its data hold every transition at
+least twice. Times are in ps, from the 50 % point of the CLK edge, and each is the worst
+over the run.
 
 ============================================================  ======  ======  ======
 figure                                                        tt      ss      ff
 ============================================================  ======  ======  ======
-CLK rise to Q or Q_N rise                                     191     286     145
-CLK fall to Q or Q_N return to zero                           119     175     91
-CLK fall to M or M_N rise (master evaluation)                 186     288     144
-race at the rising edge, M below 50 % after YS below 10 %     61      65      29
-the same with MOM and MOMN at L = 0.15 um                     41      38      12
-race at the falling edge, VM below 50 % after YM below 10 %   94      114     60
-CLK rise to M or M_N return to zero                           162     237     127
+CLK rise to Q or Q_N rise                                     147     223     112
+CLK fall to Q or Q_N return to zero                           133     190     103
+CLK fall to M or M_N rise (master evaluation)                 186     286     141
+race at the rising edge, M below 50 % after YS below 10 %     51      53      25
+the same with MOM and MOMN at L = 0.15 um                     31      26      3.9
+race at the falling edge, VM below 50 % after YM below 10 %   94      109     60
+CLK rise to M or M_N return to zero                           161     237     126
 wrong bits in the run, as drawn and with MOM at 0.15 um       0       0       0
-highest level of the low output in a high phase (% VDD)       0.45    0.62    0.43
-charge per cycle from VPWR (fC)                               95.4    87.3    108.6
-spread of the charge per cycle, cycles 3 to 16 (%)            0.08    0.22    0.07
+highest level of the low output in a high phase (% VDD)       0.43    0.59    0.41
+charge per cycle from VPWR (fC)                               96.9    88.8    110.0
+spread of the charge per cycle, cycles 3 to 16 (%)            0.04    0.20    0.04
 Q held, CLK high for 1000 ns, lowest level (% VDD)            100     100     100
 M held, CLK low for 1000 ns, lowest level (% VDD)             100     100     100
 ============================================================  ======  ======  ======
 
 The race at the rising edge is the time from the slave node YS falling below 10 % of VDD
-to M falling below 50 %. Before that time the slave still needs M, and after it the hold
-nfet MHS, gated by Q, keeps YS low. The margin is smallest at ff, 29 ps. A second run
-shortens MOM and MOMN to 0.15 um, so that M returns to zero earlier. Its race figure is
-17 ps lower at ff and 27 ps lower at ss, and the flip-flop still captured every bit at
-every corner. The race
-at the falling edge is the time from YM falling below 10 % to VM falling below 50 %,
-after which PKM and MHM hold YM.
+to M falling below 50 %. Before that time the slave still needs M. After it YS is kept
+low by the hold nfet MHS, whose gate is Q, once Q has risen. The race is lost when Q
+rises too late, which a heavy load on Q or a slow clock edge causes (section 6.1). The
+margin is smallest at ff, 25 ps. POS2 loads YS, so YS falls later while M returns to zero
+at the same time, and the margin is 4 to 12 ps smaller than with one pull-up finger. A
+second run shortens MOM and MOMN to 0.15 um, so that M returns to zero earlier. Its race
+figure is 21 ps lower at ff and 27 ps lower at ss, only 3.9 ps remain at ff, and the
+flip-flop still captured every bit at every corner. The race at the falling edge is the
+time from YM falling below 10 % to VM falling below 50 %, after which PKM and MHM hold YM.
 
-The master resolves 288 ps after the CLK fall at ss, which the low phase of section 4 of
+The master resolves 286 ps after the CLK fall at ss, which the low phase of section 4 of
 the plan must include. A first drawing with two fingers in the clock inverter and one
-pull-up of M took 517 ps on the extracted netlist at ss, and the four fingers and POM2
-were added for that reason. These are schematic figures, and the extracted cell is
-judged by the benches of step 4. The run predates POS2 and POS2N (section 8.3) and was not
-repeated with them.
+pull-up of M took 517 ps on the extracted netlist at ss, in a one-off run of the sizing
+deck with its subcircuit replaced by the netlist of ``signoff extract``, which is not
+committed. The four fingers and POM2 were added for that reason. These are schematic
+figures, and the extracted cell is judged by the benches of step 4. With one pull-up
+finger and the older ``.spiceinit`` the run at commit 692afa1 gave a CLK-to-Q rise of
+191, 286 and 145 ps and a charge of 95.4, 87.3 and 108.6 fC per cycle at tt, ss and ff.
+The kit's setting ``ngbehavior=hsa`` alone moved the ss and ff figures of that deck by up
+to 8.5 %, because the flip-flop deck writes its sizes as numbers, which that setting bins
+differently at W = 0.55 um and L = 0.18 um (sizing 2).
 
 5.6 Layout
 ----------
@@ -444,14 +501,14 @@ pfet strip, between Q's contact column at x = 12.19 um and the inverter's VPWR c
 --------------------
 
 The charge_dff bench (``benches/charge/charge_dff.sp``, written by
-``benches/decks.py``) runs the extracted flip-flop at each corner with 5 fF on Q
+``lutile decks``) runs the extracted flip-flop at each corner with 5 fF on Q
 and on Q_N. D and D_N come from a MUX clocked with it that passes one data pair, so they
 rise after the clock and return to zero after it falls as in a chain. D takes the
 sequence 0, 0, 1, 1 four times at 250 MHz, so each of the four transitions of D appears
 four times, after two cycles of lead-in. ``lutile charge`` integrates the current of the
 flip-flop's own VPWR source over each cycle, as for the MUX (section 4.4). The figures of
-one ``signoff run signoff/lutile.toml``, with 20 mismatch samples at tt, are given below
-in fC, from the final run of section 8.
+the charge_dff bench in the signoff run of commit 1cfbd79, with 20 mismatch samples at
+tt, are given below in fC.
 
 ====================================  ======  ======  ======
 figure                                tt      ss      ff
@@ -464,33 +521,42 @@ spread of the worst mismatch sample   0.63
 ====================================  ======  ======  ======
 
 At tt the cycles in which D repeats its value drew 136.58 fC and those in which it
-changes 136.31 fC. With one pull-up finger the flip-flop drew 134.89 to 135.13 fC at tt.
+changes 136.31 fC. With one pull-up finger the flip-flop drew 134.89 to 135.13 fC at tt
+in the signoff run of commit 46178e6.
 
 5.8 Skew tolerance
 ------------------
 
-The rzhold bench (``benches/rzhold/rzhold.sp``, written by ``benches/decks.py``)
+The rzhold bench (``benches/rzhold/rzhold.sp``, written by ``lutile decks``)
 runs two paths of extracted cells at each corner: lu_rzdff_1 driving lu_rzdff_1 (Q to D)
 and lu_rzdff_1 driving lu_dcvsmux2_1 driving lu_rzdff_1, with 5 fF on each receiving
 output. The receiving flip-flops take their own clock, moved from 100 ps early to 100 ps
 late in steps of 10 ps, and each step carries the bits 0, 1, 1, 0 after a 0, so that D
 makes all four transitions. ``lutile skew`` reads the receivers' Q and Q_N in the high
 phases that carry the bits and prints skew_ps, the largest s for which every step from -s
-to +s captured every bit on both paths.
+to +s captured every bit on both paths. The deck states its paths (b and c) and its sweep
+(-100 ps to 100 ps in steps of 10 ps) before the steps, as it states its bits, and
+``lutile skew`` fails unless every stated path has exactly one line at every step of the
+stated sweep, so a run that stopped early or left a path out gives no figure.
 
 Every step captured at every corner, so skew_ps is 100 ps at tt, ss and ff, the sweep's
-bound, against the 50 ps of dff_skew_tolerance (the final ``signoff run
-signoff/lutile.toml`` of section 8, and the run before the second pull-up fingers). The master stores D in SM at any time of its own high phase, and a late
-return to zero of the driver cannot undo it, so the tolerance is set by the overlap of
-D's high pulse with the receiver's high phase. A one-off run of the same deck at tt with
-steps of 300 and 900 ps either way, which is not committed, still captured every bit.
-The test ``receiver_captures_at_the_sweep_bound_in_a_second_simulation`` runs the
-flip-flop pair in a transient of its own at 100 ps either way, where it captures, and
-2.1 ns late, past the driver's return to zero, where it loses the bits.
+bound, against the 50 ps of dff_skew_tolerance. This holds in the signoff runs of
+commits 46178e6 and 1cfbd79, before and after the second pull-up fingers. The master
+stores D in SM at any time of its own high phase, and a late return to zero of the
+driver cannot undo it, so the tolerance is set by the overlap of D's high pulse with the
+receiver's high phase. A one-off run of the same deck at tt with steps of 300 and 900 ps
+either way, which is not committed, still captured every bit. The test
+``receiver_captures_at_the_sweep_bound_in_a_second_simulation`` runs the flip-flop pair
+in a transient of its own at 100 ps either way, where it captures, and 2.1 ns late, past
+the driver's return to zero, where it loses the bits.
 
 At the sweep's bound the data rise about 1.8 ns before the receiving edge and return to
 zero from 50 ps after it, both inside the Liberty's setup of 69 ps and hold bound of
--300 ps at tt (section 6.4).
+-300 ps at tt (section 6.4). These two times were worked out from the flip-flop's delays
+at tt and the sweep's offset of 100 ps, and were not read from a simulation. The setup
+is the entry at 0.1 ns of clock and pin slew in the typical Liberty of ``make char`` at
+commit 1cfbd79.
+
 
 6. Characterisation
 ===================
@@ -514,13 +580,11 @@ ramps for s / 0.6. Delays run from 50 % of the input to 50 % of the output and s
 reltol=1e-3 trtol=0.15``, with the largest time step a quarter of the input ramp, between
 5 ps and 100 ps. Both outputs of a dual-rail cell carry the table's load.
 
-The base grid is given below. The flip-flop's grid is smaller because its slave must
-store Q before the master returns to zero at the clock's rise, and its keeper nfet MHS is
-gated by Q. A one-off sweep of the extracted flip-flop, which is not committed, lost Q
-with a 40 ps clock slew from 24 fF at ss and from 28 fF at tt and ff, and with 10 fF from a
-clock slew of 0.7 ns at ff and 1.0 ns at tt and ss. Its grid stops at about half of
-those, and the Liberty gives the last load and slew of every cell as each output's
-``max_capacitance`` and each input's ``max_transition``.
+The base grid is given below. The flip-flop's grid is smaller because of the slave race
+of section 5.2. The slave's keeper nfet MHS is gated by Q, so Q must rise before the
+master returns M to zero at the clock's rise, and a heavy load on Q or a slow clock edge
+loses that race. The Liberty gives the last load and slew of every cell's grid as each
+output's ``max_capacitance`` and each input's ``max_transition``.
 
 ================  ======================================  ===================================
 cells             input slew (ns)                         load (fF)
@@ -529,6 +593,41 @@ lu_inv_1, MUX     0.01, 0.04, 0.15, 0.5, 1.5              0.5, 2, 7, 20, 60
 lu_rzdff_1        0.01, 0.04, 0.1, 0.25                   0.5, 2, 5, 12
 setup and hold    clock and pin: 0.02, 0.1, 0.25
 ================  ======================================  ===================================
+
+The flip-flop's limits of 12 fF and 0.25 ns were set by a one-off sweep of its extracted
+netlist, before the second pull-up fingers, whose figures were first written with the
+characterisation of commit 05cd389. The sweep is not committed, and it was not repeated
+on the present cell. With a clock slew of 40 ps it lost Q from 24 fF at ss and from 28 fF
+at tt and ff. With 10 fF on Q it lost Q from a clock slew of 0.7 ns at ff and 1.0 ns at
+tt and ss. The grid stops at 12 fF, half the smallest load that lost Q, and at 0.25 ns of
+clock slew, against the 0.7 ns that lost it at ff.
+
+The committed sweep bench ``benches/dffdrive/``, run by ``make dffdrive`` outside CI,
+replaces the one-off sweep. It runs the extracted flip-flop at each corner over a grid of
+equal loads on Q and Q_N (2 to 60 fF) and clock slews (0.04 to 1 ns; a slew of 1.2 ns
+would fill the whole high phase), with D = 1, 0, 0, 1, 1 after a cycle without data, and
+judges Q and Q_N in every high phase as the margins bench does. Every point runs at a
+largest step of 10 ps and again at 5 ps, and the bench fails if any entry changes. Its
+figures on the present cell, from the run at commit bcdd37a (``benches/dffdrive/report.txt``,
+which holds the maps), are given in the following table. A figure marked "at least" is
+the end of the grid.
+
+======  ========================================  ========================================
+corner  largest Q load at which Q rises (fF),     slowest CLK slew at which Q rises (ns),
+        at a 0.04 ns clock slew                   at 5 fF
+======  ========================================  ========================================
+tt      at least 60                               0.85 (lost at 1)
+ss      40 (lost at 60)                           at least 1
+ff      at least 60                               0.6 (lost at 0.7)
+======  ========================================  ========================================
+
+Every point up to 12 fF and 0.25 ns passes at every corner, so the Liberty's limits lie
+inside the passing region. The slowest slew at ff agrees with the one-off sweep, but the
+loads do not: with the second pull-up fingers Q now rises into 40 fF at ss. A scratch run
+on a copy of the present netlist with POS2 and POS2N deleted, which keeps the present
+parasitics and is not committed, lost Q from 24 fF at ss and 28 fF at tt and ff, as the
+one-off sweep did. The cell still misses 0.5 ns of clock slew with 30 fF at ff, where Q
+is lost from 24 fF.
 
 Where a delay table bends sharply, the midpoint of the interval is added to its index. A
 bend is a midpoint at which the straight line between two neighbouring points misses the
@@ -596,9 +695,15 @@ evaluates. Both are judged on the master's output: the pin is stored when M (M_N
 passes 50 % of VDD no later than 1.1 times its time with early data, while M_N stays
 below 10 % of VDD. Setup is the latest rise of the pin, the other rail low, that is
 stored. Hold is the earliest return to zero after the edge that is still stored. Each is
-found by bisection in seven steps over -0.3 ns to 0.5 ns, to 6 ps. A pin that was still
-stored at -0.3 ns gives -0.3 ns, so the Liberty's hold is a bound: the master stores the
-pin in SM once it has risen, and a later return to zero does not undo it.
+found by bisection in seven steps over -0.3 ns to 0.5 ns, to 6 ps. The first run, at the
+safe end (the pin rising 0.5 ns before the edge, or returning to zero 0.5 ns after it),
+gives the master's reference time and is judged as every trial is. A search whose safe end
+is not stored fails the characterisation, so no search can leave its start value in the
+Liberty as a measured figure. A pin that was still stored at -0.3 ns gives -0.3 ns, which
+is the search's bound and not a measured limit. The Liberty names such entries in a
+comment above each constraint table, and the datasheet marks them "(bound)". Every hold
+entry of the flip-flop is such a bound: the master stores the pin in SM once it has risen,
+and a later return to zero does not undo it.
 
 signoff does not simulate these constraints again, because no input sequence of the
 flip-flop's ``legal`` and ``precharge`` settings moves D while CLK is high. The test
@@ -627,8 +732,9 @@ the gaps are filled with lu_tap_1, because lu_fill_1 is not drawn yet, and met1 
 routed. ``flow/block/stream.py`` streams the DEF to GDS in KLayout with the kit's layer
 map, each cell taking its own GDS.
 
-The figures of the ``make block`` run of the final tree (section 8) are given below.
-The run took about 33 s on one core.
+The figures of the ``make block`` run on the tree of commit 1cfbd79 are given below. The
+run took about 33 s on one core, a time that the record of that run does not keep. CI's
+block stage at the same commit took 37 s on 2 cores.
 
 =================================  ================================================
 figure                             value
@@ -641,19 +747,22 @@ lu_inv_1                           102 (51 clock pairs)
 lu_tap_1                           1137 (52 tap columns' cells, 1085 in the gaps)
 =================================  ================================================
 
-The block passes the DRC (Magic and KLayout) and LVS of signoff's routed check. That
-check does not judge timing. ``make block`` ends with OpenSTA on the routed block at the
-typical corner, with ``flow/block/add4.sdc`` (250 MHz, inputs 150 ps after the clock
-port) and without wire parasitics, and writes ``build/block/timing.rpt``. In the run above
-the worst hold slack was 0.41 ns, at the stage-boundary registers that take the first
-stage's return to zero, and the worst setup slack of the half-cycle paths from the clock's
-rise to its fall was 0.99 ns. The clock skew between launching and capturing registers
-was 0.15 ns. The slow and fast corners are not analysed, and the report gates nothing. The netlist is also simulated in Icarus with the
-cells' Verilog views and their specify delays, against a behavioural adder over the
-16-cycle sine and the 31-cycle PRBS operands of the charge benches
-(``tests/block.rs``). The bench holds each operand from 150 ps after the clock port's
-rise to 1 ns after its fall, because the input registers see the clock five inverter
-pairs later.
+The block passes the DRC (Magic and KLayout) and LVS (1776 devices) of the routed check
+in the signoff run of commit 1cfbd79. That check does not judge timing. ``make block``
+ends with OpenSTA on the routed block at the typical corner, with ``flow/block/add4.sdc``
+(250 MHz, inputs 150 ps after the clock port) and without wire parasitics, and writes
+``build/block/timing.rpt``. In the ``make block`` run of commit 1cfbd79 the worst hold
+slack was 0.41 ns, at the stage-boundary registers that take the first stage's return to
+zero, and the worst setup slack of the half-cycle paths from the clock's rise to its fall
+was 0.99 ns. The clock skew between launching and capturing registers was 0.15 ns in the
+first timed run, that of commit a0faa2d, and the records of the later runs do not give
+it. The slow and fast corners are not analysed, and the report gates nothing.
+
+The netlist is also simulated in Icarus with the cells' Verilog views and their specify
+delays, against a behavioural adder over the 16-cycle sine and the 31-cycle PRBS
+operands of the charge benches (``tests/block.rs``). The bench holds each operand from
+150 ps after the clock port's rise to 1 ns after its fall, because the input registers
+see the clock five inverter pairs later.
 
 
 8. Dynamic margins
@@ -666,8 +775,12 @@ pairs later.
 corner, and ``signoff run`` judges share_droop, min_precharge, min_evaluate and
 longest_evaluate from it as the bench ``margins`` of ``signoff/lutile.toml``. signoff gives
 the command its header of models and the flip-flop's extracted netlist; the MUX's netlist
-is the one that ``signoff extract`` wrote for ``make char``. The cells measured are those
-whose source lists held nodes (``held`` under ``[circuit]``): D and D_N of the MUX, each
+is the one that ``signoff extract`` wrote for ``make char``. The header must be of the
+corner asked for: its temperature, its vdd parameter (read with or without spaces around
+the equals sign) and the process of its model section (the kit's parameters_fet file) are
+each checked, because ss and ff share 100 C. Every clocked cell is measured, and a clocked
+cell whose source lists no held nodes stops the command before any run. The held nodes
+are listed under ``held`` in ``[circuit]``: D and D_N of the MUX, each
 held high in a high phase whose output from the other one is 1, and SM, YM and YS of the
 flip-flop with their complements, held high through a cycle, a low phase and a high
 phase respectively when the data or Q is 0.
@@ -691,8 +804,9 @@ the whole high phase, and both must be below 10 % at the end of the low phase.
   takes D = 0, 0, 1, 1 with the clock, late, early and after the pulse. The droop is VDD
   less the lowest level of a held node in a window where it must stay high, in percent
   of VDD, whatever its cause: charge shared with an inner node, or coupling from a rail
-  that falls beside it. The outputs of this run are judged too, and were right in every
-  cycle at every corner.
+  that falls beside it. The outputs of this run are judged too, and a wrong output in any
+  judged cycle fails the command, since a node can droop into a false evaluation and
+  still droop less than the row's limit. They were right in every cycle at every corner.
 - min_precharge_ps and min_evaluate_ps shorten every low phase, or every high phase, of
   a run to the value tried, while the other phase stays at 2 ns. The MUX runs through a
   de Bruijn sequence of its eight vectors (64 cycles, every vector after every vector),
@@ -706,24 +820,29 @@ the whole high phase, and both must be below 10 % at the end of the low phase.
   otherwise the search bisects the logarithm of the phase from 2 ns to 100 us in 8 steps.
 
 The bench prints each cell's figure with the node and the order of the worst droop and
-every value that each search tried, and then the worst over the cells with the cell
-that set it. The tests in ``tests/margins.rs`` check the bisection against functions with
+every value that each search tried, and then the worst over the cells with the cell that
+set it. The tests in ``tests/margins.rs`` check the bisection against functions with
 known thresholds, the choice of the worst cell in either order, the output and droop
 judgements just inside and just past each limit, the held nodes of a source, and
-unreadable runs. Four of them check the figures in simulations written by the test alone.
-At tt the flip-flop at 232.8 ps of low phase and the MUX at 278.5 ps of high phase are
-right in every cycle, and 20 ps shorter each is wrong. The MUX's worst droop at tt,
-5.81 % on D_N, comes out at 5.32 % in a transient of the same three cycles after a
-shorter lead-in (within the test's 10 %). At ff the operating point of the MUX with CLK
-held high keeps the held node at VDD on either side, which is the limit of a high phase
-that never ends (section 8.2).
+unreadable runs. Four of them check the figures in simulations written by the test
+alone, on the extracted netlists. At tt the flip-flop at 232.8 ps of low phase and the
+MUX at 278.5 ps of high phase are right in every cycle, and 20 ps shorter each is wrong
+(``shortest_low_phase_in_a_plain_transient`` and
+``shortest_high_phase_in_a_plain_transient``). The MUX's worst droop at tt, 5.81 % on
+D_N, comes out at 5.32 % in a transient of the same three cycles after a shorter lead-in
+(``worst_droop_in_a_plain_transient``, within its 10 %, in the run recorded with
+commit 1cfbd79). At ff an operating point of the MUX with CLK held high, started with
+the held node high, keeps that node at VDD on either side
+(``held_node_stays_high_with_the_clock_stopped_high``). This shows a stable state and
+not the duration of a phase.
 
 8.2 Figures
 -----------
 
-The figures below come from the final ``signoff run signoff/lutile.toml`` of this step,
-on the drawn cells with two pull-up fingers (section 8.3). The row's figure is the worse
-of the two cells, the greater for the first three figures.
+The figures below come from the margins bench in the signoff run of commit 1cfbd79, on
+the drawn cells with two pull-up fingers (section 8.3). CI at the same commit, and CI at
+commits dfcd041 and 1833a30, printed the same figures. The row's figure is the worse of
+the two cells, the greater for the first three figures.
 
 ====================  ======  ==============  ==============  =============  =========
 figure                corner  lu_dcvsmux2_1   lu_rzdff_1      set by         limit
@@ -747,13 +866,13 @@ The MUX's worst droop falls on D_N while A1 arrives with the clock and S and A0 
 pulsed in the low phase before. No held node of either cell fell by more than 6 % of VDD
 in any order.
 
-longest_evaluate is a bound. No cell evaluated falsely in a high phase of 100 us at any
-corner, so no search ran and each figure is the upper bound. Every node of the two cells
-that must stay high through a high phase is held by a pfet that is fully on, the MUX's
-cross-coupled keepers and the flip-flop's PHM, PKM and PKS, so leakage does not bring it
-down however long the phase. The row asks for 1000 ns at ff. The search's bounds do not
-bracket an answer here, and the bench reports the bound rather than failing; every other
-search fails when its bounds do not bracket.
+longest_evaluate is a bound. Neither cell evaluated falsely in a high phase of 100 us,
+the upper bound of the search, at tt, ss or ff, so no search ran and the figure printed
+is that bound. Nothing is claimed for a longer high phase. Every node of the two cells
+that must stay high through a high phase is held by a pfet that is fully on (the MUX's
+cross-coupled keepers and the flip-flop's PHM, PKM and PKS). The row asks for 1000 ns at
+ff. The search's bounds do not bracket an answer here, and the bench reports the bound
+rather than failing. Every other search fails when its bounds do not bracket.
 
 min_precharge is set by the flip-flop's master, which evaluates while CLK is low: at ss
 its low phase must last 362 ps, longer than the MUX's 286 ps, which is the time its
@@ -763,16 +882,19 @@ the clock and whose output must reach 90 % of VDD through its pull-up.
 8.3 Output pull-ups
 -------------------
 
-The first run of the bench, on the drawn cells with one pull-up finger in each output
-inverter (0.61 um by 0.18 um), missed min_evaluate at ss: 530 ps for the MUX and 560 ps
-for the flip-flop against 500 ps. Those runs of ``lutile margins`` at ss and ff stepped
-ngspice at up to 40 ps, before the step was held to 10 ps, and at tt the figures were
-354.7 ps and 385.2 ps. In the MUX's run at ss at 530 ps, D_N crossed 50 % of VDD 180 ps
-after the clock and X 377 ps after it, and X reached 90 % of VDD at 516 ps: the pull-up,
-not the tree, took most of the phase. The flip-flop's Q rose as slowly behind YS.
+The first run of the bench, on the extracted cells of commit 46178e6 with one pull-up
+finger in each output inverter (0.61 um by 0.18 um), missed min_evaluate at ss: 530 ps
+for the MUX and 560 ps for the flip-flop against 500 ps. These runs of
+``lutile margins`` came before the bench was committed, and their output is not in the
+repository. Those at ss and ff stepped ngspice at up to 40 ps, before the step was held
+to 10 ps, and at tt the figures were 354.7 ps and 385.2 ps. In the MUX's run at ss at
+530 ps, D_N crossed 50 % of VDD 180 ps after the clock and X 377 ps after it, and X
+reached 90 % of VDD at 516 ps: the pull-up, not the tree, took most of the phase. The
+flip-flop's Q rose as slowly behind YS.
 
 Three changes were tried on the extracted netlists before any drawing, each by editing the
-device lines and running ``lutile margins`` at ss:
+device lines and running ``lutile margins`` at ss. Neither the edited netlists nor these
+runs are committed. Their figures are given in the following table.
 
 ==============================================  =============  ==========  =================
 min_evaluate_ps at ss                           lu_dcvsmux2_1  lu_rzdff_1  min_precharge_ps
@@ -792,11 +914,15 @@ between Q's contact column and the inverter's VPWR contact, and its width stays 
 sites. The MUX's stands at the cell's edge, and the cell grows from 27 to 29 sites,
 from 29.56 to 31.75 um2 (7.4 %).
 
-The trade, from the final signoff run against the one before it:
+The trade is given below. The figures after the change come from the signoff run and the
+``make block`` run of commit 1cfbd79, and those before it from the same runs of
+commit 46178e6, except the margins before it, which come from the first runs of
+``lutile margins`` above. The delays are those of the datasheets committed at the two
+commits, at 40 ps and 2 fF.
 
 - min_evaluate at ss fell from 530 and 560 ps to 430.9 and 392.8 ps, and the CLK-to-output
-  rise at 40 ps and 2 fF fell from 198 to 182 ps for the MUX and from 197 to 161 ps for
-  the flip-flop at tt (datasheets).
+  rise fell from 198 to 182 ps for the MUX and from 197 to 161 ps for the flip-flop at
+  tt.
 - The return to zero is slower, because the outputs carry two drains: the CLK-to-output
   fall rose from 120 to 131 ps for the MUX and from 135 to 150 ps for the flip-flop at tt,
   and the MUX's min_precharge at tt from 179.5 to 202.3 ps. The flip-flop still sets

@@ -5,10 +5,10 @@
 // base grid: input slew (20 % to 80 %) in ns and output load in fF
 pub const SLEWS: [f64; 5] = [0.01, 0.04, 0.15, 0.5, 1.5];
 pub const LOADS: [f64; 5] = [0.5, 2.0, 7.0, 20.0, 60.0];
-// The flip-flop's slave must store before the master returns to zero at the clock's rise,
-// and its keeper is gated by Q.  It lost that race from 24 fF on Q at ss and from a clock
-// slew of 0.5 ns with 15 fF at ff, so its grid, and its maximum load and clock slew, stop
-// at half of those.
+// The flip-flop's slave holds YS low through MHS, whose gate is Q, so Q must rise before
+// the master returns M to zero at the clock's rise.  A one-off sweep, not committed, lost
+// Q from 24 fF at ss with a 40 ps clock slew and from a clock slew of 0.7 ns at ff with
+// 10 fF, so its grid, and its maximum load and clock slew, stop at 12 fF and 0.25 ns.
 pub const REGISTER_SLEWS: [f64; 4] = [0.01, 0.04, 0.1, 0.25];
 pub const REGISTER_LOADS: [f64; 4] = [0.5, 2.0, 5.0, 12.0];
 /// Clock slew and pin slew of the setup and hold tables, in ns.
