@@ -85,3 +85,15 @@ check:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Flip-flop load and clock slew sweep
+# ----------------------------------------------------------------------------
+# Not part of check. It reads the netlist that signoff extract writes during
+# make char.
+
+.PHONY: dffdrive
+
+dffdrive:
+	@test -f build/extracted/lu_rzdff_1.spice || { echo "no extracted lu_rzdff_1: run make char first"; exit 1; }
+	benches/dffdrive/run.sh lu_rzdff_1 build/extracted/lu_rzdff_1.spice
