@@ -608,8 +608,9 @@ equal loads on Q and Q_N (2 to 60 fF) and clock slews (0.04 to 1 ns; a slew of 1
 would fill the whole high phase), with D = 1, 0, 0, 1, 1 after a cycle without data, and
 judges Q and Q_N in every high phase as the margins bench does. Every point runs at a
 largest step of 10 ps and again at 5 ps, and the bench fails if any entry changes. Its
-figures on the present cell, from the run at commit bcdd37a (``benches/dffdrive/report.txt``,
-which holds the maps), are given in the following table. A figure marked "at least" is
+figures on the present cell, which is unchanged since commit 1cfbd79, come from the run
+committed with the bench in ``benches/dffdrive/report.txt``, which holds the maps. They
+are given in the following table. A figure marked "at least" is
 the end of the grid.
 
 ======  ========================================  ========================================
