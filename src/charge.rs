@@ -129,7 +129,7 @@ pub fn agrees(stated: &Stated, start_ns: f64, period_ns: f64, cycles: usize, fir
         ));
     }
     let spice = -stated.first_cycle_integral;
-    if !(first_cycle.abs() > 0.0) || ((first_cycle - spice) / first_cycle).abs() > INTEGRAL_SHARE {
+    if first_cycle == 0.0 || !first_cycle.is_finite() || ((first_cycle - spice) / first_cycle).abs() > INTEGRAL_SHARE {
         return Err(format!(
             "the first counted cycle holds {:.4} fC in the waveform and {:.4} fC in the deck's own integral, more than {} % apart; the waveform is of another source or another window",
             first_cycle * 1e15,

@@ -19,18 +19,14 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-/// Each phase of the 250 MHz clock, ns.
-pub const NOMINAL: f64 = HIGH;
-/// Middle of the first clock rise, ns.
-pub const START: f64 = FIRST_RISE;
 pub const LOAD_FF: f64 = 5.0;
 /// A late input rises this fraction of the high phase after the clock.
 pub const LATE: f64 = 0.6;
 /// Bounds of the shortest-phase searches, ns: a phase of one ramp, and the nominal phase.
-pub const PHASE_BOUNDS: (f64, f64) = (EDGE, NOMINAL);
+pub const PHASE_BOUNDS: (f64, f64) = (EDGE, HIGH);
 pub const PHASE_STEPS: u32 = 8;
 /// Bounds of the longest-evaluate search, ns.  Its steps halve the ratio of the bounds.
-pub const LONGEST_BOUNDS: (f64, f64) = (NOMINAL, 100_000.0);
+pub const LONGEST_BOUNDS: (f64, f64) = (HIGH, 100_000.0);
 pub const LONGEST_STEPS: u32 = 8;
 
 // ----------------------------------------------------------------------------
@@ -135,7 +131,8 @@ pub struct Schedule {
 
 impl Schedule {
     pub fn rise(&self, k: usize) -> f64 {
-        START + k as f64 * (self.high + self.low)
+        // the margins bench times the 50 % points, so its first rise is centred on FIRST_RISE
+        FIRST_RISE + k as f64 * (self.high + self.low)
     }
     pub fn fall(&self, k: usize) -> f64 {
         self.rise(k) + self.high
@@ -652,7 +649,7 @@ pub fn cell_margins(setup: &Setup, dut: &Dut, root: &Path, longest: bool) -> Res
 
     // droop, at the nominal phases
     let cycles = dut.share_cycles();
-    let schedule = Schedule { high: NOMINAL, low: NOMINAL, cycles: cycles.len() };
+    let schedule = Schedule { high: HIGH, low: HIGH, cycles: cycles.len() };
     let probes = probes(dut);
     let text = deck(setup, dut, &cycles, &schedule, "charge sharing", &probes)?;
     let wave = simulate(&root.join("share"), &text, &probes)?;
@@ -663,12 +660,12 @@ pub fn cell_margins(setup: &Setup, dut: &Dut, root: &Path, longest: bool) -> Res
     let cycles = dut.phase_cycles();
     let (lo, hi) = PHASE_BOUNDS;
     let mut low = |t: f64| {
-        let s = Schedule { high: NOMINAL, low: t, cycles: cycles.len() };
+        let s = Schedule { high: HIGH, low: t, cycles: cycles.len() };
         phase_passes(setup, dut, &cycles, &s, &ps_folder(&root, "precharge", t), "low phase")
     };
     let min_precharge = bisect(lo, hi, PHASE_STEPS, Passes::Above, &mut low).map_err(|e| format!("{} min_precharge: {e}", dut.name()))?;
     let mut high = |t: f64| {
-        let s = Schedule { high: t, low: NOMINAL, cycles: cycles.len() };
+        let s = Schedule { high: t, low: HIGH, cycles: cycles.len() };
         phase_passes(setup, dut, &cycles, &s, &ps_folder(&root, "evaluate", t), "high phase")
     };
     let min_evaluate = bisect(lo, hi, PHASE_STEPS, Passes::Above, &mut high).map_err(|e| format!("{} min_evaluate: {e}", dut.name()))?;
@@ -676,7 +673,7 @@ pub fn cell_margins(setup: &Setup, dut: &Dut, root: &Path, longest: bool) -> Res
     // longest high phase, on a scale of the logarithm
     let cycles = dut.long_cycles();
     let long = |t: f64| {
-        let s = Schedule { high: t, low: NOMINAL, cycles: cycles.len() };
+        let s = Schedule { high: t, low: HIGH, cycles: cycles.len() };
         phase_passes(setup, dut, &cycles, &s, &root.join("longest").join(format!("{t:.0}ns")), "long high phase")
     };
     let longest = if longest {
