@@ -90,10 +90,10 @@ clean:
 # Flip-flop load and clock slew sweep
 # ----------------------------------------------------------------------------
 # Not part of check. It reads the netlist that signoff extract writes during
-# make char.
+# make char, and writes the report and the points that the datasheets read.
 
 .PHONY: dffdrive
 
-dffdrive:
+dffdrive: $(LUTILE)
 	@test -f build/extracted/lu_rzdff_1.spice || { echo "no extracted lu_rzdff_1: run make char first"; exit 1; }
-	benches/dffdrive/run.sh lu_rzdff_1 build/extracted/lu_rzdff_1.spice
+	LUTILE=$(LUTILE) benches/dffdrive/run.sh lu_rzdff_1 build/extracted/lu_rzdff_1.spice

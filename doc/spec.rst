@@ -609,9 +609,16 @@ would fill the whole high phase), with D = 1, 0, 0, 1, 1 after a cycle without d
 judges Q and Q_N in every high phase as the margins bench does. Every point runs at a
 largest step of 10 ps and again at 5 ps, and the bench fails if any entry changes. Its
 figures on the present cell, which is unchanged since commit 1cfbd79, come from the run
-committed with the bench in ``benches/dffdrive/report.txt``, which holds the maps. They
-are given in the following table. A figure marked "at least" is
-the end of the grid.
+committed with the bench in ``benches/dffdrive/report.txt``, which holds the maps. The
+bench writes every grid point's verdict into ``benches/dffdrive/points.txt``, and
+``lutile sweep`` (``src/sweep.rs``) reads them: along each axis it sorts the points by
+value and gives the largest one below the smallest failing value, and it fails when the
+smallest point fails, when a point is missing, repeated or garbled, and when a row or
+column of the grid has a hole. The report's limits and the datasheet's section "Load and
+clock slew" are both written from this reader. The points file committed now holds the
+verdicts of the maps in the report of that run, copied point by point, because the run
+came before the reader. Its figures are given in the following table. A figure marked
+"at least" is the end of the grid.
 
 ======  ========================================  ========================================
 corner  largest Q load at which Q rises (fF),     slowest CLK slew at which Q rises (ns),

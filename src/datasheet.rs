@@ -7,6 +7,7 @@ use crate::characterise::table::Table;
 use crate::characterise::{CellResult, ConstraintResult};
 use crate::corner::Corner;
 use crate::source::CellSource;
+use crate::sweep::{self, Point, FIGURE_LOAD_FF, FIGURE_SLEW_NS};
 use crate::verilog::{SPECIFY_CHECK_SLEW, SPECIFY_LOAD, SPECIFY_SLEW};
 
 fn heading(text: &str, mark: char) -> String {
@@ -14,7 +15,7 @@ fn heading(text: &str, mark: char) -> String {
 }
 
 /// A grid table of reStructuredText.
-fn grid(head: &[String], rows: &[Vec<String>]) -> String {
+pub(crate) fn grid(head: &[String], rows: &[Vec<String>]) -> String {
     let mut widths: Vec<usize> = head.iter().map(|h| h.len()).collect();
     for row in rows {
         for (i, cell) in row.iter().enumerate() {
@@ -48,8 +49,33 @@ fn constraint_entry(c: &ConstraintResult) -> String {
     }
 }
 
-/// The datasheet of one cell.  `results` holds each corner's figures, where the cell has any.
-pub fn render(source: &CellSource, results: &[(&Corner, Option<&CellResult>)], run: &str) -> String {
+/// The load and clock slew limits of a register cell from the sweep's points, as section `number`.
+fn drive_section(source: &CellSource, number: usize, points: &Result<Vec<Point>, String>) -> Result<String, String> {
+    let c = &source.cell;
+    let fail = |e: &String| format!("{}: no load and clock slew limits, {e}", c.name);
+    let points = points.as_ref().map_err(fail)?;
+    let limits = crate::corner::CORNERS
+        .iter()
+        .map(|k| sweep::limits(points, k.process, FIGURE_SLEW_NS, FIGURE_LOAD_FF))
+        .collect::<Result<Vec<_>, _>>()
+        .map_err(|e| fail(&format!("{}: {e}", sweep::POINTS)))?;
+    let clock = c.clock.as_deref().unwrap_or("CLK");
+    let output = c.outputs.first().map(String::as_str).unwrap_or("Q");
+    let mut t = heading(&format!("{number}. Load and clock slew"), '-');
+    t += &format!(
+        "The limits below are from {}, written by make dffdrive, which runs the extracted cell over a grid of equal loads on {} and of {clock} slews. \
+         The table gives, at each corner, the largest load at which {output} rises with a {clock} slew of {FIGURE_SLEW_NS} ns, and the slowest {clock} slew at which it rises with a load of {FIGURE_LOAD_FF} fF. \
+         An entry marked \"at least\" is the end of the grid, and where {output} was lost inside the grid the entry gives the first grid point that failed.\n\n",
+        sweep::POINTS,
+        c.outputs.join(" and ")
+    );
+    t += &sweep::rst(&limits, FIGURE_SLEW_NS, FIGURE_LOAD_FF);
+    Ok(t)
+}
+
+/// The datasheet of one cell.  `results` holds each corner's figures, where the cell has any,
+/// and `points` the load and clock slew sweep, which a register cell must have.
+pub fn render(source: &CellSource, results: &[(&Corner, Option<&CellResult>)], run: &str, points: &Result<Vec<Point>, String>) -> Result<String, String> {
     let c = &source.cell;
     let width = source.width_um();
     let height = crate::template::ROW_H as f64 / 1000.0;
@@ -82,8 +108,9 @@ pub fn render(source: &CellSource, results: &[(&Corner, Option<&CellResult>)], r
     let sites = if c.sites == 1 { "1 site".to_string() } else { format!("{} sites", c.sites) };
     t += &format!("The cell is {sites} wide, {width:.2} um by {height:.2} um, an area of {:.3} um2.\n\n", width * height);
     let characterised: Vec<&CellResult> = results.iter().filter_map(|(_, r)| *r).collect();
+    let drive = |number: usize| if c.register.is_some() { drive_section(source, number, points) } else { Ok(String::new()) };
     if characterised.is_empty() {
-        return t;
+        return Ok(t + &drive(2)?);
     }
 
     // pins
@@ -194,5 +221,5 @@ pub fn render(source: &CellSource, results: &[(&Corner, Option<&CellResult>)], r
         rows[2].push(show(values.iter().copied().reduce(f64::max)));
     }
     t += &grid(&head, &rows);
-    t
+    Ok(t + &drive(5)?)
 }

@@ -23,6 +23,7 @@ pub mod netlist;
 pub mod skew;
 pub mod source;
 pub mod spice;
+pub mod sweep;
 pub mod template;
 pub mod verilog;
 pub mod views;

@@ -36,6 +36,21 @@ enum Command {
     Margins(MarginsArgs),
     /// The charge and rzhold bench decks
     Decks(DecksArgs),
+    /// Largest load and slowest clock slew at which the flip-flop's Q rises, from the points
+    /// of the load and clock slew sweep
+    Sweep(SweepArgs),
+}
+
+#[derive(Args)]
+struct SweepArgs {
+    /// Points file, one grid point a line: corner, load in fF, clock slew in ns, pass or fail
+    points: PathBuf,
+    /// Clock slew of the load figures, in ns
+    #[arg(long)]
+    slew: f64,
+    /// Load of the clock slew figures, in fF
+    #[arg(long)]
+    load: f64,
 }
 
 #[derive(Args)]
@@ -247,6 +262,18 @@ fn characterise(args: &CharArgs) -> Result<(), String> {
         Some(n) => n as usize,
         None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
     };
+
+    // Every datasheet is rendered once here, so that a register cell without its sweep
+    // limits stops char before the characterisation runs rather than after them.
+    let points = std::fs::read_to_string(lutile::sweep::POINTS)
+        .map_err(|e| format!("cannot read {}: {e}", lutile::sweep::POINTS))
+        .and_then(|text| lutile::sweep::read(&text).map_err(|e| format!("{}: {e}", lutile::sweep::POINTS)));
+    if args.datasheets.is_some() {
+        for source in &all {
+            lutile::datasheet::render(source, &[], "", &points)?;
+        }
+    }
+
     let options = Options { sources: all.clone(), corners: corners.clone(), config: args.config.clone(), work: PathBuf::from("build/char"), jobs };
     let results = run_all(&options)?;
 
@@ -265,7 +292,7 @@ fn characterise(args: &CharArgs) -> Result<(), String> {
         for source in &all {
             let per_corner: Vec<_> = corners.iter().map(|c| (*c, results.get(c.name).and_then(|r| r.get(&source.cell.name)))).collect();
             let path = dir.join(format!("{}.rst", source.cell.name));
-            std::fs::write(&path, lutile::datasheet::render(source, &per_corner, &run)).map_err(|e| e.to_string())?;
+            std::fs::write(&path, lutile::datasheet::render(source, &per_corner, &run, &points)?).map_err(|e| e.to_string())?;
             println!("{} written", path.display());
         }
     }
@@ -467,6 +494,19 @@ fn margins(args: &MarginsArgs) -> Result<(), String> {
     Ok(())
 }
 
+fn sweep(args: &SweepArgs) -> Result<(), String> {
+    let text = std::fs::read_to_string(&args.points).map_err(|e| format!("cannot read {}: {e}", args.points.display()))?;
+    let fail = |e: String| format!("{}: {e}", args.points.display());
+    let points = lutile::sweep::read(&text).map_err(fail)?;
+    let limits = lutile::corner::CORNERS
+        .iter()
+        .map(|c| lutile::sweep::limits(&points, c.process, args.slew, args.load))
+        .collect::<Result<Vec<_>, _>>()
+        .map_err(fail)?;
+    print!("{}", lutile::sweep::table(&limits, args.slew, args.load));
+    Ok(())
+}
+
 fn decks(args: &DecksArgs) -> Result<(), String> {
     for deck in lutile::decks::all() {
         let path = args.out.join(&deck.path);
@@ -491,6 +531,7 @@ fn main() -> ExitCode {
         Command::Skew(a) => skew(a),
         Command::Margins(a) => margins(a),
         Command::Decks(a) => decks(a),
+        Command::Sweep(a) => sweep(a),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -74,6 +74,9 @@ lutile skew LOG              clock skew that the rzhold bench's receiving flip-f
 lutile margins --corner C    charge-sharing droop, shortest clock phases and longest high
                              phase of the extracted clocked cells at one corner
 lutile decks [-o DIR]        the charge and rzhold bench decks, into benches/
+lutile sweep POINTS --slew S --load L
+                             largest load and slowest clock slew at which the flip-flop's Q
+                             rises at each corner, from the points that make dffdrive writes
 ```
 
 `lutile --help` and `lutile COMMAND --help` give every option.
