@@ -54,11 +54,7 @@ fn drive_section(source: &CellSource, number: usize, points: &Result<Vec<Point>,
     let c = &source.cell;
     let fail = |e: &String| format!("{}: no load and clock slew limits, {e}", c.name);
     let points = points.as_ref().map_err(fail)?;
-    let limits = crate::corner::CORNERS
-        .iter()
-        .map(|k| sweep::limits(points, k.process, FIGURE_SLEW_NS, FIGURE_LOAD_FF))
-        .collect::<Result<Vec<_>, _>>()
-        .map_err(|e| fail(&format!("{}: {e}", sweep::POINTS)))?;
+    let limits = sweep::corner_limits(points, FIGURE_SLEW_NS, FIGURE_LOAD_FF).map_err(|e| fail(&format!("{}: {e}", sweep::POINTS)))?;
     let clock = c.clock.as_deref().unwrap_or("CLK");
     let output = c.outputs.first().map(String::as_str).unwrap_or("Q");
     let mut t = heading(&format!("{number}. Load and clock slew"), '-');

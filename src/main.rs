@@ -498,11 +498,7 @@ fn sweep(args: &SweepArgs) -> Result<(), String> {
     let text = std::fs::read_to_string(&args.points).map_err(|e| format!("cannot read {}: {e}", args.points.display()))?;
     let fail = |e: String| format!("{}: {e}", args.points.display());
     let points = lutile::sweep::read(&text).map_err(fail)?;
-    let limits = lutile::corner::CORNERS
-        .iter()
-        .map(|c| lutile::sweep::limits(&points, c.process, args.slew, args.load))
-        .collect::<Result<Vec<_>, _>>()
-        .map_err(fail)?;
+    let limits = lutile::sweep::corner_limits(&points, args.slew, args.load).map_err(fail)?;
     print!("{}", lutile::sweep::table(&limits, args.slew, args.load));
     Ok(())
 }

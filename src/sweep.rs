@@ -135,6 +135,11 @@ pub fn limits(points: &[Point], corner: &str, slew_ns: f64, load_ff: f64) -> Res
     Ok(CornerLimits { corner: corner.to_string(), load, slew })
 }
 
+/// The limits of every corner of the specification, in its order.
+pub fn corner_limits(points: &[Point], slew_ns: f64, load_ff: f64) -> Result<Vec<CornerLimits>, String> {
+    crate::corner::CORNERS.iter().map(|c| limits(points, c.process, slew_ns, load_ff)).collect()
+}
+
 // ----------------------------------------------------------------------------
 // Tables
 // ----------------------------------------------------------------------------
