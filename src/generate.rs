@@ -135,6 +135,11 @@ pub fn generate(source: &CellSource) -> Result<CellLayout, String> {
         b.add(Layer::Licon, Rect::centred(x, y, CUT / 2, CUT / 2), Some(&pc.net));
         b.add(Layer::Poly, Rect::centred(x, y, pw, ph), Some(&pc.net));
         b.add(Layer::Li, Rect::centred(x, y, lw, lh), Some(&pc.net));
+        // a poly contact off the band between the diffusions takes nitride poly cut of its own
+        if y - CUT / 2 - NPC_PAST_CUT < NPC_Y0 || y + CUT / 2 + NPC_PAST_CUT > NPC_Y1 {
+            let half = CUT / 2 + NPC_PAST_CUT;
+            b.add(Layer::Npc, Rect::new(x - half, (y - half).min(NPC_Y0), x + half, (y + half).max(NPC_Y1)), None);
+        }
     }
     for m in &source.layout.mcon {
         let (x, y) = point(&m.at)?;

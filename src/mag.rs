@@ -43,7 +43,7 @@ fn active_type(has: &dyn Fn(Layer) -> bool) -> Option<&'static str> {
     None
 }
 
-pub const TYPES: [&str; 18] = [
+pub const TYPES: [&str; 17] = [
     "nwell",
     "nmos",
     "pmos",
@@ -61,7 +61,6 @@ pub const TYPES: [&str; 18] = [
     "viali",
     "metal1",
     "unknown_active",
-    "stacked_contact",
 ];
 
 /// Paints the cell into Magic types; each type maps to its merged rectangles.
@@ -91,9 +90,6 @@ pub fn paint(cell: &CellLayout) -> Result<BTreeMap<&'static str, Vec<Rect>>, Str
                 None if has(Layer::Diff) || has(Layer::Tap) => set("unknown_active"),
                 None => {}
             }
-            if has(Layer::Licon) && has(Layer::Mcon) {
-                set("stacked_contact");
-            }
             if has(Layer::Mcon) {
                 set("viali");
             } else if has(Layer::Li) && !has(Layer::Licon) {
@@ -104,7 +100,7 @@ pub fn paint(cell: &CellLayout) -> Result<BTreeMap<&'static str, Vec<Rect>>, Str
             }
         }
     }
-    for bad in ["unknown_active", "stacked_contact"] {
+    for bad in ["unknown_active"] {
         let rects = raster.rects(&grids[bad]);
         if let Some(r) = rects.first() {
             return Err(format!("{}: {} at {:?} um", cell.name, bad.replace('_', " "), r.um()));

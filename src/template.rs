@@ -42,6 +42,7 @@ pub const PFET_MAX_W: i64 = 615;
 pub const PC_Y: i64 = 1115; // licon centre
 pub const NPC_Y0: i64 = 930;
 pub const NPC_Y1: i64 = 1300;
+pub const NPC_PAST_CUT: i64 = 100; // npc around a poly contact off the band
 
 // ----------------------------------------------------------------------------
 // Pin access grid
