@@ -230,8 +230,12 @@ No layout was drawn in this pass either. What was learned:
   two MB gates joined by poly with one pad, and li1 stubs from the SM and CLK pads down to
   0.51 (x in um, left half): n `SM@0.30 MIM@0.69 VGND@0.92`, `VGND@3.46 MOM@3.69 MB@4.03`;
   p `SM@0.30 PRM@1.13 HM@1.35`, `VPWR@1.87 PKM@2.14 M@2.41 PDM@2.64 HM@2.88 PFM@3.12
-  VPWR@3.36 POM@3.69 MB@4.03`; pads D 0.69, MB 1.64, SM 2.64, CLK 3.12, M 3.69. This was
-  worked out on paper against the rules below and not drawn.
+  VPWR@3.36 POM@3.69 MB@4.03`; pads D 0.69, MB 1.64, SM 2.64, CLK 3.12, M 3.69.
+  `master.py` writes it as a fragment cell, lu_mtest_1 (the master alone, both halves, 40
+  sites), built with this branch's generator. Magic's `drc(full)` marked nothing on it but
+  the well-tap and latch-up rules (nwell.4, LU.3) that every row cell leaves to its taps, and
+  the kit's KLayout deck (`sky130A_mr.drc`, feol and beol) reported no item. LVS was not run
+  on the fragment.
 - **The slave and the centre do not fit yet.** A slave of n `VGND@4.55 MFS@4.77 FS@4.99
   MDS@5.25 YS@5.59 MHS@5.98 FS@6.21`, p `VPWR@4.55 PPS@4.77 YS@5.59 PKS@5.98 VPWR@6.37`, a
   merged output of n `ZS@6.89 MZS@7.12 VGND@7.35 MOS@7.58 Q@7.81` and p `ZS@6.89 PZS@7.12
