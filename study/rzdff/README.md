@@ -236,20 +236,29 @@ No layout was drawn in this pass either. What was learned:
   the well-tap and latch-up rules (nwell.4, LU.3) that every row cell leaves to its taps, and
   the kit's KLayout deck (`sky130A_mr.drc`, feol and beol) reported no item. LVS was not run
   on the fragment.
-- **The slave and the centre do not fit yet.** A slave of n `VGND@4.55 MFS@4.77 FS@4.99
-  MDS@5.25 YS@5.59 MHS@5.98 FS@6.21`, p `VPWR@4.55 PPS@4.77 YS@5.59 PKS@5.98 VPWR@6.37`, a
-  merged output of n `ZS@6.89 MZS@7.12 VGND@7.35 MOS@7.58 Q@7.81` and p `ZS@6.89 PZS@7.12
-  VPWR@7.35 POS@7.58 Q@7.81 POS2@8.04 VPWR@8.27`, with ZS joined from its pad to its contact
-  by li1 in the gap and the YS pad at 7.35, leaves 0.93 um to the centre line. MRM and MRX
-  fit there only at L = 0.15 (`VGND@8.34 MRM@8.555 M@8.77 MRX@8.985 VGND@9.2`), with
-  pads 0.43 um apart, so two of the four must stand in the p row's space above. Through
-  that centre must pass FS (joined feet), CLK (the two halves' CLK pads), ZS and ZS_N
-  crossing each other, and M and M_N down to their n contacts, on five met1 tracks whose
-  levels are taken at the centre by the pads' and contacts' mcons. Every assignment tried
-  on paper left one vertical crossing. Ways out to try next: the clock devices of both
-  halves (PFM, PPS, MFS) at the centre under one CLK pad, so that CLK crosses nothing and FS
-  is local, with HM carried from the master instead; or two via1 and met2 jumpers at the
-  centre, which the generator would have to learn.
+- **The slave is drawn too; the centre is not.** `fragment.py` writes lu_ftest_1, the master
+  and the slave of both halves without MRM, MRX and the centre: n `VGND@4.55 MFS@4.77
+  FS@4.99 MDS@5.25 YS@5.59 MHS@5.98 FS@6.21`, p `VPWR@4.55 PPS@4.77 YS@5.59 PKS@5.98
+  VPWR@6.37`, and a merged output of n `ZS@6.89 MZS@7.12 VGND@7.35 MOS@7.58 Q@7.81` and p
+  `ZS@6.89 PZS@7.12 VPWR@7.35 POS@7.58 Q@7.81 POS2@8.04 VPWR@8.27`, with CLK on met1 from
+  the master at 0.51 and up to the CLK pad at 1.19, FS at 0.51, YS at 0.85 from its through
+  contact to the YS pad at 7.35, M at 1.53, and ZS joined from its pad to its contact by li1
+  in the gap. Magic's `drc(full)` marks only the met1 area of the ZS mcon at (6.89, 1.87),
+  left there for the route to the centre, and the well-tap rules; the KLayout deck reports the
+  same two met1 areas and nothing else. In the fragment PKS is 0.61/0.50, because the
+  generator gives the YS contact the width of PPS (0.61) up to PKS's gate, and the poly from
+  a 0.42 wide PKS down to its pad would run beside that taller diffusion; `sp.py` with PKS at
+  0.61/0.50 gave a spread of 0.25, 0.92 and 1.30 % and the same shortest high phase at ss
+  (0.35 ns) at the 10 ps step. LVS was not run on the fragment.
+- **What the centre must hold.** The fragment leaves 0.93 um from 8.27 to the centre line.
+  MRM and MRX fit there only at L = 0.15 (`VGND@8.34 MRM@8.555 M@8.77 MRX@8.985 VGND@9.2`),
+  with pads 0.43 um apart, so two of the four must stand in the p row's space above, which is
+  empty there. Through that centre must pass FS (joined feet), CLK (the two halves' CLK
+  pads), ZS and ZS_N crossing each other, and M and M_N down to their n contacts, on five met1
+  tracks. Every assignment tried on paper left one vertical crossing. Ways out to try next:
+  the clock devices of both halves (PFM, PPS, MFS) at the centre under one CLK pad, so that
+  CLK crosses nothing and FS is local, with HM carried from the master instead; or two via1
+  and met2 jumpers at the centre, which the generator would have to learn.
 - **Rules used** (template of `src/template.rs`): pads 0.48 um apart; a pad at least
   0.345 + L/2 um from a gate of another net in the other row; li1 through the gap at least
   0.34 um from any pad; a stub from a pad up to 1.37 um or down to 0.86 um clear of contacts
