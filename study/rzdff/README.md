@@ -1,4 +1,4 @@
-# Redrawn lu_rzdff_1: circuit study, not yet drawn
+# Redrawn lu_rzdff_1: circuit study and layout fragments, not yet a cell
 
 This folder holds the schematic study for issue 17 (lu_rzdff_1 redrawn with at most 40
 transistors in at most 40 sites). It is kept on the branch `rzdff-layout` (main at eb03e54, this folder, and the
@@ -214,7 +214,8 @@ swap at 0.4, 0.8 and 1.2 ns, tt) still stores both rails.
 
 ## 5. Layout, second attempt
 
-No layout was drawn in this pass either. What was learned:
+The cell was not drawn in this pass either; its master and slave were drawn as a fragment
+cell without the centre. What was learned:
 
 - **Stacked contacts.** Magic's sky130A technology file declares every contact stackable,
   and a test cell (lu_inv_1 with mcons on its poly contact and on both diffusion contacts)
