@@ -253,13 +253,29 @@ cell without the centre. What was learned:
   (0.35 ns) at the 10 ps step. LVS was not run on the fragment.
 - **What the centre must hold.** The fragment leaves 0.93 um from 8.27 to the centre line.
   MRM and MRX fit there only at L = 0.15 (`VGND@8.34 MRM@8.555 M@8.77 MRX@8.985 VGND@9.2`),
-  with pads 0.43 um apart, so two of the four must stand in the p row's space above, which is
-  empty there. Through that centre must pass FS (joined feet), CLK (the two halves' CLK
-  pads), ZS and ZS_N crossing each other, and M and M_N down to their n contacts, on five met1
-  tracks. Every assignment tried on paper left one vertical crossing. Ways out to try next:
-  the clock devices of both halves (PFM, PPS, MFS) at the centre under one CLK pad, so that
-  CLK crosses nothing and FS is local, with HM carried from the master instead; or two via1
-  and met2 jumpers at the centre, which the generator would have to learn.
+  with pads 0.43 um apart where 0.48 is needed, and the M contact between them cannot take a
+  li1 riser (both pads 0.215 um away) or an n-level mcon (the track at 0.51 is wanted by FS).
+  Nets that must cross the centre line or reach it, on five met1 tracks: FS (the joined
+  feet), CLK (the CLK pads of the two halves, 8.9 um apart), ZS and ZS_N (each to the other
+  half's MRX), and M and M_N down to their n contacts. In the slave region the tracks already
+  carry FS, YS, M and ZS, and the pads' mcons sit at 1.19, so CLK has no track from the slave's
+  CLK pad to the centre; every assignment tried on paper left one vertical crossing or one
+  spacing short. Variants worked through on paper and found wanting:
+  - the six clock devices at the centre under one CLK pad (CLK then crosses nothing and FS is
+    local, but MRX can no longer stand near the centre, so ZS and ZS_N would cross the whole
+    slave region; the half between the master and the clock devices is 0.2 um short);
+  - the inverter POM/MOM moved into the master's first diffusion break, so that PFM shares its
+    VPWR contact with PPS and one CLK pad serves PFM, PPS and MFS (saves about 0.6 um and the
+    CLK wire from master to slave, but CLK must still cross the centre);
+  - MRM and MRX sourced from FS instead of VGND, so that the centre contact could be FS
+    (`sp.py` and `checks.py` through `w.py`: spread 2.68, 0.31 and 3.70 %, bits lost at a
+    0.35 ns high phase at ss; rejected);
+  - ZS_N carried from MRMN to MRX by poly over the empty p row at the centre, with ZS on li1
+    in the gap (removes one met1 crossing, but the MRM pad then cannot reach its met1 track
+    between the POS2 VPWR contact and MRX's poly).
+  Ways out for the next attempt: via1 and met2 jumpers at the centre and for CLK (the
+  generator would have to learn via1 and met2, and the LEF would carry met2 obstructions), or
+  a search over column orders with these rules and a track assignment, in place of paper.
 - **Rules used** (template of `src/template.rs`): pads 0.48 um apart; a pad at least
   0.345 + L/2 um from a gate of another net in the other row; li1 through the gap at least
   0.34 um from any pad; a stub from a pad up to 1.37 um or down to 0.86 um clear of contacts
