@@ -149,9 +149,19 @@ pub fn generate(source: &CellSource) -> Result<CellLayout, String> {
         b.add(Layer::Li, Rect::centred(x, y, CUT / 2, CUT / 2), Some(&m.net));
         b.add(Layer::Met1, Rect::centred(x, y, mw, mh), Some(&m.net));
     }
+    for v in &source.layout.via {
+        let (x, y) = point(&v.at)?;
+        let upright = v.orient.as_deref() == Some("v");
+        let (along, across) = (VIA_CUT / 2 + VIA_PAST.0, VIA_CUT / 2 + VIA_PAST.1);
+        let (pw, ph) = if upright { (across, along) } else { (along, across) };
+        b.add(Layer::Via, Rect::centred(x, y, VIA_CUT / 2, VIA_CUT / 2), Some(&v.net));
+        b.add(Layer::Met1, Rect::centred(x, y, pw, ph), Some(&v.net));
+        b.add(Layer::Met2, Rect::centred(x, y, pw, ph), Some(&v.net));
+    }
     for (layer, wires, default) in [
         (Layer::Li, &source.layout.li, LI_W),
         (Layer::Met1, &source.layout.m1, M1_W),
+        (Layer::Met2, &source.layout.m2, M2_W),
         (Layer::Poly, &source.layout.poly, POLY_W),
     ] {
         for wire in wires {
@@ -163,6 +173,7 @@ pub fn generate(source: &CellSource) -> Result<CellLayout, String> {
         let layer = match patch.layer.as_str() {
             "li" => Layer::Li,
             "m1" => Layer::Met1,
+            "m2" => Layer::Met2,
             _ => Layer::Poly,
         };
         let [x0, y0, x1, y1] = patch.rect;

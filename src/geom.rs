@@ -14,6 +14,8 @@ pub enum Layer {
     Li,
     Mcon,
     Met1,
+    Via,
+    Met2,
     Nsdm,
     Psdm,
     Npc,
@@ -22,7 +24,7 @@ pub enum Layer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 13] = [
+    pub const ALL: [Layer; 15] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -31,6 +33,8 @@ impl Layer {
         Layer::Li,
         Layer::Mcon,
         Layer::Met1,
+        Layer::Via,
+        Layer::Met2,
         Layer::Nsdm,
         Layer::Psdm,
         Layer::Npc,
@@ -49,6 +53,8 @@ impl Layer {
             Layer::Li => (67, 20),
             Layer::Mcon => (67, 44),
             Layer::Met1 => (68, 20),
+            Layer::Via => (68, 44),
+            Layer::Met2 => (69, 20),
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Npc => (95, 20),
@@ -61,11 +67,12 @@ impl Layer {
         Layer::ALL.into_iter().find(|l| l.gds() == (layer, datatype))
     }
 
-    /// Layers that Magic holds as paint; the others it derives when it writes GDS.
+    /// Layers that Magic holds as paint; the others it derives when it writes GDS.  Magic holds
+    /// a via1 as the square that its metals overlap around the cut, and cuts it when it writes.
     pub fn painted(self) -> bool {
         matches!(
             self,
-            Layer::Nwell | Layer::Diff | Layer::Tap | Layer::Poly | Layer::Licon | Layer::Li | Layer::Mcon | Layer::Met1
+            Layer::Nwell | Layer::Diff | Layer::Tap | Layer::Poly | Layer::Licon | Layer::Li | Layer::Mcon | Layer::Met1 | Layer::Met2
         )
     }
 }

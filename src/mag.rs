@@ -8,6 +8,9 @@ use std::collections::BTreeMap;
 /// Magic units are 5 nm (magscale 1 2 on sky130A).
 const UNIT: i64 = 5;
 
+/// Magic's via1 type reaches this far past the cut on every side.
+const VIA_AREA_PAST: i64 = 55;
+
 // ----------------------------------------------------------------------------
 // Layer types
 // ----------------------------------------------------------------------------
@@ -43,7 +46,7 @@ fn active_type(has: &dyn Fn(Layer) -> bool) -> Option<&'static str> {
     None
 }
 
-pub const TYPES: [&str; 17] = [
+pub const TYPES: [&str; 19] = [
     "nwell",
     "nmos",
     "pmos",
@@ -60,16 +63,27 @@ pub const TYPES: [&str; 17] = [
     "locali",
     "viali",
     "metal1",
+    "via1",
+    "metal2",
     "unknown_active",
 ];
 
 /// Paints the cell into Magic types; each type maps to its merged rectangles.
 pub fn paint(cell: &CellLayout) -> Result<BTreeMap<&'static str, Vec<Rect>>, String> {
     let painted: Vec<&Rect> = cell.shapes.iter().filter(|s| s.layer.painted()).map(|s| &s.rect).collect();
-    let raster = Raster::new(painted.iter().copied().chain(cell.shapes.iter().map(|s| &s.rect)));
+    // Magic's via1 is the 0.26 um square around the 0.15 um cut
+    let vias: Vec<Rect> = cell
+        .layer_shapes(Layer::Via)
+        .map(|s| Rect::new(s.rect.x0 - VIA_AREA_PAST, s.rect.y0 - VIA_AREA_PAST, s.rect.x1 + VIA_AREA_PAST, s.rect.y1 + VIA_AREA_PAST))
+        .collect();
+    let raster = Raster::new(painted.iter().copied().chain(cell.shapes.iter().map(|s| &s.rect)).chain(vias.iter()));
     let mut cover = BTreeMap::new();
     for layer in Layer::ALL {
-        cover.insert(layer, raster.cover(cell.layer_shapes(layer).map(|s| &s.rect)));
+        if layer == Layer::Via {
+            cover.insert(layer, raster.cover(vias.iter()));
+        } else {
+            cover.insert(layer, raster.cover(cell.layer_shapes(layer).map(|s| &s.rect)));
+        }
     }
     let rows = raster.ys.len().saturating_sub(1);
     let cols = raster.xs.len().saturating_sub(1);
@@ -95,8 +109,13 @@ pub fn paint(cell: &CellLayout) -> Result<BTreeMap<&'static str, Vec<Rect>>, Str
             } else if has(Layer::Li) && !has(Layer::Licon) {
                 set("locali");
             }
-            if has(Layer::Met1) && !has(Layer::Mcon) {
+            if has(Layer::Met1) && !has(Layer::Mcon) && !has(Layer::Via) {
                 set("metal1");
+            }
+            if has(Layer::Via) {
+                set("via1");
+            } else if has(Layer::Met2) {
+                set("metal2");
             }
         }
     }
@@ -107,7 +126,7 @@ pub fn paint(cell: &CellLayout) -> Result<BTreeMap<&'static str, Vec<Rect>>, Str
         }
     }
     let mut out = BTreeMap::new();
-    for t in TYPES.iter().take(16) {
+    for t in TYPES.iter().take(18) {
         out.insert(*t, raster.rects(&grids[t]));
     }
     Ok(out)
@@ -120,7 +139,7 @@ pub fn paint(cell: &CellLayout) -> Result<BTreeMap<&'static str, Vec<Rect>>, Str
 pub fn render(cell: &CellLayout) -> Result<String, String> {
     let painted = paint(cell)?;
     let mut text = String::from("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n");
-    for t in TYPES.iter().take(16) {
+    for t in TYPES.iter().take(18) {
         let rects = &painted[t];
         if rects.is_empty() {
             continue;
@@ -202,6 +221,8 @@ pub fn layers_of(magic_type: &str) -> &'static [Layer] {
         "locali" => &[Layer::Li],
         "viali" => &[Layer::Li, Layer::Mcon, Layer::Met1],
         "metal1" => &[Layer::Met1],
+        "via1" => &[Layer::Met1, Layer::Met2],
+        "metal2" => &[Layer::Met2],
         _ => &[],
     }
 }

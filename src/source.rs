@@ -203,6 +203,11 @@ pub struct Recipe {
     pub li: Vec<Wire>,
     #[serde(default)]
     pub m1: Vec<Wire>,
+    /// via1 cuts, each with its met1 and met2 pads
+    #[serde(default)]
+    pub via: Vec<Point>,
+    #[serde(default)]
+    pub m2: Vec<Wire>,
     #[serde(default)]
     pub poly: Vec<Wire>,
     #[serde(default)]
@@ -351,6 +356,8 @@ impl CellSource {
         let pins: Vec<Point> = l.pins.iter().filter(|p| p.mirror).map(|p| point(p, self)).collect();
         let li: Vec<Wire> = l.li.iter().filter(|w| w.mirror).map(|w| wire(w, self)).collect();
         let m1: Vec<Wire> = l.m1.iter().filter(|w| w.mirror).map(|w| wire(w, self)).collect();
+        let via: Vec<Point> = l.via.iter().filter(|p| p.mirror).map(|p| point(p, self)).collect();
+        let m2: Vec<Wire> = l.m2.iter().filter(|w| w.mirror).map(|w| wire(w, self)).collect();
         let poly: Vec<Wire> = l.poly.iter().filter(|w| w.mirror).map(|w| wire(w, self)).collect();
         let rects: Vec<Patch> = l
             .rects
@@ -370,6 +377,8 @@ impl CellSource {
         l.pins.extend(pins);
         l.li.extend(li);
         l.m1.extend(m1);
+        l.via.extend(via);
+        l.m2.extend(m2);
         l.poly.extend(poly);
         l.rects.extend(rects);
         Ok(())
@@ -580,7 +589,7 @@ impl CellSource {
                 return Err(format!("device '{}' is not placed in any strip", device.name));
             }
         }
-        let wires = self.layout.li.iter().chain(&self.layout.m1).chain(&self.layout.poly);
+        let wires = self.layout.li.iter().chain(&self.layout.m1).chain(&self.layout.m2).chain(&self.layout.poly);
         for wire in wires {
             if !nets.contains(&wire.net) {
                 return Err(format!("wire on undefined net '{}'", wire.net));
@@ -593,11 +602,11 @@ impl CellSource {
             if !nets.contains(&patch.net) {
                 return Err(format!("rectangle on undefined net '{}'", patch.net));
             }
-            if !["li", "m1", "poly"].contains(&patch.layer.as_str()) {
-                return Err(format!("rectangle on layer '{}' (known: li, m1, poly)", patch.layer));
+            if !["li", "m1", "m2", "poly"].contains(&patch.layer.as_str()) {
+                return Err(format!("rectangle on layer '{}' (known: li, m1, m2, poly)", patch.layer));
             }
         }
-        let points = self.layout.pc.iter().chain(&self.layout.mcon).chain(&self.layout.pins);
+        let points = self.layout.pc.iter().chain(&self.layout.mcon).chain(&self.layout.via).chain(&self.layout.pins);
         for point in points {
             if !nets.contains(&point.net) {
                 return Err(format!("contact or pin on undefined net '{}'", point.net));

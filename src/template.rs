@@ -66,6 +66,9 @@ pub const LI_PAST_CUT: i64 = 80;
 pub const M1_W: i64 = 140;
 pub const M1_PAST_CUT: i64 = 60; // and 30 on the other axis
 pub const POLY_W: i64 = 150;
+pub const VIA_CUT: i64 = 150; // via1
+pub const VIA_PAST: (i64, i64) = (85, 55); // met1 and met2 past via1, along and across its pad
+pub const M2_W: i64 = 140;
 pub const PC_POLY_PAST: i64 = 50; // and 80 on the long axis
 
 pub fn max_width_um(model: Model) -> f64 {
