@@ -117,6 +117,10 @@ pub struct Register {
     /// hold are judged on them.
     #[serde(default)]
     pub master: Option<[String; 2]>,
+    /// Inner nets and the level (0 or 1) that the characterisation decks give them at the
+    /// start of every transient, where the cell's own operating point leaves them floating.
+    #[serde(default)]
+    pub start: BTreeMap<String, u8>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -461,6 +465,14 @@ impl CellSource {
             for net in register.master.iter().flatten() {
                 if !self.circuit.nets.contains(net) {
                     return Err(format!("register master names '{net}', which is not an inner net of the circuit"));
+                }
+            }
+            for (net, level) in &register.start {
+                if !self.circuit.nets.contains(net) {
+                    return Err(format!("register start names '{net}', which is not an inner net of the circuit"));
+                }
+                if *level > 1 {
+                    return Err(format!("register start gives '{net}' the level {level}, where 0 or 1 is meant"));
                 }
             }
             for port in self.ports() {

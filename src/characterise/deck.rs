@@ -425,6 +425,8 @@ pub struct Setup<'a> {
     pub netlist: &'a str,
     pub models: &'a str,
     pub corner: &'a Corner,
+    /// Inner nets held at a level (true: VDD) in the operating point of every transient.
+    pub start: Vec<(String, bool)>,
 }
 
 fn number(x: f64) -> String {
@@ -464,6 +466,9 @@ pub fn render(setup: &Setup, runs: &[Run]) -> String {
     for supply in setup.supplies {
         let level = if high_supply(supply) { vdd } else { 0.0 };
         let _ = writeln!(t, "v{} {} 0 {level}", spice(supply), spice(supply));
+    }
+    for (net, high) in &setup.start {
+        let _ = writeln!(t, ".ic v(xdut.{})={}", spice(net), if *high { vdd } else { 0.0 });
     }
     let first = &runs[0];
     for (pin, _) in &first.waves {

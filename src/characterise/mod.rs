@@ -119,6 +119,12 @@ impl Job<'_> {
         self.corner.name.to_string()
     }
 
+    /// The register's inner nets that every transient starts from, as the cell source gives them.
+    fn start(&self) -> Vec<(String, bool)> {
+        let register = self.source.cell.register.as_ref();
+        register.map(|r| r.start.iter().map(|(net, level)| (net.clone(), *level == 1)).collect()).unwrap_or_default()
+    }
+
     /// Runs one deck of runs in the job's folder and reads its figures.
     fn simulate(&self, stage: &str, runs: &[Run]) -> Result<BTreeMap<String, Figures>, String> {
         if runs.is_empty() {
@@ -135,7 +141,7 @@ impl Job<'_> {
         let ports = self.source.ports();
         let netlist = self.netlist.display().to_string();
         let models = model_lines(&self.models, self.corner.process)?;
-        let setup = deck::Setup { cell: &self.source.cell.name, ports: &ports, supplies: self.source.supplies(), netlist: &netlist, models: &models, corner: self.corner };
+        let setup = deck::Setup { cell: &self.source.cell.name, ports: &ports, supplies: self.source.supplies(), netlist: &netlist, models: &models, corner: self.corner, start: self.start() };
         let text = crate::spice::run(&self.folder, stage, &text(&setup)).map_err(|e| format!("{} at {}: {e}", self.source.cell.name, self.place()))?;
         measure::parse(&text, runs, &self.place())
     }
