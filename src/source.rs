@@ -468,11 +468,11 @@ impl CellSource {
                 }
             }
             for (net, level) in &register.start {
-                if !self.circuit.nets.contains(net) {
-                    return Err(format!("register start names '{net}', which is not an inner net of the circuit"));
-                }
                 if *level > 1 {
                     return Err(format!("register start gives '{net}' the level {level}, where 0 or 1 is meant"));
+                }
+                if !self.circuit.nets.contains(net) {
+                    return Err(format!("register start names '{net}', which is not an inner net of the circuit"));
                 }
             }
             for port in self.ports() {

@@ -147,6 +147,16 @@ fn register_complement_equal_to_next_state_is_refused() {
 }
 
 #[test]
+fn register_start_of_an_unknown_net_is_refused() {
+    refused("bad_register_start_net", &["register start names 'Z'", "not an inner net"]);
+}
+
+#[test]
+fn register_start_level_other_than_0_or_1_is_refused() {
+    refused("bad_register_start_level", &["register start gives 'Y' the level 2", "0 or 1"]);
+}
+
+#[test]
 fn state_without_register_is_refused() {
     refused("bad_register_missing", &["function of 'Y'", "state 'IQ'", "no [cell.register]"]);
 }

@@ -2,7 +2,7 @@
 // characterise.rs  Characterisation plan, output reader and tables
 // ============================================================================
 
-use lutile::characterise::deck::{Builder, Run};
+use lutile::characterise::deck::{self, Builder, Run};
 use lutile::characterise::plan::{self, ArcKind, Check, Plan};
 use lutile::characterise::table::{self, Sample};
 use lutile::characterise::measure;
@@ -198,11 +198,144 @@ fn search_deck_judges_its_safe_end() {
     let run = builder.constraint(0, &plan.constraints[0], 0.1, 0.1);
     let corner = lutile::corner::named("tt").unwrap();
     let ports = source.ports();
-    let setup = lutile::characterise::deck::Setup { cell: "lu_rzdff_1", ports: &ports, supplies: source.supplies(), netlist: "x.spice", models: "", corner };
+    let setup = lutile::characterise::deck::Setup { cell: "lu_rzdff_1", ports: &ports, supplies: source.supplies(), netlist: "x.spice", models: "", corner, start: Vec::new() };
     let text = lutile::characterise::deck::render(&setup, std::slice::from_ref(&run));
     let before_search = &text[..text.find("let const.lo =").unwrap()];
     assert!(before_search.contains("let const.safe_passes ="), "{text}");
     assert!(text.contains("safe_passes=$&safe_passes"), "{text}");
+}
+
+/// Level of a wave at a time, in shares of the supply, between its corner points.
+fn level_at(wave: &deck::Wave, time: f64) -> f64 {
+    let points: Vec<(f64, f64)> = wave
+        .points
+        .iter()
+        .map(|(at, v)| match at {
+            deck::At::Fixed(t) => (*t, *v),
+            deck::At::Shifted(_) => panic!("a register arc has no searched edge"),
+        })
+        .collect();
+    let mut value = points[0].1;
+    for pair in points.windows(2) {
+        let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+        if time >= t1 {
+            value = v1;
+        } else if time > t0 {
+            value = v0 + (v1 - v0) * (time - t0) / (t1 - t0);
+        }
+    }
+    value
+}
+
+/// Times at which a wave starts to rise.
+fn rises(wave: &deck::Wave) -> Vec<f64> {
+    wave.points
+        .windows(2)
+        .filter(|pair| pair[1].1 > pair[0].1)
+        .map(|pair| match pair[0].0 {
+            deck::At::Fixed(t) => t,
+            deck::At::Shifted(_) => panic!("a register arc has no searched edge"),
+        })
+        .collect()
+}
+
+/// The register's rails are 0 while the clock is low and rise at most once in each high
+/// phase, the other rail in the measured phase when the state changes.
+#[test]
+fn register_arc_keeps_the_input_rule() {
+    let source = source("lu_rzdff_1");
+    let plan = plan::plan(&source).unwrap();
+    let builder = Builder { plan: &plan, inputs: &source.cell.inputs, outputs: &source.cell.outputs, vdd: 1.8 };
+    let arc = &plan.arcs[0];
+    for state in 0..arc.states.len() {
+        let run = builder.arc(0, arc, state, 0.1, 2.0);
+        let clock = &run.waves["CLK"];
+        let (stored, other) = if arc.states[state].values["D"] { ("D", "D_N") } else { ("D_N", "D") };
+        // the rails return to zero a driver's delay after the clock's fall
+        let settle = deck::REGISTER_RETURN + deck::CLOCK_SLEW / deck::RAMP_SHARE;
+        let mut low = Vec::new();
+        let mut low_since = None;
+        let mut t = 0.0;
+        while t < run.stop {
+            if level_at(clock, t) == 0.0 {
+                let since = *low_since.get_or_insert(t);
+                low.push(t);
+                if t > since + settle + 1e-9 {
+                    for pin in ["D", "D_N"] {
+                        assert_eq!(level_at(&run.waves[pin], t), 0.0, "state {state}: {pin} is high at {t} ns while CLK is low");
+                    }
+                }
+            } else {
+                low_since = None;
+            }
+            t += 0.005;
+        }
+        let measured = *rises(clock).last().unwrap();
+        assert!(!low.is_empty());
+        let high_again = if arc.states[state].changes { other } else { stored };
+        assert_eq!(rises(&run.waves[high_again]).iter().filter(|&&r| r > measured).count(), 1, "state {state}: {high_again} does not rise once in the measured phase");
+        let quiet = if arc.states[state].changes { stored } else { other };
+        assert!(rises(&run.waves[quiet]).iter().all(|&r| r < measured), "state {state}: {quiet} rises in the measured phase");
+    }
+}
+
+/// The register's leakage and quiet-pin runs keep the input rule as its arcs do.
+#[test]
+fn register_leakage_and_quiet_runs_keep_the_input_rule() {
+    let source = source("lu_rzdff_1");
+    let plan = plan::plan(&source).unwrap();
+    let builder = Builder { plan: &plan, inputs: &source.cell.inputs, outputs: &source.cell.outputs, vdd: 1.8 };
+    assert_eq!(plan.leakage.len(), 3);
+    for (k, values) in plan.leakage.iter().enumerate() {
+        if !values["CLK"] {
+            assert!(!values["D"] && !values["D_N"], "state {k} holds a rail high with CLK low: {values:?}");
+        }
+        let run = builder.leakage(k, &[]);
+        let clock = &run.waves["CLK"];
+        let settle = deck::REGISTER_RETURN + deck::CLOCK_SLEW / deck::RAMP_SHARE;
+        let mut low_since = None;
+        let mut captured = false;
+        let mut t = 0.0;
+        while t < run.stop {
+            if level_at(clock, t) == 0.0 {
+                let since = *low_since.get_or_insert(t);
+                if t > since + settle + 1e-9 {
+                    for pin in ["D", "D_N"] {
+                        assert_eq!(level_at(&run.waves[pin], t), 0.0, "state {k}: {pin} is high at {t} ns while CLK is low");
+                    }
+                }
+            } else {
+                low_since = None;
+                captured |= level_at(&run.waves["D"], t) > 0.0 || level_at(&run.waves["D_N"], t) > 0.0;
+            }
+            t += 0.005;
+        }
+        assert!(captured, "state {k}: no rail is high in a high phase, so nothing is captured");
+        for pin in ["D", "D_N"] {
+            assert_eq!(level_at(&run.waves[pin], run.stop), values[pin] as u8 as f64, "state {k}: {pin} does not end at its state");
+        }
+    }
+    for (pin, values) in &plan.quiet_pins {
+        assert!(values["CLK"], "{pin} switches with CLK low");
+    }
+}
+
+/// The deck holds the register's inner nets at the levels that its source gives.
+#[test]
+fn register_deck_starts_from_the_source_levels() {
+    let source = source("lu_rzdff_1");
+    let plan = plan::plan(&source).unwrap();
+    let builder = Builder { plan: &plan, inputs: &source.cell.inputs, outputs: &source.cell.outputs, vdd: 1.8 };
+    let run = builder.arc(0, &plan.arcs[0], 0, 0.1, 2.0);
+    let corner = lutile::corner::named("tt").unwrap();
+    let ports = source.ports();
+    let start: Vec<(String, bool)> = source.cell.register.as_ref().unwrap().start.iter().map(|(n, l)| (n.clone(), *l == 1)).collect();
+    assert!(!start.is_empty());
+    let setup = deck::Setup { cell: "lu_rzdff_1", ports: &ports, supplies: source.supplies(), netlist: "x.spice", models: "", corner, start };
+    let text = deck::render(&setup, std::slice::from_ref(&run));
+    for line in [".ic v(xdut.sm)=1.8", ".ic v(xdut.sm_n)=1.8", ".ic v(xdut.m)=0", ".ic v(xdut.m_n)=0"] {
+        assert!(text.contains(line), "no '{line}' in\n{text}");
+    }
 }
 
 // ----------------------------------------------------------------------------

@@ -15,11 +15,6 @@ lu_rzdff_1 sizing testbench
 * The model defaults AD = AS = 0 drop the junction capacitance, so every
 * terminal gets a contacted diffusion of 0.29 um until extraction replaces it.
 .param ldiff=0.29
-
-* MOM and MOMN set how late M and M_N return to zero after the CLK rise. The
-* second run of the control block shortens them to find whether the slave
-* still captures when M falls earlier than drawn.
-.param lmom=0.35
 .func area(w) {ldiff*w}
 .func perimeter(w) {2*(ldiff + w)}
 
@@ -27,70 +22,48 @@ lu_rzdff_1 sizing testbench
 * Cell
 * ------------------------------------------------------------------
 .subckt lu_rzdff_1 CLK D D_N Q Q_N VPWR VGND VPB VNB
-* clock inverters
-XMCB1  CLKB   CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMCB2  CLKB   CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMCB3  CLKB   CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMCB4  CLKB   CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPCB1  CLKB   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XPCB2  CLKB   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XPCB3  CLKB   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XPCB4  CLKB   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XMCD   CLKDT  CLKB   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPCD   CLKDT  CLKB   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMCDN  CLKDC  CLKB   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPCDN  CLKDC  CLKB   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-
 * master input stage
-XMIM   SM     D      EM    VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMEM   EM     CLKDT  VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPRM   SM     YM     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.27 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPHM   SM     VM     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.5 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMVM   VM     SM     VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPVM   VM     SM     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMIMN  SM_N   D_N    EM_N  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMEMN  EM_N   CLKDC  VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPRMN  SM_N   YM_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.27 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPHMN  SM_N   VM_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.5 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMVMN  VM_N   SM_N   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPVMN  VM_N   SM_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XMIM   SM     D      VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XPRM   SM     MB     HM    VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={area(0.42)} as={area(0.42)} pd={perimeter(0.42)} ps={perimeter(0.42)}
+XMIMN  SM_N   D_N    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XPRMN  SM_N   MB_N   HM_N  VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={area(0.42)} as={area(0.42)} pd={perimeter(0.42)} ps={perimeter(0.42)}
 
 * master output stage
-XMDM   YM     VM     FM    VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMFM   FM     CLKB   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMHM   YM     M      GM    VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMGM   GM     CLKB   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPPM   YM     CLKB   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XPKM   YM     M      VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.5 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XMOM   M      YM     VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l={lmom} ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPOM   M      YM     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XPOM2  M      YM     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XMDMN  YM_N   VM_N   FM_N  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMFMN  FM_N   CLKB   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMHMN  YM_N   M_N    GM_N  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMGMN  GM_N   CLKB   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPPMN  YM_N   CLKB   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XPKMN  YM_N   M_N    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.5 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XMOMN  M_N    YM_N   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l={lmom} ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPOMN  M_N    YM_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XPOM2N M_N    YM_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPFM   HM     CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPDM   M      SM     HM    VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPKM   M      MB     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.25 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XMRM   M      ZS     VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XMRX   M      ZS_N   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XMOM   MB     M      VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XPOM   MB     M      VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPFMN  HM_N   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPDMN  M_N    SM_N   HM_N  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XPKMN  M_N    MB_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.25 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XMRMN  M_N    ZS_N   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XMRXN  M_N    ZS     VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XMOMN  MB_N   M_N    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XPOMN  MB_N   M_N    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 
 * slave
+* MFS and MFSN share one foot FS, so the rail that evaluates discharges
+* through both feet.
+XPPS   YS     CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMDS   YS     M      FS    VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XMFS   FS     CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMHS   YS     Q      GS    VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMGS   GS     CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XPPS   YS     CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XPKS   YS     Q      VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.5 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XMHS   YS     ZS     FS    VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XPKS   YS     ZS     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.50 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XMZS   ZS     YS     VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XPZS   ZS     YS     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMOS   Q      YS     VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XPOS   Q      YS     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XPOS2  Q      YS     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XMDSN  YS_N   M_N    FS_N  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMFSN  FS_N   CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMHSN  YS_N   Q_N    GS_N  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
-XMGSN  GS_N   CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XPPSN  YS_N   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
-XPKSN  YS_N   Q_N    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.5 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XMDSN  YS_N   M_N    FS    VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XMFSN  FS     CLK    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XMHSN  YS_N   ZS_N   FS    VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XPKSN  YS_N   ZS_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.50 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
+XMZSN  ZS_N   YS_N   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XPZSN  ZS_N   YS_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMOSN  Q_N    YS_N   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XPOSN  Q_N    YS_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XPOS2N Q_N    YS_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
@@ -170,120 +143,92 @@ while k < cycles
 end
 let tstop = tfirst + cycles*period + period
 
-* runs
-* The first run shortens MOM and MOMN to 0.15 um and gives its wrong bits and race
-* margin only. The second holds the drawn circuit, and the figures that its
-* loop leaves in the const plot are printed after both.
-set runs = ( fast_return drawn )
-compose mom_length values 0.15 0.35
-let r = 0
-foreach run $runs
-  setplot const
-  let length_now = mom_length[r]
-  alterparam lmom = $&length_now
-  reset
-  alter vd  pwl = wave_d
-  alter vdn pwl = wave_dn
-  tran 1p $&tstop 0 5p
-  set transient = $curplot
+* clocked run
+alter vd  pwl = wave_d
+alter vdn pwl = wave_dn
+tran 1p $&tstop 0 5p
+set transient = $curplot
 
-  * per cycle
-  setplot const
-  let tcq       = 0
-  let rtz       = 0
-  let master    = 0
-  let race_rise = 1
-  let race_fall = 1
-  let m_after   = 1
-  let low_out   = 0
-  let wrong     = 0
-  let cycle_charge = 0*vector(cycles + 1)
-  setplot $transient
-  let k = 1
-  while k <= cycles
-    let tk    = const.tfirst + k*const.period
-    let tfall = tk + const.thigh
-    let tprev = tk - const.thigh
-    let tend  = tk + const.thigh - const.tedge
-    let bit   = const.bits[k - 1]
-    let vh    = const.vhalf
-    let vl    = const.vlow
-    if bit > 0.5
-      let qhigh = v(q)
-      let qlow  = v(q_n)
-      let mout  = v(xdut.m)
-      let ys    = v(xdut.ys)
-      let ym    = v(xdut.ym)
-      let vm    = v(xdut.vm)
-    else
-      let qhigh = v(q_n)
-      let qlow  = v(q)
-      let mout  = v(xdut.m_n)
-      let ys    = v(xdut.ys_n)
-      let ym    = v(xdut.ym_n)
-      let vm    = v(xdut.vm_n)
-    end
-
-    * captured bit at the end of the high phase
-    meas tran vhi find qhigh at=$&tend
-    meas tran vlo max qlow from=$&tk to=$&tend
-    if vhi < 0.9*const.vdd
-      let const.wrong = const.wrong + 1
-    end
-    if vlo > 0.1*const.vdd
-      let const.wrong = const.wrong + 1
-    end
-    let const.low_out = max(const.low_out, vlo)
-
-    * output edges of the slave
-    meas tran tq when qhigh=$&vh rise=1 td=$&tk
-    meas tran tz when qhigh=$&vh fall=1 td=$&tfall
-    let const.tcq = max(const.tcq, tq - tk - const.tedge/2)
-    let const.rtz = max(const.rtz, tz - tfall - const.tedge/2)
-
-    * master edge at the CLK fall before
-    meas tran tm when mout=$&vh rise=1 td=$&tprev
-    let const.master = max(const.master, tm - tprev - const.tedge/2)
-
-    * rising edge: M must stay until the slave node is down
-    meas tran tys when ys=$&vl fall=1 td=$&tk
-    meas tran tmz when mout=$&vh fall=1 td=$&tk
-    let const.race_rise = min(const.race_rise, tmz - tys)
-    let const.m_after   = min(const.m_after, tmz - tk - const.tedge/2)
-
-    * falling edge: the master's data device stays on until its node is down
-    meas tran tym when ym=$&vl fall=1 td=$&tprev
-    meas tran tvm when vm=$&vh fall=1 td=$&tprev
-    let const.race_fall = min(const.race_fall, tvm - tym)
-
-    * supply charge per period
-    let tnext = tk + const.period
-    meas tran qsupply integ i(vpwr) from=$&tk to=$&tnext
-    let const.cycle_charge[k] = -qsupply
-
-    unlet vhi vlo tq tz tm tys tmz tym tvm qsupply
-    let k = k + 1
+* per cycle
+setplot const
+let tcq          = 0
+let rtz          = 0
+let capture      = 1
+let master_reset = 1
+let low_out      = 0
+let wrong        = 0
+let cycle_charge = 0*vector(cycles + 1)
+setplot $transient
+let k = 1
+while k <= cycles
+  let tk    = const.tfirst + k*const.period
+  let tfall = tk + const.thigh
+  let tprev = tk - const.thigh
+  let tend  = tk + const.thigh - const.tedge
+  let bit   = const.bits[k - 1]
+  let vh    = const.vhalf
+  let vl    = const.vlow
+  if bit > 0.5
+    let qhigh = v(q)
+    let qlow  = v(q_n)
+    let mout  = v(xdut.m)
+    let ys    = v(xdut.ys)
+    let sm    = v(xdut.sm)
+  else
+    let qhigh = v(q_n)
+    let qlow  = v(q)
+    let mout  = v(xdut.m_n)
+    let ys    = v(xdut.ys_n)
+    let sm    = v(xdut.sm_n)
   end
 
-  setplot const
-  let race_rise = race_rise*1e12
-  echo "dff_wrong_bits_$run = $&wrong"
-  echo "dff_race_rise_$run = $&race_rise"
-  let r = r + 1
+  * captured bit at the end of the high phase
+  meas tran vhi find qhigh at=$&tend
+  meas tran vlo max qlow from=$&tk to=$&tend
+  if vhi < 0.9*const.vdd
+    let const.wrong = const.wrong + 1
+  end
+  if vlo > 0.1*const.vdd
+    let const.wrong = const.wrong + 1
+  end
+  let const.low_out = max(const.low_out, vlo)
+
+  * output edges of the slave
+  meas tran tq when qhigh=$&vh rise=1 td=$&tk
+  meas tran tz when qhigh=$&vh fall=1 td=$&tfall
+  let const.tcq = max(const.tcq, tq - tk - const.tedge/2)
+  let const.rtz = max(const.rtz, tz - tfall - const.tedge/2)
+
+  * falling edge: M resolves before PRM resets SM
+  meas tran tm when mout=$&vh rise=1 td=$&tprev
+  meas tran tsm when sm=$&vh rise=1 td=$&tprev
+  let const.master_reset = min(const.master_reset, tsm - tm)
+
+  * rising edge: M stays until YS is down
+  meas tran tys when ys=$&vl fall=1 td=$&tk
+  meas tran tmz when mout=$&vh fall=1 td=$&tk
+  let const.capture = min(const.capture, tmz - tys)
+
+  * supply charge per period
+  let tnext = tk + const.period
+  meas tran qsupply integ i(vpwr) from=$&tk to=$&tnext
+  let const.cycle_charge[k] = -qsupply
+
+  unlet vhi vlo tq tz tm tsm tys tmz qsupply
+  let k = k + 1
 end
 
 setplot const
-let tcq       = tcq*1e12
-let rtz       = rtz*1e12
-let master    = master*1e12
-let race_fall = race_fall*1e12
-let m_after   = m_after*1e12
-let low_out   = 100*low_out/vdd
+let tcq          = tcq*1e12
+let rtz          = rtz*1e12
+let capture      = capture*1e12
+let master_reset = master_reset*1e12
+let low_out      = 100*low_out/vdd
+echo "dff_wrong_bits = $&wrong"
 echo "dff_tcq = $&tcq"
 echo "dff_rtz = $&rtz"
-echo "dff_master = $&master"
-echo "dff_race_fall = $&race_fall"
-echo "dff_m_after_clk = $&m_after"
+echo "dff_capture_margin = $&capture"
+echo "dff_master_margin = $&master_reset"
 echo "dff_low_output_pct = $&low_out"
 
 * supply charge
@@ -306,14 +251,16 @@ echo "dff_charge_spread_pct = $&spread"
 * ------------------------------------------------------------------
 * Stopped clock
 * ------------------------------------------------------------------
-* D is captured once, then CLK stays high for 1000 ns (the slave holds Q) and
-* low for 1000 ns (the master holds M). The lowest held level and the highest
-* low level are printed.
+* D is captured once, then CLK stays high for 1000 ns and low for 1000 ns.
+* While CLK is high the slave holds YS low and YS_N high, and SM_N floats
+* high. While CLK is low PKM holds M high and M_N floats low. The lowest
+* level of each high node and the highest of each low node are printed.
 setplot const
-let q_held  = 0
-let qn_held = 0
-let m_held  = 0
-let mn_held = 0
+let ys_held  = 0
+let ysn_held = 0
+let smn_held = 0
+let m_held   = 0
+let mn_held  = 0
 compose clock_held values 0 0 2n 0 2.05n $&vdd 4n $&vdd 4.05n 0 6n 0 6.05n $&vdd 1006n $&vdd 1006.05n 0 2006n 0
 compose data_held  values 0 0 2.15n 0 2.2n $&vdd 4.07n $&vdd 4.12n 0 6.15n 0 6.2n $&vdd 1006.07n $&vdd 1006.12n 0
 compose zero_held  values 0 0 1 0
@@ -321,17 +268,20 @@ alter vclk pwl = clock_held
 alter vd   pwl = data_held
 alter vdn  pwl = zero_held
 tran 1n 2006n 0 10n
-meas tran vqheld min v(q) from=10n to=1005n
-meas tran vqnheld max v(q_n) from=10n to=1005n
+meas tran vysheld max v(xdut.ys) from=10n to=1005n
+meas tran vysnheld min v(xdut.ys_n) from=10n to=1005n
+meas tran vsmnheld min v(xdut.sm_n) from=10n to=1005n
 meas tran vmheld min v(xdut.m) from=1012n to=2005n
 meas tran vmnheld max v(xdut.m_n) from=1012n to=2005n
-let const.q_held  = 100*vqheld/const.vdd
-let const.qn_held = 100*vqnheld/const.vdd
-let const.m_held  = 100*vmheld/const.vdd
-let const.mn_held = 100*vmnheld/const.vdd
+let const.ys_held  = 100*vysheld/const.vdd
+let const.ysn_held = 100*vysnheld/const.vdd
+let const.smn_held = 100*vsmnheld/const.vdd
+let const.m_held   = 100*vmheld/const.vdd
+let const.mn_held  = 100*vmnheld/const.vdd
 setplot const
-echo "hold_high_q_min_pct = $&q_held"
-echo "hold_high_q_n_max_pct = $&qn_held"
+echo "hold_high_ys_max_pct = $&ys_held"
+echo "hold_high_ys_n_min_pct = $&ysn_held"
+echo "hold_high_sm_n_min_pct = $&smn_held"
 echo "hold_low_m_min_pct = $&m_held"
 echo "hold_low_m_n_max_pct = $&mn_held"
 .endc

@@ -36,10 +36,10 @@ mux_sizing_figures=(
     hold_held_min_pct hold_low_output_max_pct hold_false_count
 )
 dff_sizing_figures=(
-    dff_wrong_bits_drawn dff_wrong_bits_fast_return dff_race_rise_drawn dff_race_rise_fast_return
-    dff_tcq dff_rtz dff_master dff_race_fall dff_m_after_clk dff_low_output_pct
+    dff_wrong_bits dff_tcq dff_rtz dff_capture_margin dff_master_margin dff_low_output_pct
     dff_charge_mean dff_charge_spread_pct
-    hold_high_q_min_pct hold_high_q_n_max_pct hold_low_m_min_pct hold_low_m_n_max_pct
+    hold_high_ys_max_pct hold_high_ys_n_min_pct hold_high_sm_n_min_pct
+    hold_low_m_min_pct hold_low_m_n_max_pct
 )
 inv_sizing_figures=(
     inv_tphl inv_tplh inv_tf inv_tr inv_skew_pct

@@ -21,6 +21,10 @@ pub const SETTLE: f64 = 1.0;
 pub const SETTLE_PER_FF: f64 = 0.05;
 /// Low phase of a register between capture and the measured rise, beyond the ramp.
 pub const REGISTER_LOW: f64 = 1.5;
+/// A register's rails return to zero this long after the capturing edge ends, and rise again
+/// this long after the measured rise ends, as a precharged driver's outputs do.
+pub const REGISTER_RETURN: f64 = 0.07;
+pub const REGISTER_RISE: f64 = 0.15;
 /// Clock slew of the data arcs, of the constraint runs' first edge and of the leakage runs.
 pub const CLOCK_SLEW: f64 = 0.05;
 /// Wait from the clock's rise to a data edge.
@@ -308,13 +312,14 @@ impl Builder<'_> {
                 let down = up + r + s;
                 stop = down + r + s;
                 waves.insert(clock.clone(), Wave::edges(true, &[(capture, r, false), (up, r, true), (down, r, false)]));
-                if arc.states[state].changes {
-                    // the pins take the other value in the low phase after the capture
-                    let change = capture + r + REGISTER_LOW / 2.0;
-                    let fast = ramp(CLOCK_SLEW);
-                    for (pin, level) in values {
-                        waves.insert(pin.clone(), Wave::edges(*level, &[(change, fast, !level)]));
-                    }
+                // The rails keep the input rule: they return to zero in the low phase and rise
+                // again in the measured high phase, with the other value when the state changes.
+                let (zero, again) = (capture + r + REGISTER_RETURN, up + r + REGISTER_RISE);
+                let fast = ramp(CLOCK_SLEW);
+                let changes = arc.states[state].changes;
+                for (pin, level) in values {
+                    let next = *level != changes;
+                    waves.insert(pin.clone(), Wave::edges(*level, &[(zero, fast, false), (again, fast, next), (down + r + REGISTER_RETURN, fast, false)]));
                 }
                 p.pulse(&from, &to, [up, down, stop], r);
                 p.others(&self.others(&arc.to), up, stop);
@@ -360,8 +365,19 @@ impl Builder<'_> {
                 // precharged logic evaluates once
                 Wave::edges(false, &[(LEAD, fast, high)])
             } else {
-                // a register captures first
-                Wave::edges(true, &[(LEAD, fast, false), (LEAD + fast + REGISTER_LOW, fast, high)])
+                // A register captures first, its rails keeping the input rule: the state's
+                // rails, or the first rail where the state ends with the clock low, are high
+                // in the capturing phase, 0 in the low phase and back at the state's levels
+                // in a last high phase.
+                let again = LEAD + fast + REGISTER_LOW;
+                let held: Vec<String> = values.keys().filter(|p| *p != clock).cloned().collect();
+                let none_high = held.iter().all(|p| !values[p]);
+                for (k, pin) in held.iter().enumerate() {
+                    let captured = if none_high { k == 0 } else { values[pin] };
+                    let edges = [(LEAD + fast + REGISTER_RETURN, fast, false), (again + fast + REGISTER_RISE, fast, values[pin])];
+                    waves.insert(pin.clone(), Wave::edges(captured, &edges));
+                }
+                Wave::edges(true, &[(LEAD, fast, false), (again, fast, high)])
             };
             waves.insert(clock.clone(), wave);
         }

@@ -283,16 +283,18 @@ fn register_arcs(source: &CellSource, plan: &mut Plan) -> Result<(), String> {
             plan.constraints.push(Constraint { pin: pin.clone(), check, stores: stores.clone(), other: other.clone() });
         }
     }
-    for phase in [false, true] {
-        for level in [false, true] {
-            let values: Values = [(clock.clone(), phase), (d.clone(), level), (d_n.clone(), !level)].into_iter().collect();
-            plan.leakage.push(values);
-        }
+    // leakage states keep the input rule: both rails are 0 while the clock is low
+    let rails = |clock_high: bool, level: bool| -> Values {
+        [(clock.clone(), clock_high), (d.clone(), clock_high && level), (d_n.clone(), clock_high && !level)].into_iter().collect()
+    };
+    plan.leakage.push(rails(false, false));
+    for level in [false, true] {
+        plan.leakage.push(rails(true, level));
     }
 
-    // data pins switching while the clock is low, the other rail low
+    // data pins switching while the clock is high, where the rule lets them rise
     for pin in [d, d_n] {
-        let quiet: Values = cell.inputs.iter().map(|i| (i.clone(), false)).collect();
+        let quiet: Values = cell.inputs.iter().map(|i| (i.clone(), i == &clock)).collect();
         plan.quiet_pins.push((pin.clone(), quiet));
     }
     Ok(())
