@@ -1,10 +1,10 @@
 .. ----------------------------------------------------------------------
-.. sizing.rst    Schematic sizing of lu_dcvsmux2_1 and lu_inv_1
+.. sizing.rst    Schematic sizing of the library's cells
 .. ----------------------------------------------------------------------
 
-==============================================
-Schematic sizing of lu_dcvsmux2_1 and lu_inv_1
-==============================================
+==================================================================
+Schematic sizing of lu_dcvsmux2_1, lu_inv_1 and lu_rzdff_1
+==================================================================
 
 lu_dcvsmux2_1 is the precharged DCVS multiplexer of architecture section 3.1. While
 CLK = 0 the dynamic nodes D and D_N and the intermediate nodes C1 to C4 are precharged
@@ -23,7 +23,7 @@ model library. Every source and drain carries an estimated contacted diffusion 0
 long, and no wiring capacitance is included. The figures below are therefore schematic
 figures, and they will move once the extracted netlist replaces the schematic.
 ``benches/sizing/run.sh`` also runs ``benches/sizing/dff_sizing.sp`` on lu_rzdff_1,
-whose figures are given in section 5.5 of the specification.
+whose sizing is given in section 5.
 
 
 1. Devices
@@ -469,7 +469,83 @@ MN W (um)   tphl    tplh    skew (%)
 ==========  ======  ======  ========
 
 
-5. Running the benches
+5. lu_rzdff_1
+=============
+
+lu_rzdff_1 holds two return-to-zero latches on CLK (specification section 5). The
+master stores D in SM while CLK = 1 and evaluates M from its clocked head HM once CLK
+falls. The slave evaluates YS from M when CLK rises. Its inner inverter ZS holds YS low,
+turns the keeper PKS off and resets M through MRM and MRX. The circuit was sized on the
+schematic in the scripts of ``study/rzdff/`` and then in ``benches/sizing/dff_sizing.sp``,
+whose subcircuit ``run.sh`` compares with ``cells/lu_rzdff_1.toml``.
+
+5.1 Bench
+---------
+
+The deck runs the drawn circuit at 250 MHz with 50 ps clock edges. Each data rail rises
+150 ps after the CLK rise and falls 70 ps after the CLK fall, as a chain delivers it, and
+Q and Q_N carry 5 fF each. Cycles 1 to 16 hold every transition of D at least twice, and
+the charge is taken over cycles 3 to 16. A second run stops the clock for 1000 ns in each
+phase. The two margins are measured after the clock edges. The capture margin runs from
+YS below 10 % of VDD to the data rail's M below 50 % after the CLK rise, and the master
+margin from M above 50 % to SM above 50 % after the CLK fall.
+
+5.2 Figures
+-----------
+
+The figures of ``run.sh`` on the deck as committed are given below, times in ps, charge in
+fC and levels in % of VDD. Halving the deck's maximum step (5 ps to 2.5 ps, and 10 ns to
+5 ns in the stopped-clock run) moved no figure by more than 0.25 % of itself.
+
+============================================================  ======  ======  ======
+figure                                                        tt      ss      ff
+============================================================  ======  ======  ======
+wrong bits                                                    0       0       0
+CLK rise to Q or Q_N rise                                     134     205     103
+CLK fall to Q or Q_N return to zero                           162     232     120
+capture margin                                                94      129     51
+master margin                                                 94      148     63
+highest level of the low output in a high phase               0.09    0.13    0.09
+charge per cycle from VPWR                                    64.6    60.5    73.3
+spread of the charge per cycle, cycles 3 to 16 (%)            0.27    1.25    1.21
+CLK high for 1000 ns: YS (captured), highest level            0.00    0.00    0.00
+CLK high for 1000 ns: YS_N (not captured), lowest level       100     100     100
+CLK high for 1000 ns: SM_N (no data), lowest level            107     101     95
+CLK low for 1000 ns: M (data), lowest level                   100     100     100
+CLK low for 1000 ns: M_N (no data), highest level             -3.8    -1.2    28.8
+============================================================  ======  ======  ======
+
+SM_N stays above VDD at tt and ss because MB's rise lifts the floating SM_N through
+PRM's channel at the end of the cycle that reset it. The rail without data, M_N, drifts
+up to 28.8 % of VDD at ff when the clock stops low for 1000 ns, through the off keeper
+PKMN, since nothing holds it low while CLK = 0. The specification holds the clock in the
+high phase only (longest_evaluate), and no figure judges what a stop in the low phase does
+to the next capture.
+
+5.3 Reasons for the sizes
+-------------------------
+
+- **Joined feet.** MFS and MFSN drive one node FS. Exactly one rail evaluates in a cycle,
+  so that rail discharges YS through both feet, and FS is charged once per cycle whatever
+  the data. On the schematic at ss this took Q to 90 % of VDD from 335 to 295 ps after the
+  clock's rise and the shortest high phase from 0.40 to 0.35 ns (``study/rzdff/tim2.py``
+  and ``sp.py``).
+- **PRM at 0.42 by 0.15 um.** When ZS resets M, MB rises while PRM is still on and SM and
+  HM float, and PRM's channel charge lifted them to 2.45 and 2.39 V at ff. The next cycle
+  either discharged the lifted SM or returned HM's excess through PFM, depending on the
+  data, and the charge spread read 1.92 % at ff with PRM at 0.61 by 0.18 um. The narrow,
+  short PRM brought it to 1.1 % at ff on the study's bench.
+- **PKS at 0.61 by 0.50 um.** PKS fights the discharge of YS until ZS rises, so it is
+  long. The study preferred 0.42 um, which cannot be drawn beside PPS's 0.61 um contact
+  (section 4 of the specification), and 0.61 um gave the same shortest high phase.
+- **MRM and MRX at L = 0.15 um.** They stand at the centre of the layout, where the
+  drawn width leaves no room for 0.18 um. Their length shortens the reset of M only.
+- **POS2.** Without the second pull-up finger on Q, 0.5 ns of clock slew with 60 fF lost
+  bits at tt and ss on the schematic (``sweep2.py``).
+- **MRX.** Without it the rail without data floats low in the high phase, the charge
+  spread read 10.5 to 10.9 % and a 1000 ns high phase at ff lost bits (``longhigh.py``).
+
+6. Running the benches
 ======================
 
 ``benches/sizing/run.sh`` first compares each deck with its cell source. Every device of

@@ -333,7 +333,7 @@ fn register_deck_starts_from_the_source_levels() {
     assert!(!start.is_empty());
     let setup = deck::Setup { cell: "lu_rzdff_1", ports: &ports, supplies: source.supplies(), netlist: "x.spice", models: "", corner, start };
     let text = deck::render(&setup, std::slice::from_ref(&run));
-    for line in [".ic v(xdut.sm)=1.8", ".ic v(xdut.sm_n)=1.8", ".ic v(xdut.m)=0", ".ic v(xdut.m_n)=0"] {
+    for line in [".ic v(xdut.sm)=1.8", ".ic v(xdut.sm_n)=1.8", ".ic v(xdut.m)=0", ".ic v(xdut.m_n)=0", ".ic v(xdut.ys)=1.8"] {
         assert!(text.contains(line), "no '{line}' in\n{text}");
     }
 }

@@ -5,14 +5,12 @@
 // base grid: input slew (20 % to 80 %) in ns and output load in fF
 pub const SLEWS: [f64; 5] = [0.01, 0.04, 0.15, 0.5, 1.5];
 pub const LOADS: [f64; 5] = [0.5, 2.0, 7.0, 20.0, 60.0];
-// The flip-flop's slave holds YS low through MHS, whose gate is Q, so Q must rise before
-// the master returns M to zero at the clock's rise.  A one-off sweep, not committed, lost
-// Q from 24 fF at ss with a 40 ps clock slew and from a clock slew of 0.7 ns at ff with
-// 10 fF, so its grid, and its maximum load and clock slew, stop at 12 fF and 0.25 ns.
-pub const REGISTER_SLEWS: [f64; 4] = [0.01, 0.04, 0.1, 0.25];
-pub const REGISTER_LOADS: [f64; 4] = [0.5, 2.0, 5.0, 12.0];
+// The flip-flop's grid stops at 0.5 ns of clock slew and 60 fF: the sweep of
+// benches/dffdrive lost Q first at 0.7 ns with 60 fF at ss.
+pub const REGISTER_SLEWS: [f64; 4] = [0.01, 0.04, 0.15, 0.5];
+pub const REGISTER_LOADS: [f64; 5] = [0.5, 2.0, 7.0, 20.0, 60.0];
 /// Clock slew and pin slew of the setup and hold tables, in ns.
-pub const CONSTRAINT_SLEWS: [f64; 3] = [0.02, 0.1, 0.25];
+pub const CONSTRAINT_SLEWS: [f64; 4] = [0.02, 0.1, 0.25, 0.5];
 
 // A table bends sharply where a straight line between two neighbouring points misses the
 // parabola through them and a third neighbour by more than BEND_SHARE of the value and
