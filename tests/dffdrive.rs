@@ -19,15 +19,15 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// Clock ramp in ns.  Each clock edge is a straight ramp over the whole swing, so the
-/// 20 % to 80 % slew is 0.6 of it.
-fn ramp() -> f64 {
-    FIGURE_SLEW_NS / 0.6
+/// Clock ramp in ns for a slew in ns.  Each clock edge is a straight ramp over the whole
+/// swing, so the 20 % to 80 % slew is 0.6 of it.
+fn ramp(slew_ns: f64) -> f64 {
+    slew_ns / 0.6
 }
 
 /// Middle of cycle k's clock rise, whose ramp starts at rise(k).
-fn middle(k: isize) -> f64 {
-    rise(k) + ramp() / 2.0
+fn middle(k: isize, slew_ns: f64) -> f64 {
+    rise(k) + ramp(slew_ns) / 2.0
 }
 
 // ----------------------------------------------------------------------------
@@ -50,12 +50,12 @@ fn probes(instances: &[Instance]) -> Vec<String> {
     instances.iter().flat_map(|i| i.nets()).collect()
 }
 
-fn stop() -> f64 {
-    middle(BITS.len() as isize + 1)
+fn stop(slew_ns: f64) -> f64 {
+    middle(BITS.len() as isize + 1, slew_ns)
 }
 
 /// Transient deck of every instance on one clock and one pair of data rails.
-fn deck(netlist: &Path, models: &str, corner: &Corner, instances: &[Instance]) -> String {
+fn deck(netlist: &Path, models: &str, corner: &Corner, slew_ns: f64, instances: &[Instance]) -> String {
     let vdd = corner.vdd.to_string();
     let mut t = format!("* lu_rzdff_1 at the sweep's load limit\n{models}.temp {}\n", corner.temp);
     t += &format!(".include {}\n.option klu\n.options method=gear\n", netlist.display());
@@ -70,13 +70,13 @@ fn deck(netlist: &Path, models: &str, corner: &Corner, instances: &[Instance]) -
     let rail = |level: bool| {
         let mut changes = Vec::new();
         for k in (0..BITS.len()).filter(|k| BITS[*k] == level) {
-            let middle = middle(k as isize);
+            let middle = middle(k as isize, slew_ns);
             changes.push((middle + DATA_RISE, true));
             changes.push((middle + HIGH + DATA_FALL, false));
         }
         spice::pwl(false, &changes, EDGE, &vdd)
     };
-    t += &format!("vclk clk 0 {}\n", spice::pwl(false, &clock, ramp(), &vdd));
+    t += &format!("vclk clk 0 {}\n", spice::pwl(false, &clock, ramp(slew_ns), &vdd));
     t += &format!("vd d 0 {}\nvd_n d_n 0 {}\n", rail(true), rail(false));
 
     // flip-flops
@@ -88,7 +88,7 @@ fn deck(netlist: &Path, models: &str, corner: &Corner, instances: &[Instance]) -
 
     let vectors: Vec<String> = probes(instances).iter().map(|p| format!("v({p})")).collect();
     t += "\n.control\nset wr_singlescale\n";
-    t += &format!("tran 1p {:.4}n 0 {:.4}n\n", stop(), STEP);
+    t += &format!("tran 1p {:.4}n 0 {:.4}n\n", stop(slew_ns), STEP);
     t += &format!("wrdata wave.txt {}\nquit\n.endc\n.end\n", vectors.join(" "));
     t
 }
@@ -115,12 +115,12 @@ struct Phase {
 }
 
 impl Phase {
-    fn read(wave: &Wave, instance: &Instance, cycle: isize) -> Phase {
+    fn read(wave: &Wave, instance: &Instance, cycle: isize, slew_ns: f64) -> Phase {
         let [q, q_n] = instance.nets();
         let (high, low) = if BITS[cycle as usize - 1] { (&q, &q_n) } else { (&q_n, &q) };
         let at = |net: &str, t: f64| wave.at(net, t).unwrap_or_else(|e| panic!("{e}"));
         let high_level = at(high, rise(cycle) + HIGH);
-        let low_peak = wave.range(low, rise(cycle), rise(cycle) + HIGH + ramp()).unwrap_or_else(|e| panic!("{e}")).1;
+        let low_peak = wave.range(low, rise(cycle), rise(cycle) + HIGH + ramp(slew_ns)).unwrap_or_else(|e| panic!("{e}")).1;
         let rest = at(&q, rise(cycle + 1)).max(at(&q_n, rise(cycle + 1)));
         Phase { high: high_level, low_peak, rest }
     }
@@ -134,40 +134,23 @@ impl Phase {
 // Extracted flip-flop
 // ----------------------------------------------------------------------------
 
-#[test]
-fn load_limit_at_ss_holds_in_its_own_transient() {
-    let corner = named(CORNER).unwrap_or_else(|e| panic!("{e}"));
-    let path = root().join(POINTS);
-    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e} (make dffdrive writes it)", path.display()));
-    let points = read(&text).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
-    let limit = limits(&points, corner.process, FIGURE_SLEW_NS, FIGURE_LOAD_FF).unwrap_or_else(|e| panic!("{}: {e}", path.display())).load;
-
+/// Runs the instances at one clock slew and prints every judged high phase; returns the
+/// number of failing phases of each instance.
+fn judge(corner: &Corner, slew_ns: f64, instances: &[Instance]) -> Vec<usize> {
     let netlist = root().join("build/extracted/lu_rzdff_1.spice");
     assert!(netlist.exists(), "{} is missing: run make char first, which extracts every cell", netlist.display());
     let models = model_lines(&kit_models(), corner.process).unwrap_or_else(|e| panic!("{e}"));
+    let wave = simulate(&deck(&netlist, &models, corner, slew_ns, instances), instances);
 
-    // largest passing load and first failing one
-    let mut instances = vec![Instance { name: "pass", load_ff: limit.value }];
-    match limit.lost_at {
-        Some(lost) => instances.push(Instance { name: "loss", load_ff: lost }),
-        None => {
-            let end = points.iter().filter(|p| p.corner == corner.process && p.slew_ns == FIGURE_SLEW_NS).map(|p| p.load_ff).fold(0.0, f64::max);
-            println!("{}: at least {} fF at {FIGURE_SLEW_NS} ns, no loss up to the grid end", corner.name, limit.value);
-            assert_eq!(limit.value, end, "a limit without a loss must be the grid's largest load");
-        }
-    }
-
-    let wave = simulate(&deck(&netlist, &models, corner, &instances), &instances);
-
-    // five judged high phases per load
+    // five judged high phases per instance
     let mut failing = Vec::new();
-    for instance in &instances {
+    for instance in instances {
         let mut failed = 0;
         for cycle in 1..=BITS.len() as isize {
-            let phase = Phase::read(&wave, instance, cycle);
+            let phase = Phase::read(&wave, instance, cycle, slew_ns);
             let verdict = if phase.passes(corner.vdd) { "pass" } else { "fail" };
             println!(
-                "{} {:>4} fF  cycle {cycle}  D = {}  high {:.3} V ({:.1} %)  low peak {:.3} V ({:.1} %)  rest {:.3} V  {verdict}",
+                "{} {slew_ns} ns {:>4} fF  cycle {cycle}  D = {}  high {:.3} V ({:.1} %)  low peak {:.3} V ({:.1} %)  rest {:.3} V  {verdict}",
                 corner.name,
                 instance.load_ff,
                 u8::from(BITS[cycle as usize - 1]),
@@ -181,9 +164,51 @@ fn load_limit_at_ss_holds_in_its_own_transient() {
         }
         failing.push(failed);
     }
+    failing
+}
 
+fn committed_points() -> Vec<lutile::sweep::Point> {
+    let path = root().join(POINTS);
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e} (make dffdrive writes it)", path.display()));
+    read(&text).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
+}
+
+#[test]
+fn load_limit_at_ss_holds_in_its_own_transient() {
+    let corner = named(CORNER).unwrap_or_else(|e| panic!("{e}"));
+    let points = committed_points();
+    let limit = limits(&points, corner.process, FIGURE_SLEW_NS, FIGURE_LOAD_FF).unwrap_or_else(|e| panic!("{POINTS}: {e}")).load;
+
+    // largest passing load and first failing one
+    let mut instances = vec![Instance { name: "pass", load_ff: limit.value }];
+    match limit.lost_at {
+        Some(lost) => instances.push(Instance { name: "loss", load_ff: lost }),
+        None => {
+            let end = points.iter().filter(|p| p.corner == corner.process && p.slew_ns == FIGURE_SLEW_NS).map(|p| p.load_ff).fold(0.0, f64::max);
+            println!("{}: at least {} fF at {FIGURE_SLEW_NS} ns, no loss up to the grid end", corner.name, limit.value);
+            assert_eq!(limit.value, end, "a limit without a loss must be the grid's largest load");
+        }
+    }
+    let failing = judge(corner, FIGURE_SLEW_NS, &instances);
     assert_eq!(failing[0], 0, "{} fF, the sweep's largest passing load, fails in {} high phases", limit.value, failing[0]);
     if let Some(lost) = limit.lost_at {
         assert!(failing[1] > 0, "{lost} fF, where the sweep loses Q, passes in every high phase");
     }
+}
+
+/// At the grid's largest load the sweep loses Q at ss along the clock slew.  The slowest
+/// passing slew and the first failing one are run again, each in a transient of its own.
+#[test]
+fn slew_limit_at_ss_and_the_largest_load_holds_in_its_own_transient() {
+    let corner = named(CORNER).unwrap_or_else(|e| panic!("{e}"));
+    let points = committed_points();
+    let load = points.iter().filter(|p| p.corner == corner.process).map(|p| p.load_ff).fold(0.0, f64::max);
+    let limit = limits(&points, corner.process, FIGURE_SLEW_NS, load).unwrap_or_else(|e| panic!("{POINTS}: {e}")).slew;
+    let lost = limit.lost_at.unwrap_or_else(|| panic!("{POINTS}: no clock slew loses Q at {} and {load} fF", corner.name));
+
+    let instance = [Instance { name: "pass", load_ff: load }];
+    let passing = judge(corner, limit.value, &instance);
+    assert_eq!(passing[0], 0, "{} ns, the sweep's slowest passing slew at {load} fF, fails in {} high phases", limit.value, passing[0]);
+    let failing = judge(corner, lost, &instance);
+    assert!(failing[0] > 0, "{lost} ns, where the sweep loses Q at {load} fF, passes in every high phase");
 }

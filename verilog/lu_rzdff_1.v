@@ -47,11 +47,11 @@ module lu_rzdff_1 (
     assign Q_N = CLK & IQN;
 
     specify
-        (CLK => Q) = (0.161, 0.150);
-        (CLK => Q_N) = (0.161, 0.150);
-        $setup(posedge D, negedge CLK, 0.069);
+        (CLK => Q) = (0.138, 0.189);
+        (CLK => Q_N) = (0.137, 0.189);
+        $setup(posedge D, negedge CLK, 0.031);
         $hold(negedge CLK, negedge D, -0.300);
-        $setup(posedge D_N, negedge CLK, 0.069);
+        $setup(posedge D_N, negedge CLK, 0.031);
         $hold(negedge CLK, negedge D_N, -0.300);
     endspecify
 endmodule
