@@ -158,10 +158,20 @@ pub fn generate(source: &CellSource) -> Result<CellLayout, String> {
         b.add(Layer::Met1, Rect::centred(x, y, pw, ph), Some(&v.net));
         b.add(Layer::Met2, Rect::centred(x, y, pw, ph), Some(&v.net));
     }
+    for v in &source.layout.via2 {
+        let (x, y) = point(&v.at)?;
+        let upright = v.orient.as_deref() == Some("v");
+        let (along, across) = (VIA2_CUT / 2 + VIA2_M2_PAST.0, VIA2_CUT / 2 + VIA2_M2_PAST.1);
+        let (pw, ph) = if upright { (across, along) } else { (along, across) };
+        b.add(Layer::Via2, Rect::centred(x, y, VIA2_CUT / 2, VIA2_CUT / 2), Some(&v.net));
+        b.add(Layer::Met2, Rect::centred(x, y, pw, ph), Some(&v.net));
+        b.add(Layer::Met3, Rect::centred(x, y, VIA2_CUT / 2 + VIA2_M3_PAST, VIA2_CUT / 2 + VIA2_M3_PAST), Some(&v.net));
+    }
     for (layer, wires, default) in [
         (Layer::Li, &source.layout.li, LI_W),
         (Layer::Met1, &source.layout.m1, M1_W),
         (Layer::Met2, &source.layout.m2, M2_W),
+        (Layer::Met3, &source.layout.m3, M3_W),
         (Layer::Poly, &source.layout.poly, POLY_W),
     ] {
         for wire in wires {
@@ -174,6 +184,7 @@ pub fn generate(source: &CellSource) -> Result<CellLayout, String> {
             "li" => Layer::Li,
             "m1" => Layer::Met1,
             "m2" => Layer::Met2,
+            "m3" => Layer::Met3,
             _ => Layer::Poly,
         };
         let [x0, y0, x1, y1] = patch.rect;

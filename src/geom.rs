@@ -16,6 +16,8 @@ pub enum Layer {
     Met1,
     Via,
     Met2,
+    Via2,
+    Met3,
     Nsdm,
     Psdm,
     Npc,
@@ -24,7 +26,7 @@ pub enum Layer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 15] = [
+    pub const ALL: [Layer; 17] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -35,6 +37,8 @@ impl Layer {
         Layer::Met1,
         Layer::Via,
         Layer::Met2,
+        Layer::Via2,
+        Layer::Met3,
         Layer::Nsdm,
         Layer::Psdm,
         Layer::Npc,
@@ -55,6 +59,8 @@ impl Layer {
             Layer::Met1 => (68, 20),
             Layer::Via => (68, 44),
             Layer::Met2 => (69, 20),
+            Layer::Via2 => (69, 44),
+            Layer::Met3 => (70, 20),
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Npc => (95, 20),
@@ -72,7 +78,7 @@ impl Layer {
     pub fn painted(self) -> bool {
         matches!(
             self,
-            Layer::Nwell | Layer::Diff | Layer::Tap | Layer::Poly | Layer::Licon | Layer::Li | Layer::Mcon | Layer::Met1 | Layer::Met2
+            Layer::Nwell | Layer::Diff | Layer::Tap | Layer::Poly | Layer::Licon | Layer::Li | Layer::Mcon | Layer::Met1 | Layer::Met2 | Layer::Met3
         )
     }
 }

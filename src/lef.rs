@@ -75,7 +75,7 @@ pub fn cell_library(cell: &CellLayout, kind: CellKind) -> LefLibrary {
                 layers.push(layer("pwell", &[mark]));
             }
             name => {
-                for (which, lef_name) in [(Layer::Li, "li1"), (Layer::Met1, "met1"), (Layer::Met2, "met2")] {
+                for (which, lef_name) in [(Layer::Li, "li1"), (Layer::Met1, "met1"), (Layer::Met2, "met2"), (Layer::Met3, "met3")] {
                     let rects = merged(cell, which, |n| n == Some(name));
                     if !rects.is_empty() {
                         layers.push(layer(lef_name, &rects));
@@ -101,7 +101,7 @@ pub fn cell_library(cell: &CellLayout, kind: CellKind) -> LefLibrary {
     }
 
     // everything on li1 and met1 that no pin holds
-    for (which, lef_name) in [(Layer::Li, "li1"), (Layer::Met1, "met1"), (Layer::Met2, "met2")] {
+    for (which, lef_name) in [(Layer::Li, "li1"), (Layer::Met1, "met1"), (Layer::Met2, "met2"), (Layer::Met3, "met3")] {
         let rects = merged(cell, which, |n| !n.map(|n| names.contains(&n)).unwrap_or(false));
         if !rects.is_empty() {
             m.obs.push(layer(lef_name, &rects));

@@ -312,7 +312,11 @@ fn output_pin(r: &CellResult, output: &str) -> String {
             ArcKind::Register => {
                 // the rise launches from the clock's rise, the return to zero from its fall
                 if let Some(rise) = &a.rise {
+                    // the rise is characterised with both rails at zero on the edge, as the
+                    // input rule has them while the clock is low
                     head(&mut t, None, "rising_edge");
+                    let rails: Vec<String> = a.arc.states[0].values.keys().map(|k| format!("!{k}")).collect();
+                    t += &format!("{indent}when : \"{}\";\n{indent}sdf_cond : \"{}\";\n", rails.join(" & "), rails.join(" & "));
                     t += &edge(indent, "rise", rise);
                     t += "            }\n";
                 }

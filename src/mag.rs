@@ -8,8 +8,9 @@ use std::collections::BTreeMap;
 /// Magic units are 5 nm (magscale 1 2 on sky130A).
 const UNIT: i64 = 5;
 
-/// Magic's via1 type reaches this far past the cut on every side.
+/// Magic's via1 and via2 types reach this far past their cuts on every side.
 const VIA_AREA_PAST: i64 = 55;
+const VIA2_AREA_PAST: i64 = 40;
 
 // ----------------------------------------------------------------------------
 // Layer types
@@ -46,7 +47,7 @@ fn active_type(has: &dyn Fn(Layer) -> bool) -> Option<&'static str> {
     None
 }
 
-pub const TYPES: [&str; 19] = [
+pub const TYPES: [&str; 21] = [
     "nwell",
     "nmos",
     "pmos",
@@ -65,6 +66,8 @@ pub const TYPES: [&str; 19] = [
     "metal1",
     "via1",
     "metal2",
+    "via2",
+    "metal3",
     "unknown_active",
 ];
 
@@ -76,11 +79,17 @@ pub fn paint(cell: &CellLayout) -> Result<BTreeMap<&'static str, Vec<Rect>>, Str
         .layer_shapes(Layer::Via)
         .map(|s| Rect::new(s.rect.x0 - VIA_AREA_PAST, s.rect.y0 - VIA_AREA_PAST, s.rect.x1 + VIA_AREA_PAST, s.rect.y1 + VIA_AREA_PAST))
         .collect();
-    let raster = Raster::new(painted.iter().copied().chain(cell.shapes.iter().map(|s| &s.rect)).chain(vias.iter()));
+    let vias2: Vec<Rect> = cell
+        .layer_shapes(Layer::Via2)
+        .map(|s| Rect::new(s.rect.x0 - VIA2_AREA_PAST, s.rect.y0 - VIA2_AREA_PAST, s.rect.x1 + VIA2_AREA_PAST, s.rect.y1 + VIA2_AREA_PAST))
+        .collect();
+    let raster = Raster::new(painted.iter().copied().chain(cell.shapes.iter().map(|s| &s.rect)).chain(vias.iter()).chain(vias2.iter()));
     let mut cover = BTreeMap::new();
     for layer in Layer::ALL {
         if layer == Layer::Via {
             cover.insert(layer, raster.cover(vias.iter()));
+        } else if layer == Layer::Via2 {
+            cover.insert(layer, raster.cover(vias2.iter()));
         } else {
             cover.insert(layer, raster.cover(cell.layer_shapes(layer).map(|s| &s.rect)));
         }
@@ -114,8 +123,13 @@ pub fn paint(cell: &CellLayout) -> Result<BTreeMap<&'static str, Vec<Rect>>, Str
             }
             if has(Layer::Via) {
                 set("via1");
-            } else if has(Layer::Met2) {
+            } else if has(Layer::Met2) && !has(Layer::Via2) {
                 set("metal2");
+            }
+            if has(Layer::Via2) {
+                set("via2");
+            } else if has(Layer::Met3) {
+                set("metal3");
             }
         }
     }
@@ -126,7 +140,7 @@ pub fn paint(cell: &CellLayout) -> Result<BTreeMap<&'static str, Vec<Rect>>, Str
         }
     }
     let mut out = BTreeMap::new();
-    for t in TYPES.iter().take(18) {
+    for t in TYPES.iter().take(20) {
         out.insert(*t, raster.rects(&grids[t]));
     }
     Ok(out)
@@ -139,7 +153,7 @@ pub fn paint(cell: &CellLayout) -> Result<BTreeMap<&'static str, Vec<Rect>>, Str
 pub fn render(cell: &CellLayout) -> Result<String, String> {
     let painted = paint(cell)?;
     let mut text = String::from("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n");
-    for t in TYPES.iter().take(18) {
+    for t in TYPES.iter().take(20) {
         let rects = &painted[t];
         if rects.is_empty() {
             continue;
@@ -223,6 +237,8 @@ pub fn layers_of(magic_type: &str) -> &'static [Layer] {
         "metal1" => &[Layer::Met1],
         "via1" => &[Layer::Met1, Layer::Met2],
         "metal2" => &[Layer::Met2],
+        "via2" => &[Layer::Met2, Layer::Met3],
+        "metal3" => &[Layer::Met3],
         _ => &[],
     }
 }

@@ -250,7 +250,8 @@ impl<'a> Dut<'a> {
     /// through all four of its transitions in each order, several pairs through their
     /// vectors in counting order.  Orders: each pair with the clock and the rest late, each
     /// pair late and the rest with the clock, every rail in the low phase before, and every
-    /// rail after its partner has pulsed in the low phase before.
+    /// rail after its partner has pulsed in the low phase before.  A register takes only the
+    /// first orders, because its input rule keeps its rails at zero while the clock is low.
     pub fn share_cycles(&self) -> Vec<Cycle> {
         let n = self.pairs.len();
         let mut orders: Vec<(String, Vec<Arrival>)> = Vec::new();
@@ -267,8 +268,11 @@ impl<'a> Dut<'a> {
                 orders.push((format!("{name} late, the rest with the clock"), a));
             }
         }
-        orders.push(("every rail in the low phase before".into(), vec![Arrival::Early; n]));
-        orders.push(("after the other rail's pulse in the low phase before".into(), vec![Arrival::AfterPulse; n]));
+        // a register's rails must stay at zero while its clock is low (its input rule)
+        if !self.register() {
+            orders.push(("every rail in the low phase before".into(), vec![Arrival::Early; n]));
+            orders.push(("after the other rail's pulse in the low phase before".into(), vec![Arrival::AfterPulse; n]));
+        }
         let vectors: Vec<usize> = if n == 1 { de_bruijn(2, 2) } else { (0..1 << n).collect() };
         let mut cycles = Vec::new();
         for (order, arrival) in &orders {

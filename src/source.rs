@@ -12,6 +12,8 @@ pub const KIT: &str = "sky130";
 pub const STATES: [&str; 2] = ["IQ", "IQN"];
 /// The Verilog model of a register keeps the clock's last level under this name.
 pub const CLOCK_WAS: &str = "CLOCK_WAS";
+/// Names of the register model's record of each rail rising in the open phase.
+pub const RISEN: [&str; 2] = ["RISEN", "RISEN_N"];
 
 // ----------------------------------------------------------------------------
 // Errors
@@ -212,6 +214,11 @@ pub struct Recipe {
     pub via: Vec<Point>,
     #[serde(default)]
     pub m2: Vec<Wire>,
+    /// via2 cuts, each with its met2 and met3 pads
+    #[serde(default)]
+    pub via2: Vec<Point>,
+    #[serde(default)]
+    pub m3: Vec<Wire>,
     #[serde(default)]
     pub poly: Vec<Wire>,
     #[serde(default)]
@@ -362,6 +369,8 @@ impl CellSource {
         let m1: Vec<Wire> = l.m1.iter().filter(|w| w.mirror).map(|w| wire(w, self)).collect();
         let via: Vec<Point> = l.via.iter().filter(|p| p.mirror).map(|p| point(p, self)).collect();
         let m2: Vec<Wire> = l.m2.iter().filter(|w| w.mirror).map(|w| wire(w, self)).collect();
+        let via2: Vec<Point> = l.via2.iter().filter(|p| p.mirror).map(|p| point(p, self)).collect();
+        let m3: Vec<Wire> = l.m3.iter().filter(|w| w.mirror).map(|w| wire(w, self)).collect();
         let poly: Vec<Wire> = l.poly.iter().filter(|w| w.mirror).map(|w| wire(w, self)).collect();
         let rects: Vec<Patch> = l
             .rects
@@ -383,6 +392,8 @@ impl CellSource {
         l.m1.extend(m1);
         l.via.extend(via);
         l.m2.extend(m2);
+        l.via2.extend(via2);
+        l.m3.extend(m3);
         l.poly.extend(poly);
         l.rects.extend(rects);
         Ok(())
@@ -476,7 +487,7 @@ impl CellSource {
                 }
             }
             for port in self.ports() {
-                if STATES.contains(&port.as_str()) || port == CLOCK_WAS {
+                if STATES.contains(&port.as_str()) || RISEN.contains(&port.as_str()) || port == CLOCK_WAS {
                     return Err(format!("pin '{port}' has a name that the register's Verilog model uses"));
                 }
             }
@@ -601,7 +612,7 @@ impl CellSource {
                 return Err(format!("device '{}' is not placed in any strip", device.name));
             }
         }
-        let wires = self.layout.li.iter().chain(&self.layout.m1).chain(&self.layout.m2).chain(&self.layout.poly);
+        let wires = self.layout.li.iter().chain(&self.layout.m1).chain(&self.layout.m2).chain(&self.layout.m3).chain(&self.layout.poly);
         for wire in wires {
             if !nets.contains(&wire.net) {
                 return Err(format!("wire on undefined net '{}'", wire.net));
@@ -614,11 +625,11 @@ impl CellSource {
             if !nets.contains(&patch.net) {
                 return Err(format!("rectangle on undefined net '{}'", patch.net));
             }
-            if !["li", "m1", "m2", "poly"].contains(&patch.layer.as_str()) {
-                return Err(format!("rectangle on layer '{}' (known: li, m1, m2, poly)", patch.layer));
+            if !["li", "m1", "m2", "m3", "poly"].contains(&patch.layer.as_str()) {
+                return Err(format!("rectangle on layer '{}' (known: li, m1, m2, m3, poly)", patch.layer));
             }
         }
-        let points = self.layout.pc.iter().chain(&self.layout.mcon).chain(&self.layout.via).chain(&self.layout.pins);
+        let points = self.layout.pc.iter().chain(&self.layout.mcon).chain(&self.layout.via).chain(&self.layout.via2).chain(&self.layout.pins);
         for point in points {
             if !nets.contains(&point.net) {
                 return Err(format!("contact or pin on undefined net '{}'", point.net));

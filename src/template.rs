@@ -69,6 +69,10 @@ pub const POLY_W: i64 = 150;
 pub const VIA_CUT: i64 = 150; // via1
 pub const VIA_PAST: (i64, i64) = (85, 55); // met1 and met2 past via1, along and across its pad
 pub const M2_W: i64 = 140;
+pub const VIA2_CUT: i64 = 200; // via2
+pub const VIA2_M2_PAST: (i64, i64) = (85, 40); // met2 past via2, along and across its pad
+pub const VIA2_M3_PAST: i64 = 65; // met3 past via2 on every side
+pub const M3_W: i64 = 300;
 pub const PC_POLY_PAST: i64 = 50; // and 80 on the long axis
 
 pub fn max_width_um(model: Model) -> f64 {

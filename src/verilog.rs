@@ -4,7 +4,7 @@
 
 use crate::characterise::plan::{ArcKind, Check};
 use crate::characterise::CellResult;
-use crate::source::{CellKind, CellSource, Edge, CLOCK_WAS};
+use crate::source::{CellKind, CellSource, Edge, CLOCK_WAS, RISEN};
 
 // Grid point of the typical Liberty that gives the specify delays: input slew in ns, load in
 // fF, and the clock and pin slews of the timing checks.
@@ -79,13 +79,23 @@ pub fn render_with(source: &CellSource, origin: &str, specify: Option<&str>) -> 
     if let Some(register) = &cell.register {
         let (clock, edge) = register.clock_edge().expect("clocked_on is checked when the source is read");
         let (before, after) = if edge == Edge::Falling { ("1", "0") } else { ("0", "1") };
+        let (d, d_n) = (&register.next_state, &register.complement);
+        let [risen, risen_n] = RISEN;
         text += "\n    // IQN takes the complement rail, not !IQ, so a cycle with neither rail stores neither.\n";
-        text += "    // An edge from x, as at power-up, stores nothing, as in the circuit.\n";
-        text += &format!("    reg IQ, IQN, {CLOCK_WAS};\n");
+        text += "    // An edge from x, as at power-up, stores nothing, as in the circuit.  A rail that rose\n";
+        text += "    // while the clock was open is stored even if it returns to zero with the edge, as the\n";
+        text += "    // master stores it when it rises.\n";
+        text += &format!("    reg IQ, IQN, {CLOCK_WAS}, {risen}, {risen_n};\n");
+        text += &format!("    always @(posedge {d}) if ({clock} === 1'b{before}) {risen} <= 1'b1;\n");
+        text += &format!("    always @(posedge {d_n}) if ({clock} === 1'b{before}) {risen_n} <= 1'b1;\n");
         text += &format!("    always @({clock}) begin\n");
         text += &format!("        if ({CLOCK_WAS} === 1'b{before} && {clock} === 1'b{after}) begin\n");
-        text += &format!("            IQ  <= {};\n", register.next_state);
-        text += &format!("            IQN <= {};\n", register.complement);
+        text += &format!("            IQ  <= {d} | {risen};\n");
+        text += &format!("            IQN <= {d_n} | {risen_n};\n");
+        text += "        end\n";
+        text += &format!("        if ({clock} === 1'b{before} && {CLOCK_WAS} !== 1'b{before}) begin\n");
+        text += &format!("            {risen} <= 1'b0;\n");
+        text += &format!("            {risen_n} <= 1'b0;\n");
         text += "        end\n";
         text += &format!("        {CLOCK_WAS} = {clock};\n");
         text += "    end\n";

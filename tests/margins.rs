@@ -2,7 +2,7 @@
 // margins.rs  The margins bench: bisection, worst over cells, judgements of a run
 // ============================================================================
 
-use lutile::margins::{self, bisect, longest_search, worst, worst_droop, CellFigure, Cycle, Dut, Longest, Passes, Schedule, Wave};
+use lutile::margins::{self, bisect, Arrival, longest_search, worst, worst_droop, CellFigure, Cycle, Dut, Longest, Passes, Schedule, Wave};
 use lutile::source::CellSource;
 use std::path::PathBuf;
 
@@ -304,6 +304,27 @@ fn input_ramps_never_overlap_and_follow_the_clock() {
     let cycles = dut.phase_cycles();
     let schedule = Schedule { high: lutile::spice::EDGE, low: 2.0, cycles: cycles.len() };
     assert!(margins::changes(&dut, &cycles, &schedule).is_ok());
+}
+
+/// The flip-flop's droop cycles keep its input rule: no rail is high while CLK is low.
+#[test]
+fn register_droop_cycles_keep_the_input_rule() {
+    let dff = source("lu_rzdff_1");
+    let dut = Dut::new(&dff).unwrap();
+    let cycles = dut.share_cycles();
+    assert!(cycles.iter().all(|c| c.arrival.iter().all(|a| matches!(a, Arrival::AtRise | Arrival::Late))), "{cycles:?}");
+    let schedule = Schedule { high: 2.0, low: 2.0, cycles: cycles.len() };
+    let changes = margins::changes(&dut, &cycles, &schedule).unwrap();
+    for k in 0..cycles.len() {
+        for t in [schedule.fall(k) + 0.1, schedule.fall(k) + 1.0, schedule.fall(k) + 1.9] {
+            for (a, b) in &dut.pairs {
+                for pin in [a, b] {
+                    let high = changes[pin].iter().take_while(|c| c.0 <= t).last().map(|c| c.1).unwrap_or(false);
+                    assert!(!high, "cycle {k}: {pin} is high at {t} ns, while CLK is low");
+                }
+            }
+        }
+    }
 }
 
 /// A header in the form that signoff writes: the model section's lines, the seed, the
