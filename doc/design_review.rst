@@ -174,15 +174,18 @@ The findings and cases are listed in the following table.
        master with D = D_N = 0, and the bit is lost whatever the clock
        period.
      - high
-     - The master of lu_rzdff_1 stores D in an input stage while CLK is
-       high and closes that stage two inverter delays after the CLK fall,
-       before it resets the stage (specification 5.2). The master then
-       needs no D after its own edge, and a late return to zero cannot
-       fight the reset. The tolerance to skew on both sides is still to
-       be measured (architecture 3.2, 4, 6 and 7).
+     - The master of lu_rzdff_1 stores each rail of D in its node SM at
+       any time while CLK is high, and after the CLK fall evaluates M from
+       SM through its clocked head; M then resets SM (specification 5.2).
+       The master needs no D after its own edge, and a return to zero
+       after the edge only holds SM low until D falls, after M has risen.
+       The first drawing reached the same with an input stage that closed
+       two inverter delays after the CLK fall (architecture 3.2, 4, 6
+       and 7).
      - The dff_skew_tolerance row at every corner, which the rzhold bench
        meets with every step of its sweep from 100 ps early to 100 ps late
-       in the signoff run of commit 1cfbd79 (step 4, specification 5.8),
+       in the signoff runs of commit 1cfbd79 and, on the redrawn flip-flop,
+       of commit 5d59508 (step 4, specification 5.9),
        the hold report of the routed block (``build/block/timing.rpt``,
        OpenSTA at tt only, gating nothing, since signoff's routed check
        judges no timing), which gave 0.41 ns of hold slack in the
@@ -227,15 +230,15 @@ The findings and cases are listed in the following table.
      - For lu_rzdff_1, min_precharge and min_evaluate must be the shortest
        phase that still gives correct Q and Q_N in the following cycles for
        both data values, and master evaluation joins the T_low condition
-       (architecture 4). The drawn master resolves 186, 286 and 141 ps
-       after the CLK fall at tt, ss and ff on the schematic, in the run of
-       ``benches/sizing/run.sh`` on the decks with the second pull-up
-       fingers (specification 5.5).
+       (architecture 4). The redrawn master evaluates M after the CLK fall
+       and resets SM from M; on the schematic SM is back above 50 % of VDD
+       94, 148 and 63 ps after M rose, at tt, ss and ff (sizing 5.2).
      - The min_precharge and min_evaluate rows at every corner, from the
        margins bench (``lutile margins``, specification 8), which judges Q
        and Q_N of lu_rzdff_1 in every cycle of a run whose every low or
-       high phase is shortened. Both rows pass in the signoff run of
-       commit 1cfbd79, and lu_rzdff_1 sets min_precharge at every corner.
+       high phase is shortened. Both rows pass in the signoff runs of
+       commit 1cfbd79 and, on the redrawn flip-flop, of commit 5d59508
+       (status section 9).
 
    * - 15
      - Foot nodes charge while an input stays high
@@ -294,13 +297,15 @@ The findings and cases are listed in the following table.
        edge and runs 50 ps late sees D = D_N = 0.
      - high
      - The driver's return to zero is designed against the receiving
-       latch's window on both sides. lu_rzdff_1 stores D before its edge
-       and closes its input stage before resetting it (row 11), so neither
-       an early nor a late return to zero of the driver reaches the stored
-       bit. The rzhold bench must show it (architecture 4).
+       latch's window on both sides. lu_rzdff_1 stores each rail in SM
+       while CLK is high and needs no D after its edge (row 11), so an
+       early return to zero of the driver finds the bit stored, and a late
+       one meets an SM that is already low. The rzhold bench must show it
+       (architecture 4).
      - dff_skew_tolerance at every corner, met by the rzhold bench on
        both the flip-flop-to-flip-flop path and the MUX between two
-       flip-flops in the signoff run of commit 1cfbd79 (step 4), and the
+       flip-flops in the signoff runs of commit 1cfbd79 and, on the
+       redrawn flip-flop, of commit 5d59508 (step 4), and the
        routed block's hold report (``build/block/timing.rpt``, at tt only,
        step 3).
    * - 19
@@ -397,7 +402,8 @@ The findings and cases are listed in the following table.
        rises at most once while CLK = 1, and both are 0 while CLK = 0
        (architecture 3.2). The case is a test on the extracted flip-flop,
        kept as a listed miss unless the flip-flop is changed to survive it
-       without weakening any row.
+       without weakening any row. The redrawn flip-flop does not survive it
+       either: its master stores each rail in SM when the rail rises.
      - The test ``nrz_swap_without_return_to_zero`` in ``tests/nrz.rs``,
        listed as a miss in ``tests/misses`` while it fails. It cannot be a
        row of ``signoff/pending``, because the locked pending list lets the
@@ -608,3 +614,37 @@ for the two-bit stage bench of step 5 and then for the macro. Row 24 has the tes
 ``nrz_swap_without_return_to_zero`` in ``tests/nrz.rs``, which is listed in
 ``tests/misses`` while it fails.
 
+
+
+9. Status of the redrawn flip-flop
+==================================
+
+lu_rzdff_1 is redrawn with 38 transistors in 40 sites (specification 5). Its master
+stores each rail of D in SM while CLK is high and evaluates M after the CLK fall, and its
+slave's keepers are gated by the inner node ZS, which also resets M. The rows that bound
+the first drawing are covered again on the new cell as follows, each by the signoff run
+of commit 5d59508 unless named otherwise.
+
+- Row 11 is covered by dff_skew_tolerance: the rzhold bench captured every bit at every
+  step from 100 ps early to 100 ps late on both of its paths at tt, ss and ff
+  (specification 5.9). The routed block's hold report gave 0.44 ns of hold slack at tt
+  in the ``make block`` run of the same commit; it gates nothing (specification 7).
+- Row 14 is covered by min_precharge and min_evaluate, which the flip-flop now sets at
+  every corner (min_evaluate at ff equally with the MUX): at tt and ss 286.1 and
+  392.8 ps of low phase and 293.8 and 468.9 ps of high phase, against 500 ps
+  (specification 8.2). The tests of ``tests/margins.rs`` run the flip-flop
+  again in transients of their own at its tt figures and 20 ps under them.
+- Row 18 is covered by the same rzhold run, whose second path puts lu_dcvsmux2_1 between
+  two flip-flops.
+- Row 24 stays open. The redrawn master stores a rail whenever it rises while CLK is high,
+  so a swap of D without a return to zero stores both rails, as on the first drawing.
+  The test ``nrz_swap_without_return_to_zero`` in ``tests/nrz.rs`` runs the case on the
+  extracted cell and stays listed in ``tests/misses``. The input rule stands in the
+  datasheet, in a comment of the Liberty, and in the Liberty's ``when`` of the CLK rise
+  to Q and Q_N.
+
+The redraw also moves row 19: 21 flip-flops of 38 devices instead of 60 take 462 devices
+off the macro, and the routed block's LVS counts 1314 devices instead of 1776. The
+redrawn cell's longest_evaluate at ff is found at 48.7 us instead of the search's bound of
+100 us, and its charge spread over 20 mismatch samples rose from 0.63 % to 2.27 %, both
+still within their rows.

@@ -94,24 +94,25 @@ cell by a met1 strap also reaches the grid through that strap, which is part of 
 
 Tap columns stand at most 28.52 um (62 sites) apart in a row, so that 61 sites lie between
 two taps, and every cell lies within 14.26 um of a tap column in its own row, row ends
-included. lu_rzdff_1 is 61 sites wide and fits between two taps only at this spacing. Its
-middle diffusion then lies about 14.3 um from the nearest tap contact, inside the 15 um
-reach of the kit's latch-up rules (LU.2 and LU.3). lu_tap_1 is one site wide. The plan's
-first value, 60 sites, was set before the flip-flop was drawn.
+included. The first drawing of lu_rzdff_1 was 61 sites wide and fitted between two taps
+only at this spacing, with its middle diffusion about 14.3 um from the nearest tap
+contact, inside the 15 um reach of the kit's latch-up rules (LU.2 and LU.3). The redrawn
+flip-flop is 40 sites wide. lu_tap_1 is one site wide. The plan's first value, 60 sites,
+was set before the flip-flop was drawn.
 
 
 2. Cells
 ========
 
 The cells drawn so far are listed in the following table. Areas are the figures
-``CELL.area_um2`` of the signoff run of commit 1cfbd79.
+``CELL.area_um2`` of the signoff run of commit 5d59508.
 
 ===============  =====  ==========  =============================================
 cell             sites  area um2    function
 ===============  =====  ==========  =============================================
 lu_dcvsmux2_1    29     31.749      X = S ? A1 : A0 while CLK = 1, X_N its complement
 lu_inv_1         3      3.2844      Y = !A
-lu_rzdff_1       61     66.783      D captured at the CLK fall, Q = CLK & D, Q_N likewise
+lu_rzdff_1       40     43.792      D captured at the CLK fall, Q = CLK & D, Q_N likewise
 lu_tap_1         1      1.0948      nwell and substrate ties
 ===============  =====  ==========  =============================================
 
@@ -299,7 +300,7 @@ the next high phase. The pins are given in the following table.
 ====================  =========  ======================================================
 pin                   direction  function
 ====================  =========  ======================================================
-CLK                   input      clock, master inverted inside the cell
+CLK                   input      clock of both latches
 D, D_N                input      dual-rail data, both 0 while CLK = 0
 Q                     output     CLK & IQ, IQ the rail D at the last CLK fall
 Q_N                   output     CLK & IQN, IQN the rail D_N at the last CLK fall
@@ -313,53 +314,64 @@ The Verilog model stores each rail on its own and stores nothing on an edge from
 The inputs must keep one rule, which the datasheet and a comment of the Liberty state:
 each of D and D_N rises at most once while CLK = 1, and both are 0 while CLK = 0. A
 dual-rail gate of the library never breaks it, but a user can. When D swaps from 1/0 to
-0/1 within a high phase without passing through 0/0, the master stores both rails, and
-Q and Q_N both rise in the next high phase. The test
+0/1 within a high phase without passing through 0/0, the master stores both rails,
+because MIM and MIMN each discharge their SM when their rail rises, and Q and Q_N both
+rise in the next high phase. The first drawing did the same. The test
 ``swap_without_return_to_zero_on_the_extracted_flip_flop`` (``tests/nrz.rs``) runs that
 case on the extracted flip-flop at tt with the swap at 0.4, 0.8 and 1.2 ns into the high
-phase, beside a control without the swap. Both rails reached 1.800 V at every swap time,
-and the control and the following cycles were right. The case is kept as a listed miss
-in ``tests/misses``. signoff/pending cannot hold it, because the locked pending list lets
-the project add only rows whose reason starts with 'tool:'.
+phase, beside a control without the swap. On the redrawn cell both rails reached
+1.800 V at every swap time, and the control and the following cycles were right. The
+case is kept as a listed miss in ``tests/misses``. signoff/pending cannot hold it,
+because the locked pending list lets the project add only rows whose reason starts with
+'tool:'.
+
+A rail that rises while CLK = 0 breaks the same rule. The first drawing's master closed
+its input stage in that phase and ignored such a rail, while the redrawn master stores
+it and shows it in the next cycle. The sequence of ``tests/cases/rzdff_sequence.toml``
+holds four such late rails: ``schematic_follows_the_table`` (``tests/rzdff.rs``) runs the
+schematic through the sequence with those cycles carrying no data, and
+``late_rails_on_the_schematic`` runs it whole, where the late rails of cycles 14, 16, 24
+and 25 are shown in the cycles after them. That case is listed in ``tests/misses``.
+
+The Liberty's rise of Q and Q_N from the CLK rise carries ``when : "!D & !D_N"``,
+the state that the input rule gives at that edge, and signoff's logic check runs the
+flip-flop on the sequence of ``vectors`` in ``signoff/lutile.toml``, which keeps the rule.
+The Verilog model keeps a rail that rose while CLK = 1 even if it returns to zero with
+the falling edge, as the master does.
+
+The store node SM of each rail floats at power-up. A rail whose SM starts low evaluates
+its master once in the first low phase, so the first high phase after power-up can show
+both outputs. The reset of that cycle leaves SM high, and the following cycles are right.
+The cell source gives the reset levels (SM and SM_N high, M, M_N low, YS and YS_N high)
+under ``[cell.register] start``, and the characterisation starts every transient from
+them (section 6.3).
 
 5.2 Circuit
 -----------
 
-The master runs on CLKB, the inverse of CLK made by the four fingers MCB1 to MCB4 and
-PCB1 to PCB4 on the centre line, and the slave on CLK. Each latch has a precharged output stage, YM and YM_N
-in the master and YS and YS_N in the slave, precharged while its clock is low and
-discharged through a data nfet and a clocked foot when its clock rises. An output
-inverter drives M from YM and Q from YS, so the outputs return to zero with the
-precharge. A weak pfet gated by the stage's own output holds the high node, and an nfet
-gated by the same output, with a clocked foot of its own, holds the low node. Both keep
-their level for the 1000 ns of section 5.5 with the clock stopped in either phase.
+Both latches run on CLK, so the cell has no clock inverter. The master stores D in SM:
+MIM discharges SM while CLK = 1, and nothing else touches SM of the rail without data,
+which floats high. When CLK falls, PFM powers the master's head HM, and PDM, whose gate is
+SM, raises M on the rail with data. M then drives MB low through the inverter MOM and
+POM, and MB turns on PRM, which resets SM from HM, and the keeper PKM, which holds M high
+through the rest of the low phase.
 
-The master also has an input stage. The store node SM is pulled low by D through MIM and
-MEM, held high by the weak pfet PHM, and inverted to VM, which drives the data nfet MDM
-of the output stage. MEM is gated by CLKDT, CLK delayed by the inverter MCD and PCD of
-its own half, so the input stage is open only while the master's output stage is
-precharged. When CLKB rises, YM falls, and PRM, gated by YM, resets SM in the same
-phase, so every node of the cell returns to its initial level in each cycle.
+The slave is precharged by PPS while CLK = 0. When CLK rises, the slave discharges YS on
+the rail whose M is high, through MDS and the clocked foot MFS. The inner inverter MZS
+and PZS drives ZS from YS, and ZS does three things: it turns on MHS, which holds YS low
+through the foot, it turns off the keeper PKS, which holds YS high on the other rail, and
+it resets M through MRM and the other rail's M_N through MRXN. M therefore returns to
+zero only after the slave has captured it, and the capture depends neither on the load
+on Q nor on the slew of CLK. The output inverter MOS, POS and POS2 drives Q from YS, so Q
+returns to zero with the precharge.
 
-The delayed enable closes the input stage two inverter delays after the CLK fall. This
-is after the master's output stage has taken VM and before PRM resets SM, so a rail that
-returns to zero late cannot fight the reset, and one that returns to zero early leaves SM
-low. At the rising edge CLKDT opens the stage one inverter delay after CLKB has turned
-the master's feet off, so a rail that rises early cannot reach YM while it still
-evaluates.
-
-The slave reads M directly. M returns to zero only after CLKB has fallen and YM has been
-precharged, and MOM is drawn at L = 0.35 um to slow that return. This is the race at the
-rising edge of section 5.5. The slave's keepers are gated by Q, so YS is held low only
-once Q has risen. Until then MHS is off and PKS still pulls YS up, and the slave needs M
-to keep YS low. A heavy load on Q or a slow clock edge delays Q past the fall of M, and
-Q then never rises. The Liberty limits the load on Q and the slew of CLK for this reason
-(section 6.1).
-
-Each hold nfet has its own foot (MGM, MGS) instead of sharing the data foot. With a
-shared foot node, the hold nfet charged it partly while the output stage was precharged,
-and the data nfet of the next cycle charged it the rest of the way only when the data
-repeated, which made the charge per cycle follow the data.
+MFS and MFSN feed one foot node FS. Exactly one rail evaluates in a cycle, so that rail
+discharges YS through both feet, and FS is charged once per cycle whatever the data. MRX
+holds M of the rail without data low through the high phase once the other rail has
+captured, which keeps the charge per cycle independent of the data and the rail low for
+the 1000 ns of longest_evaluate. PRM is narrow and short because MB's rise couples PRM's
+channel charge into SM and HM, which float in the high phase, and a wider PRM made the
+charge per cycle follow the data (sizing section 5.3).
 
 5.3 Phases
 ----------
@@ -367,195 +379,212 @@ repeated, which made the charge per cycle follow the data.
 One cycle of the flip-flop is given in the following table. Data k is the rail that
 rises in the high phase of cycle k.
 
-=================  ====  ====  =====  ====================  ======================  =====================  ===================
-phase              CLK   CLKB  CLKDT  D, D_N                SM, SM_N                M, M_N                 Q, Q_N
-=================  ====  ====  =====  ====================  ======================  =====================  ===================
-high, cycle k      1     0     1      data k rises          its node falls          0, returned to zero    data k-1
-falling edge       fall  rise  fall   returns to zero       reset after YM falls    data k rises           return to zero
-low                0     1     0      0, 0                  1, 1                    data k                 0, 0
-rising edge        rise  fall  rise   data k+1 may rise     open for data k+1       returns to zero late   data k rises
-=================  ====  ====  =====  ====================  ======================  =====================  ===================
+=================  ====  =====================  ========================  =========================  =====================
+phase              CLK   D, D_N                 SM, SM_N                  M, M_N                     Q, Q_N
+=================  ====  =====================  ========================  =========================  =====================
+high, cycle k      1     data k rises           its node falls            data k-1, reset by ZS      data k-1
+falling edge       fall  returns to zero        held                      data k rises               return to zero
+low                0     0, 0                   reset after M rises       data k, kept by PKM        0, 0
+rising edge        rise  data k+1 may rise      data k+1 may fall         data k taken by the slave  data k rises
+=================  ====  =====================  ========================  =========================  =====================
 
 5.4 Devices
 -----------
 
 The devices of the true half are given in the following table, W and L in um. The
 complement half holds the same devices with N appended to the name, on the nets with
-_N appended, and on CLKDC instead of CLKDT. The clock inverter has four fingers, two on
-each side of the centre line.
+_N appended, except that MFSN, MDSN and MHSN share FS with the true half.
 
 =====  =====  ====  ====  ==============================================================
 name   type   W     L     role
 =====  =====  ====  ====  ==============================================================
-MCB1   nfet   0.55  0.15  CLKB from CLK, with MCB2 to MCB4 and PCB1 to PCB4 (W = 0.61)
-MCD    nfet   0.55  0.15  CLKDT from CLKB, with PCD
-PCD    pfet   0.55  0.15  CLKDT from CLKB
-MIM    nfet   0.55  0.18  data into the input stage, SM to EM, gate D
-MEM    nfet   0.55  0.15  input stage enable, EM to VGND, gate CLKDT
-PHM    pfet   0.55  0.50  holds SM high, gate VM
-PRM    pfet   0.55  0.27  resets SM after the master has evaluated, gate YM
-MVM    nfet   0.55  0.18  VM from SM, with PVM (W 0.55, L 0.18)
-MDM    nfet   0.55  0.18  master data device, YM to FM, gate VM
-MFM    nfet   0.55  0.15  master data foot, gate CLKB
-MHM    nfet   0.55  0.18  holds YM low, YM to GM, gate M
-MGM    nfet   0.55  0.15  foot of MHM, gate CLKB
-PPM    pfet   0.61  0.15  precharge of YM, gate CLKB
-PKM    pfet   0.61  0.50  holds YM high, gate M
-MOM    nfet   0.55  0.35  pull-down of M, slowed for the race at the rising edge
-POM    pfet   0.61  0.18  pull-up of M, with POM2 of the same size
-MDS    nfet   0.55  0.18  slave data device, YS to FS, gate M
-MFS    nfet   0.55  0.15  slave data foot, gate CLK
-MHS    nfet   0.55  0.18  holds YS low, YS to GS, gate Q
-MGS    nfet   0.55  0.15  foot of MHS, gate CLK
+MIM    nfet   0.55  0.18  discharges SM while D is high
+PFM    pfet   0.61  0.15  powers the master's head HM while CLK = 0
+PDM    pfet   0.61  0.18  raises M from HM, gate SM
+PRM    pfet   0.42  0.15  resets SM from HM, gate MB
+PKM    pfet   0.61  0.25  holds M high, gate MB
+MOM    nfet   0.55  0.18  MB from M, with POM (W 0.61, L 0.18)
+MRM    nfet   0.55  0.15  resets M after the slave's capture, gate ZS
+MRX    nfet   0.55  0.15  holds M low after the other rail's capture, gate ZS_N
 PPS    pfet   0.61  0.15  precharge of YS, gate CLK
-PKS    pfet   0.61  0.50  holds YS high, gate Q
+MDS    nfet   0.55  0.18  slave data device, YS to FS, gate M
+MFS    nfet   0.55  0.15  foot, FS to VGND, gate CLK
+MHS    nfet   0.55  0.18  holds YS low, YS to FS, gate ZS
+PKS    pfet   0.61  0.50  holds YS high, gate ZS
+MZS    nfet   0.55  0.18  ZS from YS, with PZS (W 0.61, L 0.18)
 MOS    nfet   0.55  0.18  pull-down of Q
 POS    pfet   0.61  0.18  pull-up of Q, with POS2 of the same size
 =====  =====  ====  ====  ==============================================================
 
-Every device whose gate is a rail of a pair (D, SM, VM, YM, M, YS, Q and their
-complements) is drawn at W = 0.55 um or more and L = 0.18 um or more. The hold pfets
-PHM, PKM and PKS are drawn long to keep them weak against the pull-downs. The pfets of
-one diffusion strip share one width, because a contact between gates of different
-widths leaves a step of diffusion beside the narrower gate that the poly spacing rule
-refuses.
+The cell holds 38 transistors, 19 on each side, each drawn as one finger.
 
 5.5 Schematic figures
 ---------------------
 
-The figures below were produced by ``benches/sizing/run.sh`` on the decks as they stand
-since the second pull-up fingers (POS2 and POS2N, section 8.3), with the kit's ngspice
-settings in the run's ``.spiceinit``. It runs ``benches/sizing/dff_sizing.sp`` on the
-schematic of the drawn circuit at each corner. Every source and drain carries an
-estimated contacted diffusion 0.29 um long, and no wiring capacitance is included. The
-clock runs at 250 MHz with a 50 % duty cycle and 50 ps edges, each data rail rises 150 ps
-after the CLK rise and falls 70 ps after the CLK fall, as a chain delivers it, and Q and
-Q_N carry 5 fF each. The run holds 17 cycles, and its data hold every transition at
-least twice. Times are in ps, from the 50 % point of the CLK edge, and each is the worst
-over the run.
-
-============================================================  ======  ======  ======
-figure                                                        tt      ss      ff
-============================================================  ======  ======  ======
-CLK rise to Q or Q_N rise                                     147     223     112
-CLK fall to Q or Q_N return to zero                           133     190     103
-CLK fall to M or M_N rise (master evaluation)                 186     286     141
-race at the rising edge, M below 50 % after YS below 10 %     51      53      25
-the same with MOM and MOMN at L = 0.15 um                     31      26      3.9
-race at the falling edge, VM below 50 % after YM below 10 %   94      109     60
-CLK rise to M or M_N return to zero                           161     237     126
-wrong bits in the run, as drawn and with MOM at 0.15 um       0       0       0
-highest level of the low output in a high phase (% VDD)       0.43    0.59    0.41
-charge per cycle from VPWR (fC)                               96.9    88.8    110.0
-spread of the charge per cycle, cycles 3 to 16 (%)            0.04    0.20    0.04
-Q held, CLK high for 1000 ns, lowest level (% VDD)            100     100     100
-M held, CLK low for 1000 ns, lowest level (% VDD)             100     100     100
-============================================================  ======  ======  ======
-
-The race at the rising edge is the time from the slave node YS falling below 10 % of VDD
-to M falling below 50 %. Before that time the slave still needs M. After it YS is kept
-low by the hold nfet MHS, whose gate is Q, once Q has risen. The race is lost when Q
-rises too late, which a heavy load on Q or a slow clock edge causes (section 6.1). The
-margin is smallest at ff, 25 ps. POS2 loads YS, so YS falls later while M returns to zero
-at the same time, and the margin is 4 to 12 ps smaller than with one pull-up finger. A
-second run shortens MOM and MOMN to 0.15 um, so that M returns to zero earlier. Its race
-figure is 21 ps lower at ff and 27 ps lower at ss, only 3.9 ps remain at ff, and the
-flip-flop still captured every bit at every corner. The race at the falling edge is the
-time from YM falling below 10 % to VM falling below 50 %, after which PKM and MHM hold YM.
-
-The master resolves 286 ps after the CLK fall at ss, which the low phase of section 4 of
-the plan must include. A first drawing with two fingers in the clock inverter and one
-pull-up of M took 517 ps on the extracted netlist at ss, in a one-off run of the sizing
-deck with its subcircuit replaced by the netlist of ``signoff extract``, which is not
-committed. The four fingers and POM2 were added for that reason. These are schematic
-figures, and the extracted cell is judged by the benches of step 4. With one pull-up
-finger and the older ``.spiceinit`` the run at commit 692afa1 gave a CLK-to-Q rise of
-191, 286 and 145 ps and a charge of 95.4, 87.3 and 108.6 fC per cycle at tt, ss and ff.
-The kit's setting ``ngbehavior=hsa`` alone moved the ss and ff figures of that deck by up
-to 8.5 %, because the flip-flop deck writes its sizes as numbers, which that setting bins
-differently at W = 0.55 um and L = 0.18 um (sizing 2).
+The schematic sizing of the circuit, with the figures of ``benches/sizing/dff_sizing.sp``
+at each corner and the reasons for each size, is given in section 5 of the sizing
+document. These are schematic figures, and the extracted cell is judged by the benches of
+sections 5.7 to 5.9 and 8.
 
 5.6 Layout
 ----------
 
-The cell is 61 sites (28.06 um) wide. Its left half holds the true side in three groups
-from the cell's edge inward: the input stage with its CLKDT inverter, the master's output
-stage and the slave. The right half is its mirror image about x = 14.03 um, with every
-true and complement name exchanged, written by the generator from the left half. The
-clock inverter stands on the centre line, with VGND and VPWR on the centre contacts and
-CLKB on one contact column in each half. Poly in the row of gate contacts joins its
-four gates under the CLKB columns.
+The cell is 40 sites (18.40 um) wide. Its left half holds the true side, the master at
+the cell's edge and the slave toward the centre, and the right half is its mirror image
+about x = 9.2 um, with every true and complement name exchanged. MRM, MRX, MRXN and MRMN
+stand on one diffusion across the centre line, at L = 0.15 um, which the drawn width
+allows there.
 
-Each group holds its own wiring, and the met1 tracks carry the following nets: YM and YS
-at y = 0.51, CLKDT, SM and CLK at 0.85, VM, M and Q at 1.53 and CLKB at 1.87. A gate pad
-reaches its track through a stub of li1 where both neighbouring contacts are 0.34 um
-away, and through met1 from the 1.53 track elsewhere. D sits on the pad of MIM at
-x = 2.53 um, Q on its contact column at x = 12.19 um and CLK on the pads of the clock
-inverter at x = 13.11 and 14.95 um, each on the access grid of section 1.4.
+The met1 tracks carry the following nets in each half: SM and FS at y = 0.51, MB and
+CLK at 0.85, the gate pads and YS at 1.19, M at 1.53, and HM and ZS at 1.87. A contact
+under an mcon keeps its licon below the mcon, which Magic's technology allows for every
+contact, so most gate pads reach met1 without a stub of li1. The two MB gates PRM and
+PKM are joined by poly with one pad, and ZS runs from its pad to the ZS contacts on li1
+in the gap between the diffusions.
 
-POS2, the second finger of Q's pull-up, stands at the start of the clock inverter's
-pfet strip, between Q's contact column at x = 12.19 um and the inverter's VPWR contact at
-12.77 um, and its gate joins YS's gate by poly between the diffusions at y = 1.25 um.
+Three nets cross the centre, where every met1 track is taken. ZS reaches MRM through a
+via1 and a met2 drop across M's track and MRXN by li1 in the gap, while ZS_N joins MRX and
+MRMN by poly over the empty p row. M and M_N drop to their contacts on met2 across CLK,
+and FS crosses on met3 at y = 1.19 um, reached through met2 and via2 from its met1 track
+in each half. FS first crossed on met2 at y = 2.21 um, where the routed block's power
+grid dropped its vias onto VPWR through it and shorted FS to VPWR. These met2 and met3
+shapes appear as obstructions in the LEF.
 
-5.7 Charge per cycle
+The crossing of ZS and ZS_N cannot be drawn as a mirror image, so stubs balance the
+capacitance of the pairs that it touches. ZS_N carries a copy of ZS's met2 drop that ends
+in met1 and li1 stubs, and ZS carries a wide poly stub toward the VPWR rail, wide met1 on
+to x = 9.04 um and a wider li1 bridge. Their sizes were found by extracting the cell
+after each change with ``signoff extract`` and reading ``lutile cellpair``. Without the
+stubs ZS was 3.43 % above ZS_N, Q 2.22 % above Q_N and M 1.74 % above M_N, against the
+1 % of cell_pair_mismatch. With them every pair of the cell is within 0.4 % (section 5.7).
+
+D sits on the pad of MIM at x = 0.69 um, with a stub of li1 up
+to the 1.53 track, Q on li1 at x = 8.05 um and on met1 at 0.51, and CLK on the master's
+CLK stub and the met1 of the 0.85 track, each on the access grid of section 1.4.
+
+5.7 Pair capacitance
 --------------------
 
-The charge_dff bench (``benches/charge/charge_dff.sp``, written by
-``lutile decks``) runs the extracted flip-flop at each corner with 5 fF on Q
-and on Q_N. D and D_N come from a MUX clocked with it that passes one data pair, so they
-rise after the clock and return to zero after it falls as in a chain. D takes the
-sequence 0, 0, 1, 1 four times at 250 MHz, so each of the four transitions of D appears
-four times, after two cycles of lead-in. ``lutile charge`` integrates the current of the
-flip-flop's own VPWR source over each cycle, as for the MUX (section 4.4). The figures of
-the charge_dff bench in the signoff run of commit 1cfbd79, with 20 mismatch samples at
-tt, are given below in fC.
+The cellpair bench (section 4.3) reads the flip-flop's pairs: the nets X with X_N and the
+nets that the mirror exchanges. The figures of the drawn cell, from the cellpair bench in
+the signoff run of commit 5d59508, are given below in fF.
+
+==========  =====  =====  ==========
+pair        true   comp.  difference
+==========  =====  =====  ==========
+ZS, ZS_N    2.39   2.40   0.36 %
+M, M_N      2.67   2.66   0.27 %
+YS, YS_N    1.50   1.50   0.17 %
+Q, Q_N      0.50   0.50   0.11 %
+D, D_N      0.25   0.25   under 0.1 %
+HM, HM_N    0.54   0.54   under 0.1 %
+MB, MB_N    1.28   1.28   under 0.1 %
+SM, SM_N    1.06   1.06   under 0.1 %
+==========  =====  =====  ==========
+
+5.8 Charge per cycle
+--------------------
+
+The charge_dff bench (``benches/charge/charge_dff.sp``, written by ``lutile decks``) runs
+the extracted flip-flop at each corner with 5 fF on Q and on Q_N. D and D_N come from a
+MUX clocked with it that passes one data pair, so they rise after the clock and return
+to zero after it falls as in a chain. D takes the sequence 0, 0, 1, 1 four times at
+250 MHz, so each of the four transitions of D appears four times, after two cycles of
+lead-in. ``lutile charge`` integrates the current of the flip-flop's own VPWR source over
+each cycle, as for the MUX (section 4.4). The figures of the charge_dff bench in the
+signoff run of commit 5d59508, with 20 mismatch samples at tt, are given below in fC.
 
 ====================================  ======  ======  ======
 figure                                tt      ss      ff
 ====================================  ======  ======  ======
-least charge per cycle                136.30  124.51  152.57
-greatest charge per cycle             136.58  124.71  152.95
-spread (limit 2.0 %)                  0.20    0.16    0.25
-spread of the worst mismatch sample   0.63
+least charge per cycle                91.77   84.06   103.92
+greatest charge per cycle             92.01   84.33   104.09
+spread (limit 2.0 %)                  0.26    0.32    0.16
+spread of the worst mismatch sample   2.27
 (limit 3.0 %, 20 samples)
 ====================================  ======  ======  ======
 
-At tt the cycles in which D repeats its value drew 136.58 fC and those in which it
-changes 136.31 fC. With one pull-up finger the flip-flop drew 134.89 to 135.13 fC at tt
-in the signoff run of commit 46178e6.
+The worst mismatch sample is sample 10, and three samples lie above 1.9 %. With the first
+drawing the worst sample was 0.63 % (signoff run of commit 1cfbd79). In the redrawn cell
+the rail without data keeps its SM floating high through the high phase, and the charge
+that the next cycle returns to it depends on the devices of that rail, which mismatch
+moves. The schematic sizing figures of the same circuit are in section 5 of the sizing
+document.
 
-5.8 Skew tolerance
+5.9 Skew tolerance
 ------------------
 
-The rzhold bench (``benches/rzhold/rzhold.sp``, written by ``lutile decks``)
-runs two paths of extracted cells at each corner: lu_rzdff_1 driving lu_rzdff_1 (Q to D)
-and lu_rzdff_1 driving lu_dcvsmux2_1 driving lu_rzdff_1, with 5 fF on each receiving
-output. The receiving flip-flops take their own clock, moved from 100 ps early to 100 ps
-late in steps of 10 ps, and each step carries the bits 0, 1, 1, 0 after a 0, so that D
-makes all four transitions. ``lutile skew`` reads the receivers' Q and Q_N in the high
-phases that carry the bits and prints skew_ps, the largest s for which every step from -s
-to +s captured every bit on both paths. The deck states its paths (b and c) and its sweep
+The rzhold bench (``benches/rzhold/rzhold.sp``, written by ``lutile decks``) runs two
+paths of extracted cells at each corner: lu_rzdff_1 driving lu_rzdff_1 (Q to D) and
+lu_rzdff_1 driving lu_dcvsmux2_1 driving lu_rzdff_1, with 5 fF on each receiving output.
+The receiving flip-flops take their own clock, moved from 100 ps early to 100 ps late in
+steps of 10 ps, and each step carries the bits 0, 1, 1, 0 after a 0, so that D makes all
+four transitions. ``lutile skew`` reads the receivers' Q and Q_N in the high phases that
+carry the bits and prints skew_ps, the largest s for which every step from -s to +s
+captured every bit on both paths. The deck states its paths (b and c) and its sweep
 (-100 ps to 100 ps in steps of 10 ps) before the steps, as it states its bits, and
 ``lutile skew`` fails unless every stated path has exactly one line at every step of the
 stated sweep, so a run that stopped early or left a path out gives no figure.
 
 Every step captured at every corner, so skew_ps is 100 ps at tt, ss and ff, the sweep's
 bound, against the 50 ps of dff_skew_tolerance. This holds in the signoff runs of
-commits 46178e6 and 1cfbd79, before and after the second pull-up fingers. The master
-stores D in SM at any time of its own high phase, and a late return to zero of the
-driver cannot undo it, so the tolerance is set by the overlap of D's high pulse with the
-receiver's high phase. A one-off run of the same deck at tt with steps of 300 and 900 ps
-either way, which is not committed, still captured every bit. The test
+commits 46178e6 and 1cfbd79 on the first drawing and of commit 5d59508 on the redrawn
+cell. The master stores each rail in SM at any time of its own high phase, and a late
+return to zero of the driver cannot undo it, so the tolerance is set by the overlap of
+D's high pulse with the receiver's high phase. The test
 ``receiver_captures_at_the_sweep_bound_in_a_second_simulation`` runs the flip-flop pair
 in a transient of its own at 100 ps either way, where it captures, and 2.1 ns late, past
 the driver's return to zero, where it loses the bits.
 
-At the sweep's bound the data rise about 1.8 ns before the receiving edge and return to
-zero from 50 ps after it, both inside the Liberty's setup of 69 ps and hold bound of
--300 ps at tt (section 6.4). These two times were worked out from the flip-flop's delays
-at tt and the sweep's offset of 100 ps, and were not read from a simulation. The setup
-is the entry at 0.1 ns of clock and pin slew in the typical Liberty of ``make char`` at
-commit 1cfbd79.
+5.10 The first drawing and the redrawn cell
+-------------------------------------------
+
+The first drawing of lu_rzdff_1 (commit eb03e54 and before) and the redrawn cell are
+compared below, at tt, ss and ff where a figure has corners. Delays, setup and energy
+are the datasheets' (``make char`` at commits eb03e54 and 5d59508), CLK to Q at 10 fF
+interpolated linearly in the typical table between its neighbouring loads (5 and 12 fF
+in the first drawing's grid, 7 and 20 fF in the new one). Charge, skew and margins are
+the signoff runs of commits 1cfbd79 and 5d59508, and the largest load and clock slew the
+``make dffdrive`` reports (section 6.1). The first drawing's figures of the load and
+slew sweep were taken with its second pull-up fingers.
+
+=========================================  ========================  ========================
+figure                                     first drawing             redrawn
+=========================================  ========================  ========================
+transistors                                60                        38
+sites, area (um2)                          61, 66.78                 40, 43.79
+CLK rise to Q rise at 2 fF (ps)            161, 250, 123             137, 212, 108
+CLK rise to Q rise at 10 fF (ps)           214, 324, 162             194, 293, 149
+CLK fall to Q fall at 2 fF (ps)            150, 213, 113             189, 266, 135
+charge per cycle, charge_dff (fC)          136.6, 124.7, 153.0       92.0, 84.3, 104.1
+charge spread (%)                          0.20, 0.16, 0.25          0.26, 0.32, 0.16
+charge spread, worst of 20 samples (%)     0.63                      2.27
+energy per cycle, Liberty (fJ)             230.2, 187.4, 280.2       147.0, 122.2, 184.7
+setup of D (ps)                            69, 119, 62               31, 50, 38
+skew tolerance (ps)                        100, 100, 100 (bound)     100, 100, 100 (bound)
+share_droop (% of VDD)                     4.96, 5.74, 4.67          2.75, 3.02, 3.08
+min_precharge (ps)                         232.8, 362.3, 179.5       286.1, 392.8, 202.3
+min_evaluate (ps)                          263.3, 392.8, 202.3       293.8, 468.9, 217.6
+longest_evaluate (ns)                      100000 (bound) at each    100000 (bound), 100000
+                                                                     (bound), 48748
+largest load at 0.04 ns of clock slew      60 (grid end), 40, 60     60 (grid end) at each
+(fF)                                       (grid end)
+slowest clock slew at 5 fF (ns)            0.85, 1.0 (grid end),     1.0 (grid end) at each
+                                           0.6
+Liberty max_capacitance, max_transition    12 fF, 0.25 ns            60 fF, 0.5 ns
+=========================================  ========================  ========================
+
+The redrawn cell is 34 % smaller, draws a third less charge and energy per cycle and
+rises 12 to 15 % sooner, and its Liberty takes five times the load and twice the clock
+slew. It returns Q to zero 19 to 26 % later, and it needs longer phases: min_evaluate at
+ss rose from 393 to 469 ps of the 500 ps that the row allows, and min_precharge from 362
+to 393 ps. Its charge spread over mismatch rose from 0.63 to 2.27 % of the 3 % that the
+row allows. longest_evaluate at ff is now found, at 48.7 us, instead of reaching the
+search's bound. SM of the rail without data floats high through the high phase: in the
+bench's failing run, with a high phase of 50.9 us at ff, SM_N had leaked from 1.95 to
+1.28 V at the end of a cycle with data on D, and Q and Q_N both rose in the next high
+phase (waveform of the margins run of commit 5d59508, read once). The row asks for
+1000 ns.
 
 
 6. Characterisation
@@ -580,62 +609,59 @@ ramps for s / 0.6. Delays run from 50 % of the input to 50 % of the output and s
 reltol=1e-3 trtol=0.15``, with the largest time step a quarter of the input ramp, between
 5 ps and 100 ps. Both outputs of a dual-rail cell carry the table's load.
 
-The base grid is given below. The flip-flop's grid is smaller because of the slave race
-of section 5.2. The slave's keeper nfet MHS is gated by Q, so Q must rise before the
-master returns M to zero at the clock's rise, and a heavy load on Q or a slow clock edge
-loses that race. The Liberty gives the last load and slew of every cell's grid as each
-output's ``max_capacitance`` and each input's ``max_transition``.
+The base grid is given below. The flip-flop's grid stops at 0.5 ns of clock slew, below
+the 0.7 ns at which its sweep loses Q with 60 fF at ss. The Liberty gives the last load
+and slew of every cell's grid as each output's ``max_capacitance`` and each input's
+``max_transition``, and the setup and hold tables reach 0.5 ns of clock and pin slew.
 
 ================  ======================================  ===================================
 cells             input slew (ns)                         load (fF)
 ================  ======================================  ===================================
 lu_inv_1, MUX     0.01, 0.04, 0.15, 0.5, 1.5              0.5, 2, 7, 20, 60
-lu_rzdff_1        0.01, 0.04, 0.1, 0.25                   0.5, 2, 5, 12
-setup and hold    clock and pin: 0.02, 0.1, 0.25
+lu_rzdff_1        0.01, 0.04, 0.15, 0.5                   0.5, 2, 7, 20, 60
+setup and hold    clock and pin: 0.02, 0.1, 0.25, 0.5
 ================  ======================================  ===================================
 
-The flip-flop's limits of 12 fF and 0.25 ns were set by a one-off sweep of its extracted
-netlist, before the second pull-up fingers, whose figures were first written with the
-characterisation of commit 05cd389. The sweep is not committed, and it was not repeated
-on the present cell. With a clock slew of 40 ps it lost Q from 24 fF at ss and from 28 fF
-at tt and ff. With 10 fF on Q it lost Q from a clock slew of 0.7 ns at ff and 1.0 ns at
-tt and ss. The grid stops at 12 fF, half the smallest load that lost Q, and at 0.25 ns of
-clock slew, against the 0.7 ns that lost it at ff.
+The first drawing's limits of 12 fF and 0.25 ns were set by a one-off sweep of its
+extracted netlist, because its slave keepers were gated by Q and lost the race to the
+master's reset under a heavy load or a slow clock edge. The redrawn slave's keepers are
+gated by the inner node ZS (section 5.2).
 
 The committed sweep bench ``benches/dffdrive/``, run by ``make dffdrive`` outside CI,
-replaces the one-off sweep. It runs the extracted flip-flop at each corner over a grid of
-equal loads on Q and Q_N (2 to 60 fF) and clock slews (0.04 to 1 ns; a slew of 1.2 ns
-would fill the whole high phase), with D = 1, 0, 0, 1, 1 after a cycle without data, and
-judges Q and Q_N in every high phase as the margins bench does. Every point runs at a
-largest step of 10 ps and again at 5 ps, and the bench fails if any entry changes. Its
-figures on the present cell, which is unchanged since commit 1cfbd79, come from the run
-committed with the bench in ``benches/dffdrive/report.txt``, which holds the maps. The
-bench writes every grid point's verdict into ``benches/dffdrive/points.txt``, and
-``lutile sweep`` (``src/sweep.rs``) reads them: along each axis it sorts the points by
-value and gives the largest one below the smallest failing value, and it fails when the
-smallest point fails, when a point is missing, repeated or garbled, and when a row or
-column of the grid has a hole. The report's limits and the datasheet's section "Load and
-clock slew" are both written from this reader. The points file committed now holds the
-verdicts of the maps in the report of that run, copied point by point, because the run
-came before the reader. Its figures are given in the following table. A figure marked
-"at least" is the end of the grid.
+runs the extracted flip-flop at each corner over a grid of equal loads on Q and Q_N (2 to
+60 fF) and clock slews (0.04 to 1 ns; a slew of 1.2 ns would fill the whole high phase),
+with D = 1, 0, 0, 1, 1 after a cycle without data, and judges Q and Q_N in every high
+phase as the margins bench does. Every point runs at a largest step of 10 ps and again at
+5 ps, and the bench fails if any entry changes. The bench writes every grid point's
+verdict into ``benches/dffdrive/points.txt``, and ``lutile sweep`` (``src/sweep.rs``)
+reads them: along each axis it sorts the points by value and gives the largest one below
+the smallest failing value, and it fails when the smallest point fails, when a point is
+missing, repeated or garbled, and when a row or column of the grid has a hole. The
+report's limits and the datasheet's section "Load and clock slew" are both written from
+this reader.
+
+The run committed in ``benches/dffdrive/report.txt`` on the redrawn cell, made again on
+the netlist of commit 5d59508 with the same verdicts, passed at every point of tt and ff, and at every point of ss except three: 60 fF at 0.7, 0.85 and 1 ns,
+and 40 fF at 1 ns. Halving the step changed no entry, and moved no judged level by more
+than 0.05 % of VDD. Its figures are given in the following table. A figure marked "at
+least" is the end of the grid. The first drawing's run at commit 1cfbd79 lost Q from
+60 fF at ss and from a clock slew of 1 ns at tt and 0.7 ns at ff.
 
 ======  ========================================  ========================================
 corner  largest Q load at which Q rises (fF),     slowest CLK slew at which Q rises (ns),
         at a 0.04 ns clock slew                   at 5 fF
 ======  ========================================  ========================================
-tt      at least 60                               0.85 (lost at 1)
-ss      40 (lost at 60)                           at least 1
-ff      at least 60                               0.6 (lost at 0.7)
+tt      at least 60                               at least 1
+ss      at least 60                               at least 1
+ff      at least 60                               at least 1
 ======  ========================================  ========================================
 
-Every point up to 12 fF and 0.25 ns passes at every corner, so the Liberty's limits lie
-inside the passing region. The slowest slew at ff agrees with the one-off sweep, but the
-loads do not: with the second pull-up fingers Q now rises into 40 fF at ss. A scratch run
-on a copy of the present netlist with POS2 and POS2N deleted, which keeps the present
-parasitics and is not committed, lost Q from 24 fF at ss and 28 fF at tt and ff, as the
-one-off sweep did. The cell still misses 0.5 ns of clock slew with 30 fF at ff, where Q
-is lost from 24 fF.
+At 60 fF the slowest passing clock slew at ss is 0.6 ns, lost at 0.7 ns, and every point
+of the Liberty's grid lies inside the passing region at every corner. The tests
+``load_limit_at_ss_holds_in_its_own_transient`` and
+``slew_limit_at_ss_and_the_largest_load_holds_in_its_own_transient``
+(``tests/dffdrive.rs``) run the extracted flip-flop again in transients of their own at ss,
+at 60 fF with 0.04 ns, and at 60 fF with 0.6 and 0.7 ns.
 
 Where a delay table bends sharply, the midpoint of the interval is added to its index. A
 bend is a midpoint at which the straight line between two neighbouring points misses the
@@ -675,9 +701,10 @@ precharged, CLK        inputs from the start in precharge, CLK rises at 0.5 ns a
                        once the output has settled
 precharged, data       CLK rises at 0.5 ns with a 50 ps slew, and the rail rises 0.6 ns
                        after the clock
-flip-flop, CLK         CLK starts high with the data set, falls to capture, rises 1.5 ns
-                       later (the measured rise) and falls again. In the second state
-                       the data change while CLK is low.
+flip-flop, CLK         CLK starts high with the data rail high, falls to capture, rises
+                       1.5 ns later (the measured rise) and falls again. The rail returns
+                       to zero 70 ps after the capturing edge and rises again 150 ps
+                       after the measured rise, the other rail in the second state.
 =====================  ==================================================================
 
 Each phase lasts the ramp plus 1 ns plus 50 ps per fF of load, and a run fails when the
@@ -687,13 +714,18 @@ pair rises above 10 % of VDD.
 The internal energy of an output is the supply energy of the window from its rising edge
 to the next edge (``rise_power``) and from there to the end (``fall_power``), less the
 load's C V2 in the rising window and the cell's mean leakage. For a precharged cell it
-holds the whole cycle. The data rails of the precharged cells and the flip-flop carry
-their own energy, measured while CLK is low. The input capacitance is the charge that the
+holds the whole cycle. The data rails of the precharged cells carry their own energy,
+measured while CLK is low, and those of the flip-flop while CLK is high, when the input
+rule lets them rise. The input capacitance is the charge that the
 source delivers over the ramp and 200 ps after it, divided by VDD, averaged over the runs
 of the pin.
 
 Leakage is the power of all sources at an operating point. A transient first brings each
 listed state about, and its last node voltages start the operating point of that state.
+The flip-flop's states keep its input rule: both rails are 0 in the state with CLK low,
+after a capture of D, and one rail is high in each state with CLK high. Every transient of
+the flip-flop starts from the levels of its source's ``start`` (section 5.1), because its
+dynamic nodes have no operating point of their own.
 
 6.4 Setup and hold
 ------------------
@@ -713,10 +745,20 @@ comment above each constraint table, and the datasheet marks them "(bound)". Eve
 entry of the flip-flop is such a bound: the master stores the pin in SM once it has risen,
 and a later return to zero does not undo it.
 
-signoff does not simulate these constraints again, because no input sequence of the
-flip-flop's ``legal`` and ``precharge`` settings moves D while CLK is high. The test
-``flip_flop_setup_holds_in_a_second_simulation`` runs the extracted flip-flop with D
-twice and half its setup ahead of the edge, and returning to zero at the hold.
+signoff does not simulate these constraints again. On the first drawing no input
+sequence of the flip-flop's ``legal`` and ``precharge`` settings moved D while CLK was
+high; on the redrawn cell its logic runs on configured ``vectors``, and signoff simulates
+no constraint of a cell with vectors. Its arcs check also notes that no allowed sequence
+shows the energy of D or D_N alone, since the input rule lets D move only with the clock
+or while it is high, and that leakage was not compared in the states whose operating
+point loses the stored value. The test ``flip_flop_setup_holds_in_a_second_simulation``
+runs the extracted flip-flop from the register's start levels with D twice and half its
+setup ahead of the edge, and returning to zero at the hold.
+
+The flip-flop's entry in ``signoff/lutile.toml`` gives ``legal = "!(D & D_N)"``, so that
+the state with both rails at zero, which the input rule holds while CLK is low, is a
+legal state; with ``legal = "D ^ D_N"`` signoff's liberty check counted the rise of Q,
+whose ``when`` is that state, as a missing arc.
 
 
 7. OpenROAD block
@@ -740,31 +782,35 @@ the gaps are filled with lu_tap_1, because lu_fill_1 is not drawn yet, and met1 
 routed. ``flow/block/stream.py`` streams the DEF to GDS in KLayout with the kit's layer
 map, each cell taking its own GDS.
 
-The figures of the ``make block`` run on the tree of commit 1cfbd79 are given below. The
-run took about 33 s on one core, a time that the record of that run does not keep. CI's
-block stage at the same commit took 37 s on 2 cores.
+The figures of the ``make block`` run on the tree of commit 5d59508, with the redrawn
+flip-flop, are given below, beside those of commit 1cfbd79 with the first drawing. The
+run of commit 1cfbd79 took about 33 s on one core, and CI's block stage at that commit
+took 37 s on 2 cores.
 
-=================================  ================================================
-figure                             value
-=================================  ================================================
-die                                68.94 um x 68.94 um
-core                               58.88 um x 57.12 um (3363 um2)
-lu_dcvsmux2_1                      12
-lu_rzdff_1                         21
-lu_inv_1                           102 (51 clock pairs)
-lu_tap_1                           1137 (52 tap columns' cells, 1085 in the gaps)
-=================================  ================================================
+=================================  ==================================  =====================================
+figure                             commit 5d59508                      commit 1cfbd79
+=================================  ==================================  =====================================
+die                                61.73 um x 61.73 um                 68.94 um x 68.94 um
+core                               51.52 um x 49.98 um (2575 um2)      58.88 um x 57.12 um (3363 um2)
+lu_dcvsmux2_1                      12                                  12
+lu_rzdff_1                         21                                  21
+lu_inv_1                           102 (51 clock pairs)                102 (51 clock pairs)
+lu_tap_1                           858 (34 in tap columns, 824 in      1137 (52 in tap columns, 1085 in
+                                   the gaps)                           the gaps)
+=================================  ==================================  =====================================
 
-The block passes the DRC (Magic and KLayout) and LVS (1776 devices) of the routed check
-in the signoff run of commit 1cfbd79. That check does not judge timing. ``make block``
+The block passes the DRC (Magic and KLayout) and LVS (1314 devices) of the routed check
+in the signoff run of commit 5d59508, as it passed them in that of commit 1cfbd79 with
+1776 devices. That check does not judge timing. ``make block``
 ends with OpenSTA on the routed block at the typical corner, with ``flow/block/add4.sdc``
 (250 MHz, inputs 150 ps after the clock port) and without wire parasitics, and writes
-``build/block/timing.rpt``. In the ``make block`` run of commit 1cfbd79 the worst hold
-slack was 0.41 ns, at the stage-boundary registers that take the first stage's return to
-zero, and the worst setup slack of the half-cycle paths from the clock's rise to its fall
-was 0.99 ns. The clock skew between launching and capturing registers was 0.15 ns in the
-first timed run, that of commit a0faa2d, and the records of the later runs do not give
-it. The slow and fast corners are not analysed, and the report gates nothing.
+``build/block/timing.rpt``. In the ``make block`` run of commit 5d59508 the worst hold
+slack was 0.44 ns (0.41 ns at commit 1cfbd79), at the stage-boundary registers that take
+the first stage's return to zero, and the worst setup slack of the half-cycle paths from
+the clock's rise to its fall was 1.08 ns (0.99 ns). The clock skew between launching and
+capturing registers was 0.15 ns in the first timed run, that of commit a0faa2d, and the
+records of the later runs do not give it. The slow and fast corners are not analysed,
+and the report gates nothing.
 
 The netlist is also simulated in Icarus with the cells' Verilog views and their specify
 delays, against a behavioural adder over the 16-cycle sine and the 31-cycle PRBS
@@ -789,9 +835,9 @@ the equals sign) and the process of its model section (the kit's parameters_fet 
 each checked, because ss and ff share 100 C. Every clocked cell is measured, and a clocked
 cell whose source lists no held nodes stops the command before any run. The held nodes
 are listed under ``held`` in ``[circuit]``: D and D_N of the MUX, each
-held high in a high phase whose output from the other one is 1, and SM, YM and YS of the
-flip-flop with their complements, held high through a cycle, a low phase and a high
-phase respectively when the data or Q is 0.
+held high in a high phase whose output from the other one is 1, and SM and YS of the
+flip-flop with their complements, held high through a cycle and through a high phase
+respectively when the data or Q is 0.
 
 Each cell runs alone, one ngspice process at a time on one thread, with 5 fF on each
 output. The clock and the inputs are straight ramps of 50 ps, and times are those of
@@ -809,7 +855,9 @@ the whole high phase, and both must be below 10 % at the end of the low phase.
   the other two 60 % of the high phase later, each pair that late and the other two with
   the clock, every rail in the middle of the low phase before, and every rail after the
   other rail of its pair has risen and fallen in the low phase before. The flip-flop
-  takes D = 0, 0, 1, 1 with the clock, late, early and after the pulse. The droop is VDD
+  takes D = 0, 0, 1, 1 with the clock and late. The two orders with a rail in the low
+  phase would break its input rule (section 5.1), so a register takes neither; the first
+  drawing, whose input stage was closed in the low phase, took all four. The droop is VDD
   less the lowest level of a held node in a window where it must stay high, in percent
   of VDD, whatever its cause: charge shared with an inner node, or coupling from a rail
   that falls beside it. The outputs of this run are judged too, and a wrong output in any
@@ -832,11 +880,16 @@ every value that each search tried, and then the worst over the cells with the c
 set it. The tests in ``tests/margins.rs`` check the bisection against functions with
 known thresholds, the choice of the worst cell in either order, the output and droop
 judgements just inside and just past each limit, the held nodes of a source, and
-unreadable runs. Four of them check the figures in simulations written by the test
-alone, on the extracted netlists. At tt the flip-flop at 232.8 ps of low phase and the
-MUX at 278.5 ps of high phase are right in every cycle, and 20 ps shorter each is wrong
-(``shortest_low_phase_in_a_plain_transient`` and
-``shortest_high_phase_in_a_plain_transient``). The MUX's worst droop at tt, 5.81 % on
+unreadable runs, and ``register_droop_cycles_keep_the_input_rule`` that the flip-flop's
+droop run keeps both rails at zero while CLK is low. Six of them check the figures in
+simulations written by the test alone, on the extracted netlists. At tt the flip-flop at
+286.1 ps of low phase and at 293.8 ps of high phase, and the MUX at its own 278.5 ps of
+high phase, are right in every cycle, and 20 ps shorter each is wrong
+(``shortest_low_phase_in_a_plain_transient``, ``shortest_high_phase_in_a_plain_transient``
+and ``mux_shortest_high_phase_in_a_plain_transient``). At ff the flip-flop over D = 1, 0,
+1 is right with every high phase a tenth shorter than its longest_evaluate of 48748 ns
+and wrong with every high phase a tenth longer
+(``longest_high_phase_in_a_plain_transient``). The MUX's worst droop at tt, 5.81 % on
 D_N, comes out at 5.32 % in a transient of the same three cycles after a shorter lead-in
 (``worst_droop_in_a_plain_transient``, within its 10 %, in the run recorded with
 commit 1cfbd79). At ff an operating point of the MUX with CLK held high, started with
@@ -847,48 +900,56 @@ not the duration of a phase.
 8.2 Figures
 -----------
 
-The figures below come from the margins bench in the signoff run of commit 1cfbd79, on
-the drawn cells with two pull-up fingers (section 8.3). CI at the same commit, and CI at
-commits dfcd041 and 1833a30, printed the same figures. The row's figure is the worse of
-the two cells, the greater for the first three figures.
+The figures below come from the margins bench in the signoff run of commit 5d59508, on
+the redrawn flip-flop and the MUX with two pull-up fingers (section 8.3). The row's figure
+is the worse of the two cells, the greater for the first three figures. The first
+drawing's figures, from the signoff run of commit 1cfbd79, are in section 5.10; the MUX's
+figures are the same in both runs.
 
 ====================  ======  ==============  ==============  =============  =========
 figure                corner  lu_dcvsmux2_1   lu_rzdff_1      set by         limit
 ====================  ======  ==============  ==============  =============  =========
-share_droop_pct       tt      5.81 (D_N)      4.96 (SM)       lu_dcvsmux2_1  max 15
-share_droop_pct       ss      5.98 (D_N)      5.74 (SM)       lu_dcvsmux2_1  max 15
-share_droop_pct       ff      5.73 (D_N)      4.67 (SM)       lu_dcvsmux2_1  max 15
-min_precharge_ps      tt      202.3           232.8           lu_rzdff_1     max 500
-min_precharge_ps      ss      286.1           362.3           lu_rzdff_1     max 500
-min_precharge_ps      ff      156.6           179.5           lu_rzdff_1     max 500
-min_evaluate_ps       tt      278.5           263.3           lu_dcvsmux2_1  max 500
-min_evaluate_ps       ss      430.9           392.8           lu_dcvsmux2_1  max 500
-min_evaluate_ps       ff      217.6           202.3           lu_dcvsmux2_1  max 500
+share_droop_pct       tt      5.81 (D_N)      2.75 (YS)       lu_dcvsmux2_1  max 15
+share_droop_pct       ss      5.98 (D_N)      3.02 (YS)       lu_dcvsmux2_1  max 15
+share_droop_pct       ff      5.73 (D_N)      3.08 (YS)       lu_dcvsmux2_1  max 15
+min_precharge_ps      tt      202.3           286.1           lu_rzdff_1     max 500
+min_precharge_ps      ss      286.1           392.8           lu_rzdff_1     max 500
+min_precharge_ps      ff      156.6           202.3           lu_rzdff_1     max 500
+min_evaluate_ps       tt      278.5           293.8           lu_rzdff_1     max 500
+min_evaluate_ps       ss      430.9           468.9           lu_rzdff_1     max 500
+min_evaluate_ps       ff      217.6           217.6           both           max 500
 longest_evaluate_ns   tt      100000          100000          both, bound
 longest_evaluate_ns   ss      100000          100000          both, bound
-longest_evaluate_ns   ff      100000          100000          both, bound    min 1000
+longest_evaluate_ns   ff      100000          48748           lu_rzdff_1     min 1000
 ====================  ======  ==============  ==============  =============  =========
 
 The MUX's worst droop falls on D_N while A1 arrives with the clock and S and A0 later
-(S late and the rest with the clock at ff), and the flip-flop's on SM after D_N has
-pulsed in the low phase before. No held node of either cell fell by more than 6 % of VDD
-in any order.
+(S late and the rest with the clock at ff), and the flip-flop's on YS, with the clock at
+tt and late at ss and ff. No held node of either cell fell by more than 6 % of VDD in any
+order.
 
-longest_evaluate is a bound. Neither cell evaluated falsely in a high phase of 100 us,
-the upper bound of the search, at tt, ss or ff, so no search ran and the figure printed
-is that bound. Nothing is claimed for a longer high phase. Every node of the two cells
-that must stay high through a high phase is held by a pfet that is fully on (the MUX's
-cross-coupled keepers and the flip-flop's PHM, PKM and PKS). The row asks for 1000 ns at
-ff. The search's bounds do not bracket an answer here, and the bench reports the bound
-rather than failing. Every other search fails when its bounds do not bracket.
+longest_evaluate is a bound for the MUX. It evaluated nothing falsely in a high phase of
+100 us, the upper bound of the search, at tt, ss or ff, so no search ran for it and its
+figure is that bound. Nothing is claimed for a longer high phase. Its nodes that must
+stay high through a high phase are held by its cross-coupled keepers, which are fully on.
+The search's bounds do not bracket an answer there, and the bench reports the bound
+rather than failing. Every other search fails when its bounds do not bracket. The
+flip-flop at ff failed at 100 us, and the search found 48748 ns, the last bracket
+2104 ns wide: SM of its rail without data is held by nothing through the high phase and
+leaks down until the master stores that rail too (section 5.10). At tt and ss it held
+for 100 us. The row asks for 1000 ns at ff.
 
 min_precharge is set by the flip-flop's master, which evaluates while CLK is low: at ss
-its low phase must last 362 ps, longer than the MUX's 286 ps, which is the time its
-outputs take to return to zero. min_evaluate is set by the MUX, whose inputs rise with
-the clock and whose output must reach 90 % of VDD through its pull-up.
+its low phase must last 393 ps, longer than the MUX's 286 ps, which is the time its
+outputs take to return to zero. min_evaluate is set by the flip-flop at tt and ss, whose
+slave must discharge YS, raise ZS and Q and reset M within the high phase, and the MUX
+reaches the same figure at ff.
 
 8.3 Output pull-ups
 -------------------
+
+This section records a change to the MUX and to the first drawing of lu_rzdff_1. The
+redrawn flip-flop has its second pull-up finger POS2 from the start (section 5.4).
 
 The first run of the bench, on the extracted cells of commit 46178e6 with one pull-up
 finger in each output inverter (0.61 um by 0.18 um), missed min_evaluate at ss: 530 ps

@@ -168,7 +168,17 @@ fn register_is_written_to_verilog_and_liberty() {
     let (ok, stderr) = run(&["cell", "register"], &cells, &out);
     assert!(ok, "lutile cell failed on a good register:\n{stderr}");
     let verilog = std::fs::read_to_string(out.join("register.v")).unwrap();
-    for line in ["reg IQ, IQN, CLOCK_WAS;", "always @(CLK) begin", "if (CLOCK_WAS === 1'b0 && CLK === 1'b1) begin", "IQ  <= A;", "IQN <= A_N;", "assign Y = CLK & IQN;"] {
+    for line in [
+        "reg IQ, IQN, CLOCK_WAS, RISEN, RISEN_N;",
+        "always @(posedge A) if (CLK === 1'b0) RISEN <= 1'b1;",
+        "always @(posedge A_N) if (CLK === 1'b0) RISEN_N <= 1'b1;",
+        "always @(CLK) begin",
+        "if (CLOCK_WAS === 1'b0 && CLK === 1'b1) begin",
+        "IQ  <= A | RISEN;",
+        "IQN <= A_N | RISEN_N;",
+        "if (CLK === 1'b0 && CLOCK_WAS !== 1'b0) begin",
+        "assign Y = CLK & IQN;",
+    ] {
         assert!(verilog.contains(line), "register.v has no '{line}':\n{verilog}");
     }
 

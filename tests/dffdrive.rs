@@ -93,8 +93,10 @@ fn deck(netlist: &Path, models: &str, corner: &Corner, slew_ns: f64, instances: 
     t
 }
 
-fn simulate(deck: &str, instances: &[Instance]) -> Wave {
-    let dir = root().join("build/tests/dffdrive");
+/// Runs one deck in its own folder under build/tests/dffdrive, so that tests running at
+/// the same time never share one.
+fn simulate(folder: &str, deck: &str, instances: &[Instance]) -> Wave {
+    let dir = root().join("build/tests/dffdrive").join(folder);
     let _ = std::fs::remove_dir_all(&dir);
     spice::run_clean(&dir, "run", deck).unwrap_or_else(|e| panic!("{e}"));
     let text = std::fs::read_to_string(dir.join("wave.txt")).unwrap_or_else(|e| panic!("no waveform in {}: {e}", dir.display()));
@@ -136,11 +138,11 @@ impl Phase {
 
 /// Runs the instances at one clock slew and prints every judged high phase; returns the
 /// number of failing phases of each instance.
-fn judge(corner: &Corner, slew_ns: f64, instances: &[Instance]) -> Vec<usize> {
+fn judge(folder: &str, corner: &Corner, slew_ns: f64, instances: &[Instance]) -> Vec<usize> {
     let netlist = root().join("build/extracted/lu_rzdff_1.spice");
     assert!(netlist.exists(), "{} is missing: run make char first, which extracts every cell", netlist.display());
     let models = model_lines(&kit_models(), corner.process).unwrap_or_else(|e| panic!("{e}"));
-    let wave = simulate(&deck(&netlist, &models, corner, slew_ns, instances), instances);
+    let wave = simulate(folder, &deck(&netlist, &models, corner, slew_ns, instances), instances);
 
     // five judged high phases per instance
     let mut failing = Vec::new();
@@ -189,7 +191,7 @@ fn load_limit_at_ss_holds_in_its_own_transient() {
             assert_eq!(limit.value, end, "a limit without a loss must be the grid's largest load");
         }
     }
-    let failing = judge(corner, FIGURE_SLEW_NS, &instances);
+    let failing = judge("load", corner, FIGURE_SLEW_NS, &instances);
     assert_eq!(failing[0], 0, "{} fF, the sweep's largest passing load, fails in {} high phases", limit.value, failing[0]);
     if let Some(lost) = limit.lost_at {
         assert!(failing[1] > 0, "{lost} fF, where the sweep loses Q, passes in every high phase");
@@ -207,8 +209,8 @@ fn slew_limit_at_ss_and_the_largest_load_holds_in_its_own_transient() {
     let lost = limit.lost_at.unwrap_or_else(|| panic!("{POINTS}: no clock slew loses Q at {} and {load} fF", corner.name));
 
     let instance = [Instance { name: "pass", load_ff: load }];
-    let passing = judge(corner, limit.value, &instance);
+    let passing = judge("slew_pass", corner, limit.value, &instance);
     assert_eq!(passing[0], 0, "{} ns, the sweep's slowest passing slew at {load} fF, fails in {} high phases", limit.value, passing[0]);
-    let failing = judge(corner, lost, &instance);
+    let failing = judge("slew_loss", corner, lost, &instance);
     assert!(failing[0] > 0, "{lost} ns, where the sweep loses Q at {load} fF, passes in every high phase");
 }

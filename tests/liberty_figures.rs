@@ -150,6 +150,8 @@ fn inverter_delay_matches_a_hand_estimate() {
 /// of the extracted flip-flop: with D's 50 % point twice the setup before the clock's, the
 /// master's output M rises within 10 % of its time with early data, and with half the setup
 /// it does not.  The hold's bound, D returning to zero that long before the edge, stores too.
+/// Every run starts from the register's start levels of the cell source, as the
+/// characterisation's runs do, since the operating point leaves SM and SM_N floating.
 #[test]
 fn flip_flop_setup_holds_in_a_second_simulation() {
     let lib = read(&root().join(TYPICAL));
@@ -192,6 +194,11 @@ fn flip_flop_setup_holds_in_a_second_simulation() {
         edge - clock_ramp / 2.0,
         edge + clock_ramp / 2.0
     );
+    let source = lutile::source::CellSource::read(&root().join("cells/lu_rzdff_1.toml")).unwrap_or_else(|e| panic!("{e}"));
+    let start = &source.cell.register.as_ref().expect("lu_rzdff_1 is a register").start;
+    assert!(!start.is_empty(), "lu_rzdff_1 gives no start levels");
+    let ic: String = start.iter().map(|(net, level)| format!(".ic v(xdut.{})={}\n", net.to_lowercase(), 1.8 * f64::from(*level))).collect();
+    let deck = deck.replacen("vclk clk 0", &format!("{ic}vclk clk 0"), 1);
     let out = ngspice(&root().join("build/tests/dff_setup"), &deck);
     let r = results(&out);
     let delay = |t: f64| t - edge * 1e-9;

@@ -438,10 +438,23 @@ fn ngspice(run: &str, deck: &str) -> String {
     lutile::spice::run_clean(&root().join("build/tests/margins").join(run), "run", deck).unwrap_or_else(|e| panic!("{e}"))
 }
 
-/// Figures of the margins bench at tt_025C_1v80: min_precharge_ps set by lu_rzdff_1 and
-/// min_evaluate_ps set by lu_dcvsmux2_1 (the signoff run named in doc/spec.rst 8).
-const MIN_PRECHARGE_PS: f64 = 232.8;
-const MIN_EVALUATE_PS: f64 = 278.5;
+/// Figures of the margins bench at tt_025C_1v80 (the signoff run named in doc/spec.rst 8):
+/// min_precharge_ps and min_evaluate_ps, both set by lu_rzdff_1, and lu_dcvsmux2_1's own
+/// min_evaluate, below the flip-flop's.
+const MIN_PRECHARGE_PS: f64 = 286.1;
+const MIN_EVALUATE_PS: f64 = 293.8;
+const MUX_MIN_EVALUATE_PS: f64 = 278.5;
+
+/// Corner of a plain transient: process, temperature in C, supply in V and the largest time
+/// step in ns.
+struct Plain {
+    process: &'static str,
+    temp: f64,
+    vdd: f64,
+    step: f64,
+}
+
+const TYPICAL: Plain = Plain { process: "tt", temp: 25.0, vdd: 1.8, step: 0.005 };
 
 /// A plain transient of an extracted cell at tt with 5 fF on each output, its clock high for
 /// `high` and low for `low` ns.  Each input rail that is 1 in a cycle rises with the clock and
@@ -449,13 +462,19 @@ const MIN_EVALUATE_PS: f64 = 278.5;
 /// below 90 % of VDD at the end of its high phase, the other above 10 % in it, or either above
 /// 10 % at the end of the low phase.
 fn plain_wrong_cycles(run: &str, cell: &str, ports: &str, rails: &[(&str, Vec<u8>)], outputs: &[(&str, Vec<Option<u8>>)], high: f64, low: f64) -> Vec<usize> {
-    let (models, netlist) = (models("tt"), extracted(cell));
+    plain_wrong_cycles_at(&TYPICAL, run, cell, ports, rails, outputs, high, low)
+}
+
+/// The same at another corner and step.
+#[allow(clippy::too_many_arguments)]
+fn plain_wrong_cycles_at(at: &Plain, run: &str, cell: &str, ports: &str, rails: &[(&str, Vec<u8>)], outputs: &[(&str, Vec<Option<u8>>)], high: f64, low: f64) -> Vec<usize> {
+    let (models, netlist) = (models(at.process), extracted(cell));
     let cycles = rails[0].1.len();
-    let (vdd, period) = (1.8, high + low);
+    let (vdd, period) = (at.vdd, high + low);
     let rise = |k: usize| 1.0 + k as f64 * period;
     let ramp = |cycles_high: Vec<usize>| pulses(&cycles_high.iter().map(|&k| (rise(k), rise(k) + high)).collect::<Vec<_>>(), vdd);
-    let mut deck = format!("* {cell} plain transient\n{models}.temp 25\n.include {}\n", netlist.display());
-    deck += &format!("xdut {ports} {cell}\nvpwr vpwr 0 1.8\nvgnd vgnd 0 0\n");
+    let mut deck = format!("* {cell} plain transient\n{models}.temp {}\n.include {}\n", at.temp, netlist.display());
+    deck += &format!("xdut {ports} {cell}\nvpwr vpwr 0 {vdd}\nvgnd vgnd 0 0\n");
     deck += &format!("vclk clk 0 {}\n", ramp((0..cycles).collect()));
     for (pin, bits) in rails {
         deck += &format!("v{pin} {pin} 0 {}\n", ramp((0..cycles).filter(|&k| bits[k] == 1).collect()));
@@ -463,7 +482,7 @@ fn plain_wrong_cycles(run: &str, cell: &str, ports: &str, rails: &[(&str, Vec<u8
     for (out, _) in outputs {
         deck += &format!("c{out} {out} 0 5f\n");
     }
-    deck += &format!(".control\ntran 5p {:.3}n 0 5p\n", rise(cycles) + 0.1);
+    deck += &format!(".control\ntran 5p {:.3}n 0 {:.4}n\n", rise(cycles) + 0.1, at.step);
     let judged: Vec<usize> = (0..cycles).filter(|&k| outputs.iter().all(|(_, e)| e[k].is_some())).collect();
     for &k in &judged {
         let (r, f, next) = (rise(k), rise(k) + high, rise(k + 1));
@@ -501,11 +520,17 @@ fn plain_wrong_cycles(run: &str, cell: &str, ports: &str, rails: &[(&str, Vec<u8
 
 /// lu_rzdff_1 over the data 0 0 0 1 0 1 1 1 after two cycles of 1, and one more cycle.
 fn dff_wrong_cycles(run: &str, high: f64, low: f64) -> Vec<usize> {
-    let d: Vec<u8> = vec![1, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0];
+    dff_wrong_cycles_at(&TYPICAL, run, &[1, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0], high, low)
+}
+
+/// lu_rzdff_1 over the data `d`, the first two cycles not judged and each cycle's output
+/// showing the cycle before.
+fn dff_wrong_cycles_at(at: &Plain, run: &str, d: &[u8], high: f64, low: f64) -> Vec<usize> {
+    let d: Vec<u8> = d.to_vec();
     let q: Vec<Option<u8>> = (0..d.len()).map(|k| if k < 2 { None } else { Some(d[k - 1]) }).collect();
     let q_n: Vec<Option<u8>> = q.iter().map(|b| b.map(|b| 1 - b)).collect();
     let d_n: Vec<u8> = d.iter().map(|b| 1 - b).collect();
-    plain_wrong_cycles(run, "lu_rzdff_1", "clk d d_n q q_n vpwr vgnd vpwr vgnd", &[("d", d), ("d_n", d_n)], &[("q", q), ("q_n", q_n)], high, low)
+    plain_wrong_cycles_at(at, run, "lu_rzdff_1", "clk d d_n q q_n vpwr vgnd vpwr vgnd", &[("d", d), ("d_n", d_n)], &[("q", q), ("q_n", q_n)], high, low)
 }
 
 /// lu_dcvsmux2_1 over its eight vectors of S, A0 and A1 in counting order after two cycles of
@@ -531,8 +556,35 @@ fn shortest_low_phase_in_a_plain_transient() {
 #[test]
 fn shortest_high_phase_in_a_plain_transient() {
     let at = MIN_EVALUATE_PS / 1000.0;
-    assert_eq!(mux_wrong_cycles("evaluate_at", at, 2.0), Vec::<usize>::new(), "wrong at {MIN_EVALUATE_PS} ps");
-    assert!(!mux_wrong_cycles("evaluate_less", at - 0.02, 2.0).is_empty(), "correct 20 ps under {MIN_EVALUATE_PS} ps");
+    assert_eq!(dff_wrong_cycles("evaluate_at", at, 2.0), Vec::<usize>::new(), "wrong at {MIN_EVALUATE_PS} ps");
+    assert!(!dff_wrong_cycles("evaluate_less", at - 0.02, 2.0).is_empty(), "correct 20 ps under {MIN_EVALUATE_PS} ps");
+}
+
+#[test]
+fn mux_shortest_high_phase_in_a_plain_transient() {
+    let at = MUX_MIN_EVALUATE_PS / 1000.0;
+    assert_eq!(mux_wrong_cycles("mux_evaluate_at", at, 2.0), Vec::<usize>::new(), "wrong at {MUX_MIN_EVALUATE_PS} ps");
+    assert!(!mux_wrong_cycles("mux_evaluate_less", at - 0.02, 2.0).is_empty(), "correct 20 ps under {MUX_MIN_EVALUATE_PS} ps");
+}
+
+/// longest_evaluate_ns at ff, set by lu_rzdff_1 (the run named in doc/spec.rst 8).
+const LONGEST_EVALUATE_NS: f64 = 48748.0;
+
+/// The flip-flop at ff in a plain transient of its own, over the data of the bench's long
+/// run (D_N and D as lead-in, then 1 0 1 and one cycle to show the last bit), with every
+/// high phase a tenth shorter than the figure and a tenth longer.  The first run must be
+/// right in every judged cycle and the second wrong in one.  The largest step is a 200th
+/// of the high phase, as in the bench.
+#[test]
+fn longest_high_phase_in_a_plain_transient() {
+    let data = [0, 1, 1, 0, 1, 1];
+    let run = |name: &str, high: f64| {
+        let fast = Plain { process: "ff", temp: 100.0, vdd: 1.95, step: high / 200.0 };
+        dff_wrong_cycles_at(&fast, name, &data, high, 2.0)
+    };
+    let (short, long) = (0.9 * LONGEST_EVALUATE_NS, 1.1 * LONGEST_EVALUATE_NS);
+    assert_eq!(run("longest_less", short), Vec::<usize>::new(), "wrong with a high phase of {short:.0} ns");
+    assert!(!run("longest_more", long).is_empty(), "right with a high phase of {long:.0} ns");
 }
 
 /// share_droop_pct at tt, set by lu_dcvsmux2_1 on D_N in cycle 35 of its droop run: the
@@ -575,7 +627,7 @@ fn worst_droop_in_a_plain_transient() {
     assert!((droop - SHARE_DROOP_PCT).abs() <= 0.1 * SHARE_DROOP_PCT, "droop {droop:.2} % against {SHARE_DROOP_PCT} %");
 }
 
-/// longest_evaluate_ns is the search's upper bound at every corner.  The limit of a high
+/// The MUX's longest_evaluate_ns is the search's upper bound at every corner.  The limit of a high
 /// phase that never ends is the operating point with CLK high: there the MUX at ff, after
 /// evaluating S A0 A1 = 111, must keep D at VDD and X_N at 0 while D_N and X settle at 0
 /// and VDD.  With A1 = 0 the same point keeps D_N high instead, so the check reads the side

@@ -6,11 +6,12 @@ use lutile::corner::{kit_models, model_lines};
 use lutile::cycles::{rise, DATA_FALL, DATA_RISE, LOAD_FF, ONE_ABOVE, STEP, ZERO_BELOW};
 use lutile::spice::{self, EDGE, HIGH, PERIOD};
 use lutile::wave::Wave;
-use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+mod common;
+use common::{decide, misses, read_misses};
+
 const CASE:   &str = "nrz_swap_without_return_to_zero";
-const MISSES: &str = "tests/misses";
 const VDD:    f64  = 1.8;
 const TEMP:   f64  = 25.0;
 
@@ -30,46 +31,6 @@ fn root() -> PathBuf {
 // ----------------------------------------------------------------------------
 // Listed misses
 // ----------------------------------------------------------------------------
-
-/// Rows of a misses file, case name against reason.
-fn read_misses(text: &str) -> Result<BTreeMap<String, String>, String> {
-    let mut rows = BTreeMap::new();
-    for (k, line) in text.lines().enumerate() {
-        let line = line.trim();
-        if line.is_empty() || line.starts_with('#') {
-            continue;
-        }
-        let (name, reason) = line.split_once(char::is_whitespace).unwrap_or((line, ""));
-        let reason = reason.trim();
-        if !name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_') {
-            return Err(format!("line {}: '{name}' is not a case name", k + 1));
-        }
-        if reason.is_empty() {
-            return Err(format!("line {}: {name} has no reason", k + 1));
-        }
-        if rows.insert(name.to_string(), reason.to_string()).is_some() {
-            return Err(format!("line {}: {name} is listed twice", k + 1));
-        }
-    }
-    Ok(rows)
-}
-
-fn misses() -> BTreeMap<String, String> {
-    let path = root().join(MISSES);
-    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
-    read_misses(&text).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
-}
-
-/// What a case's outcome means for the test.  A listed failure passes with a line to print,
-/// an unlisted failure fails, and a listed case that passes fails until its row is dropped.
-fn decide(case: &str, failure: Option<&str>, misses: &BTreeMap<String, String>) -> Result<Option<String>, String> {
-    match (failure, misses.get(case)) {
-        (Some(measured), Some(reason)) => Ok(Some(format!("listed miss: {case} ({measured}), {reason}"))),
-        (Some(measured), None) => Err(format!("{case} fails: {measured}")),
-        (None, Some(_)) => Err(format!("{case} passes but is listed in {MISSES}: drop its row")),
-        (None, None) => Ok(None),
-    }
-}
 
 #[test]
 fn listed_misses_decide_the_outcome() {

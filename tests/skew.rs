@@ -166,10 +166,15 @@ fn receiver_captures_at_the_sweep_bound_in_a_second_simulation() {
          vclk clk 0 pulse(0 1.8 1n 50p 50p 1.95n 4n)\nvclkr clkr 0 pulse(0 1.8 1n 50p 50p 1.95n 4n)\n",
         extracted("lu_rzdff_1").display()
     );
-    // the driver's D holds bit k through the high phase of cycle k + 1
-    let changes: Vec<(f64, bool)> = bits.iter().enumerate().map(|(k, b)| (1.0 + (k + 1) as f64 * 4.0 - 1.0, *b)).collect();
-    let complement: Vec<(f64, bool)> = changes.iter().map(|(t, b)| (*t, !b)).collect();
-    deck += &format!("vd d 0 {}\nvd_n d_n 0 {}\n", spice::pwl(false, &changes, spice::EDGE, "1.8"), spice::pwl(true, &complement, spice::EDGE, "1.8"));
+    // bit k rises on its rail of the driver's D 150 ps into the high phase of cycle k + 1 and
+    // returns to zero 70 ps after that phase ends, as a chain delivers it and as the input
+    // rule asks
+    let mut rails: [Vec<(f64, bool)>; 2] = [Vec::new(), Vec::new()];
+    for (k, b) in bits.iter().enumerate() {
+        let rise = 1.0 + (k + 1) as f64 * 4.0;
+        rails[usize::from(!*b)].extend([(rise + 0.15, true), (rise + 2.0 + 0.07, false)]);
+    }
+    deck += &format!("vd d 0 {}\nvd_n d_n 0 {}\n", spice::pwl(false, &rails[0], spice::EDGE, "1.8"), spice::pwl(false, &rails[1], spice::EDGE, "1.8"));
     deck += "xa clk d d_n qa qa_n vpwr vgnd vpwr vgnd lu_rzdff_1\nxb clkr qa qa_n qb qb_n vpwr vgnd vpwr vgnd lu_rzdff_1\ncqb qb 0 5f\ncqb_n qb_n 0 5f\n";
     deck += ".control\necho \"vdd = 1.8\"\necho \"bits = 0 1 1 0\"\n";
     for k in 0..4 {

@@ -100,7 +100,7 @@ fn missing_file_fails_on_the_command_line() {
 fn committed_points_agree_with_the_report() {
     let tt = limits(&committed().unwrap(), "tt", 0.04, 5.0).unwrap();
     assert_eq!((tt.load.value, tt.load.lost_at), (60.0, None));
-    assert_eq!((tt.slew.value, tt.slew.lost_at), (0.85, Some(1.0)));
+    assert_eq!((tt.slew.value, tt.slew.lost_at), (1.0, None));
 
     // every line of the table stands in the report's limits
     let (ok, table) = lutile(&["sweep", lutile::sweep::POINTS, "--slew", "0.04", "--load", "5"]);

@@ -32,12 +32,20 @@ module lu_rzdff_1 (
 `endif
 
     // IQN takes the complement rail, not !IQ, so a cycle with neither rail stores neither.
-    // An edge from x, as at power-up, stores nothing, as in the circuit.
-    reg IQ, IQN, CLOCK_WAS;
+    // An edge from x, as at power-up, stores nothing, as in the circuit.  A rail that rose
+    // while the clock was open is stored even if it returns to zero with the edge, as the
+    // master stores it when it rises.
+    reg IQ, IQN, CLOCK_WAS, RISEN, RISEN_N;
+    always @(posedge D) if (CLK === 1'b1) RISEN <= 1'b1;
+    always @(posedge D_N) if (CLK === 1'b1) RISEN_N <= 1'b1;
     always @(CLK) begin
         if (CLOCK_WAS === 1'b1 && CLK === 1'b0) begin
-            IQ  <= D;
-            IQN <= D_N;
+            IQ  <= D | RISEN;
+            IQN <= D_N | RISEN_N;
+        end
+        if (CLK === 1'b1 && CLOCK_WAS !== 1'b1) begin
+            RISEN <= 1'b0;
+            RISEN_N <= 1'b0;
         end
         CLOCK_WAS = CLK;
     end
@@ -47,8 +55,8 @@ module lu_rzdff_1 (
     assign Q_N = CLK & IQN;
 
     specify
-        (CLK => Q) = (0.138, 0.189);
-        (CLK => Q_N) = (0.137, 0.189);
+        (CLK => Q) = (0.137, 0.189);
+        (CLK => Q_N) = (0.137, 0.188);
         $setup(posedge D, negedge CLK, 0.031);
         $hold(negedge CLK, negedge D, -0.300);
         $setup(posedge D_N, negedge CLK, 0.031);

@@ -1,9 +1,12 @@
-# Redrawn lu_rzdff_1: circuit study and layout fragments, not yet a cell
+# Redrawn lu_rzdff_1: circuit study and layout fragments
 
-This folder holds the schematic study for issue 17 (lu_rzdff_1 redrawn with at most 40
-transistors in at most 40 sites). It is kept on the branch `rzdff-layout` (main at eb03e54, this folder, and the
-generator change of section 5) because the cell has no layout yet, so nothing here is part
-of main or of CI. The branch `rzdff-redraw` holds the first pass alone.
+This folder holds the schematic study and the layout drafts of issue 17, which redrew
+lu_rzdff_1 with at most 40 transistors in at most 40 sites. The cell that came of it is
+`cells/lu_rzdff_1.toml`, described in specification section 5 and sizing section 5.
+Sections 1 to 5 below record the study in the order it was made, and name the script of
+each figure. The scripts are study aids: no test or CI run calls them, and they read the
+sources and the build folder as they stood when they ran. Section 6 says how the drawn
+cell differs from the last draft here.
 
 ## 1. Circuit
 
@@ -284,3 +287,15 @@ cell without the centre. What was learned:
 
 `render.py` draws a built cell with net names and `drc.sh` runs Magic's DRC on it, the two
 aids used while drafting.
+
+## 6. The drawn cell
+
+The cell was drawn from the fragments of section 5 with via1 and met2 at the centre,
+which the generator learned (with via2 and met3 later, for FS). The centre holds
+`VGND@8.34 MRM@8.555 M@8.77 MRX@8.985 VGND@9.2`: ZS reaches MRM by a met2 drop from its met1
+track and MRXN by li1 in the gap, ZS_N joins MRX and MRMN by poly over the empty p row, M
+and M_N drop to their n contacts on met2, and FS crosses on met3. Stubs balance the
+capacitance of that crossing (specification 5.6). The sizes are those of section 4.3
+except PKS, drawn at 0.61/0.50 as in the fragment, and MRM and MRX, at L 0.15 for the
+centre's width; the schematic figures of the drawn
+circuit are in sizing section 5.
