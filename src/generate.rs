@@ -149,20 +149,21 @@ pub fn generate(source: &CellSource) -> Result<CellLayout, String> {
         b.add(Layer::Li, Rect::centred(x, y, CUT / 2, CUT / 2), Some(&m.net));
         b.add(Layer::Met1, Rect::centred(x, y, mw, mh), Some(&m.net));
     }
+    // half sizes of a via's metal pad, longer along its orientation
+    let pad = |orient: &Option<String>, cut: i64, past: (i64, i64)| {
+        let (along, across) = (cut / 2 + past.0, cut / 2 + past.1);
+        if orient.as_deref() == Some("v") { (across, along) } else { (along, across) }
+    };
     for v in &source.layout.via {
         let (x, y) = point(&v.at)?;
-        let upright = v.orient.as_deref() == Some("v");
-        let (along, across) = (VIA_CUT / 2 + VIA_PAST.0, VIA_CUT / 2 + VIA_PAST.1);
-        let (pw, ph) = if upright { (across, along) } else { (along, across) };
+        let (pw, ph) = pad(&v.orient, VIA_CUT, VIA_PAST);
         b.add(Layer::Via, Rect::centred(x, y, VIA_CUT / 2, VIA_CUT / 2), Some(&v.net));
         b.add(Layer::Met1, Rect::centred(x, y, pw, ph), Some(&v.net));
         b.add(Layer::Met2, Rect::centred(x, y, pw, ph), Some(&v.net));
     }
     for v in &source.layout.via2 {
         let (x, y) = point(&v.at)?;
-        let upright = v.orient.as_deref() == Some("v");
-        let (along, across) = (VIA2_CUT / 2 + VIA2_M2_PAST.0, VIA2_CUT / 2 + VIA2_M2_PAST.1);
-        let (pw, ph) = if upright { (across, along) } else { (along, across) };
+        let (pw, ph) = pad(&v.orient, VIA2_CUT, VIA2_M2_PAST);
         b.add(Layer::Via2, Rect::centred(x, y, VIA2_CUT / 2, VIA2_CUT / 2), Some(&v.net));
         b.add(Layer::Met2, Rect::centred(x, y, pw, ph), Some(&v.net));
         b.add(Layer::Met3, Rect::centred(x, y, VIA2_CUT / 2 + VIA2_M3_PAST, VIA2_CUT / 2 + VIA2_M3_PAST), Some(&v.net));
