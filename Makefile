@@ -15,7 +15,7 @@ KIT     := $(BLOCK)/kit
 STAGE = @start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lib char block views test signoff check clean
+.PHONY: all cells lib char block blocksta views test signoff check clean
 
 all: cells char
 
@@ -55,6 +55,15 @@ block: $(LUTILE)
 	$(BLOCK_ENV) klayout -zz -r flow/block/stream.py
 	@grep "Design area" $(BLOCK)/openroad.log
 
+# Timing of the routed block at each corner: OpenRCX with the kit's rules and OpenSTA
+# (flow/block/sta.tcl), judged against the block rows of the specification.  signoff
+# cannot run this bench (signoff/pending), so it stands in for those rows in check.
+blocksta: $(LUTILE)
+	@test -f $(BLOCK)/add4.odb || { echo "no routed block: run make block first"; exit 1; }
+	@for corner in $(CORNERS); do \
+		$(LUTILE) blocksta $(BLOCK) --corner $$corner --limits signoff/lutile.limits.toml || exit 1; \
+	done
+
 # ----------------------------------------------------------------------------
 # Committed copies of the generated views
 # ----------------------------------------------------------------------------
@@ -80,6 +89,7 @@ check:
 	$(call STAGE,$(MAKE) --no-print-directory cells,build)
 	$(call STAGE,$(MAKE) --no-print-directory char,characterisation)
 	$(call STAGE,$(MAKE) --no-print-directory block,block)
+	$(call STAGE,$(MAKE) --no-print-directory blocksta,block timing)
 	$(call STAGE,$(MAKE) --no-print-directory test,unit tests)
 	$(call STAGE,signoff run signoff/lutile.toml,signoff)
 

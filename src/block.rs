@@ -36,6 +36,7 @@ pub struct Cells {
     pub mux: String,
     pub register: String,
     pub inverter: String,
+    pub buffer: String,
 }
 
 /// X = S ? A1 : A0 over rail pairs.
@@ -58,13 +59,17 @@ pub struct FullAdder {
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Clock {
-    pub fanout: u32,
+    /// Loads of each level of the buffer tree, from the root's: the root drives
+    /// `fanout[0]` buffers, each of those `fanout[1]`, and each last buffer `fanout[n - 1]`
+    /// clocked cells.
+    pub fanout: Vec<u32>,
 }
 
 /// Pins that each cell of the adder must have.
 const MUX_PINS: [&str; 9] = ["CLK", "S", "S_N", "A0", "A0_N", "A1", "A1_N", "X", "X_N"];
 const REGISTER_PINS: [&str; 5] = ["CLK", "D", "D_N", "Q", "Q_N"];
 const INVERTER_PINS: [&str; 2] = ["A", "Y"];
+const BUFFER_PINS: [&str; 2] = ["A", "Y"];
 const OPERANDS: [&str; 3] = ["A", "B", "CI"];
 
 impl Adder {
@@ -95,13 +100,14 @@ impl Adder {
         if h.latency != h.stages + 1 {
             return Err(format!("latency {} differs from the {} cycles that {} stages between register ranks take", h.latency, h.stages + 1, h.stages));
         }
-        if self.clock.fanout < 2 {
-            return Err(format!("clock fanout {} is below 2", self.clock.fanout));
+        if self.clock.fanout.is_empty() || self.clock.fanout.contains(&0) {
+            return Err(format!("clock fanout {:?} needs one or more levels of at least 1", self.clock.fanout));
         }
         for (role, name, pins) in [
             ("mux", &self.cells.mux, &MUX_PINS[..]),
             ("register", &self.cells.register, &REGISTER_PINS[..]),
             ("inverter", &self.cells.inverter, &INVERTER_PINS[..]),
+            ("buffer", &self.cells.buffer, &BUFFER_PINS[..]),
         ] {
             let file = cells.join(format!("{name}.toml"));
             if !file.exists() {
@@ -124,6 +130,13 @@ impl Adder {
                     return Err(format!("full adder {name} reads '{signal}', where it may read {allowed:?}, each with or without '!'"));
                 }
             }
+        }
+        // every buffer of a level drives as many as its siblings, and the last level reaches
+        // every clocked cell
+        let clocked = logic(self).clocked.len();
+        let leaves: u64 = self.clock.fanout.iter().map(|f| *f as u64).product();
+        if leaves != clocked as u64 {
+            return Err(format!("clock fanout {:?} reaches {leaves} clocked cells, and the adder has {clocked}", self.clock.fanout));
         }
         Ok(())
     }
@@ -199,6 +212,7 @@ pub struct Netlist {
     pub muxes: usize,
     pub registers: usize,
     pub inverters: usize,
+    pub buffers: usize,
 }
 
 fn pick(map: &BTreeMap<&str, Pair>, signal: &str) -> Pair {
@@ -211,8 +225,8 @@ fn pick(map: &BTreeMap<&str, Pair>, signal: &str) -> Pair {
     }
 }
 
-/// Structural Verilog of the adder: register ranks, full adders and the clock tree.
-pub fn netlist(adder: &Adder, origin: &str) -> Netlist {
+/// Register ranks and full adders, each clocked cell on a clock net of its own name.
+fn logic(adder: &Adder) -> Writer {
     let h = &adder.adder;
     let per_stage = adder.per_stage();
     let c = &adder.cells;
@@ -273,29 +287,47 @@ pub fn netlist(adder: &Adder, origin: &str) -> Netlist {
     }
     w.register(&c.register, &format!("r{last}_co"), &carry, &Pair::port("CO", None));
 
-    // clock tree of inverter pairs, one last pair for each clocked cell and every pair at
-    // the same depth
-    let fanout = adder.clock.fanout as usize;
-    let mut inverters = 0;
+    w
+}
+
+/// Structural Verilog of the adder: register ranks, full adders and the clock tree.  The
+/// clock port enters through a pair of inverters, which loads the port with one small input,
+/// and drives the root of a tree of buffers whose levels have the fanouts of the description,
+/// the last level's buffers each driving that many clocked cells.
+pub fn netlist(adder: &Adder, origin: &str) -> Netlist {
+    let h = &adder.adder;
+    let c = &adder.cells;
+    let mut w = logic(adder);
+
     let mut tree = Vec::new();
-    let mut outs: Vec<String> = w.clocked.iter().map(|n| format!("clk_{n}")).collect();
-    let mut depth = 1;
-    loop {
-        let root = outs.len() == 1;
-        for (k, out) in outs.iter().enumerate() {
-            let input = if root { "CLK".to_string() } else { format!("ck{depth}_{}", k / fanout) };
-            let middle = format!("{out}_m");
-            w.wires.insert(out.clone());
-            w.wires.insert(middle.clone());
-            tree.push(format!("    {} i_{out}_a (.A({input}), .Y({middle}));", c.inverter));
-            tree.push(format!("    {} i_{out}_b (.A({middle}), .Y({out}));", c.inverter));
-            inverters += 2;
+    w.wires.insert("clk_in_m".into());
+    w.wires.insert("clk_in".into());
+    tree.push(format!("    {} i_clk_a (.A(CLK), .Y(clk_in_m));", c.inverter));
+    tree.push(format!("    {} i_clk_b (.A(clk_in_m), .Y(clk_in));", c.inverter));
+    w.wires.insert("ck0_0".into());
+    tree.push(format!("    {} b_ck0_0 (.A(clk_in), .Y(ck0_0));", c.buffer));
+    let mut buffers = 1;
+    let mut nets = vec!["ck0_0".to_string()];
+    let (last, inner) = adder.clock.fanout.split_last().expect("the fanout has a level, as read");
+    for (depth, fanout) in inner.iter().enumerate() {
+        let mut next = Vec::new();
+        for net in &nets {
+            for _ in 0..*fanout {
+                let out = format!("ck{}_{}", depth + 1, next.len());
+                tree.push(format!("    {} b_{out} (.A({net}), .Y({out}));", c.buffer));
+                w.wires.insert(out.clone());
+                next.push(out);
+                buffers += 1;
+            }
         }
-        if root {
-            break;
-        }
-        outs = (0..outs.len().div_ceil(fanout)).map(|g| format!("ck{depth}_{g}")).collect();
-        depth += 1;
+        nets = next;
+    }
+    // each last net drives `last` clocked cells, in the order they were written
+    for (k, name) in w.clocked.iter().enumerate() {
+        let net = &nets[k / *last as usize];
+        let own = format!(".CLK(clk_{name})");
+        let line = w.lines.iter_mut().find(|l| l.contains(&own)).expect("every clocked cell has a line");
+        *line = line.replace(&own, &format!(".CLK({net})"));
     }
 
     let n = h.bits - 1;
@@ -315,7 +347,7 @@ pub fn netlist(adder: &Adder, origin: &str) -> Netlist {
         let _ = writeln!(t, "{line}");
     }
     t += "endmodule\n";
-    Netlist { text: t, muxes: w.muxes, registers: w.registers, inverters }
+    Netlist { text: t, muxes: w.muxes, registers: w.registers, inverters: 2, buffers }
 }
 
 // ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 // ============================================================================
 
 pub mod block;
+pub mod blocksta;
 pub mod cellpair;
 pub mod characterise;
 pub mod charge;

@@ -39,6 +39,29 @@ enum Command {
     /// Largest load and slowest clock slew at which the flip-flop's Q rises, from the points
     /// of the load and clock slew sweep
     Sweep(SweepArgs),
+    /// Setup and hold slack, clock skew and limit violations of the routed block at one
+    /// corner, from OpenRCX and OpenSTA
+    Blocksta(BlockstaArgs),
+}
+
+#[derive(Args)]
+struct BlockstaArgs {
+    /// Folder of the routed block that make block writes
+    #[arg(default_value = "build/block")]
+    block: PathBuf,
+    /// Corner, by process or full name
+    #[arg(long)]
+    corner: String,
+    /// Folder for the run's parasitics and report
+    #[arg(long, default_value = "build/blocksta")]
+    dir: PathBuf,
+    /// Read this report of flow/block/sta.tcl instead of running it
+    #[arg(long)]
+    report: Option<PathBuf>,
+    /// Judge the figures against the rows of this limits file whose figure is blocksta.NAME,
+    /// and fail when one misses
+    #[arg(long)]
+    limits: Option<PathBuf>,
 }
 
 #[derive(Args)]
@@ -321,11 +344,12 @@ fn block(args: &BlockArgs) -> Result<(), String> {
     let path = args.out.join(format!("{}.v", adder.adder.name));
     std::fs::write(&path, &netlist.text).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
     println!(
-        "{} written: {} MUXes, {} registers, {} clock inverters",
+        "{} written: {} MUXes, {} registers, {} clock inverters, {} clock buffers",
         path.display(),
         netlist.muxes,
         netlist.registers,
-        netlist.inverters
+        netlist.inverters,
+        netlist.buffers
     );
     Ok(())
 }
@@ -409,6 +433,79 @@ fn skew(args: &SkewArgs) -> Result<(), String> {
     println!("skew_early_ps = {}", t.early_ps);
     println!("skew_late_ps = {}", t.late_ps);
     println!("skew_ps = {}", t.symmetric_ps);
+    Ok(())
+}
+
+fn blocksta(args: &BlockstaArgs) -> Result<(), String> {
+    use lutile::blocksta::{rcx_rules, read, skew, worst};
+    let corner = lutile::corner::named(&args.corner)?;
+    let text = match &args.report {
+        Some(path) => std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?,
+        None => {
+            let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+            let rules = Path::new(&pdk).join(rcx_rules(corner.process)?);
+            let odb = args.block.join("add4.odb");
+            let liberty = PathBuf::from(format!("build/lib/lutile__{}.lib", corner.name));
+            let sdc = PathBuf::from("flow/block/add4.sdc");
+            for (what, path) in [("routed block (make block)", &odb), ("Liberty (make char)", &liberty), ("SDC", &sdc), ("OpenRCX rules", &rules)] {
+                if !path.exists() {
+                    return Err(format!("no {what} at {}", path.display()));
+                }
+            }
+            let dir = args.dir.join(corner.name);
+            std::fs::create_dir_all(&dir).map_err(|e| format!("cannot make {}: {e}", dir.display()))?;
+            let output = std::process::Command::new("openroad")
+                .args(["-exit", "-no_init", "-threads", "1", "flow/block/sta.tcl"])
+                .env("DESIGN", "add4")
+                .env("ODB", &odb)
+                .env("LIBERTY", &liberty)
+                .env("SDC", &sdc)
+                .env("RCX_RULES", &rules)
+                .env("CORNER", corner.name)
+                .env("SPEF", dir.join("add4.spef"))
+                .output()
+                .map_err(|e| format!("cannot run openroad: {e}"))?;
+            let text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
+            let log = dir.join("sta.txt");
+            std::fs::write(&log, &text).map_err(|e| format!("cannot write {}: {e}", log.display()))?;
+            if !output.status.success() {
+                return Err(format!("openroad failed ({}), see {}", output.status, log.display()));
+            }
+            text
+        }
+    };
+    let report = read(&text, corner.name)?;
+    let (setup, hold) = (worst(&report.setup), worst(&report.hold));
+    let skew = skew(&report)?;
+    println!("worst setup endpoint: {} at {:.3} ns", setup.pin, setup.slack);
+    println!("worst hold endpoint: {} at {:.3} ns", hold.pin, hold.slack);
+    println!("largest skew: {} to {} on the clock's {}, {:.1} ps", skew.from, skew.to, skew.edge, skew.ps);
+    for pin in &report.violations {
+        println!("over a slew or load limit: {pin}");
+    }
+    let figures: std::collections::BTreeMap<String, f64> = [
+        ("setup_slack_ns", (setup.slack * 1000.0).round() / 1000.0),
+        ("hold_slack_ns", (hold.slack * 1000.0).round() / 1000.0),
+        ("skew_ps", (skew.ps * 10.0).round() / 10.0),
+        ("slew_violations", report.violations.len() as f64),
+    ]
+    .into_iter()
+    .map(|(k, v)| (k.to_string(), v))
+    .collect();
+    for (name, value) in &figures {
+        println!("{name} = {value}");
+    }
+    if let Some(path) = &args.limits {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+        let rows = lutile::blocksta::rows(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+        let (lines, all) = lutile::blocksta::judge(&figures, &rows);
+        for line in &lines {
+            println!("{} {line}", corner.name);
+        }
+        if !all {
+            return Err(format!("the block misses a row of {} at {}", path.display(), corner.name));
+        }
+    }
     Ok(())
 }
 
@@ -526,6 +623,7 @@ fn main() -> ExitCode {
         Command::Charge(a) => charge(a),
         Command::Skew(a) => skew(a),
         Command::Margins(a) => margins(a),
+        Command::Blocksta(a) => blocksta(a),
         Command::Decks(a) => decks(a),
         Command::Sweep(a) => sweep(a),
     };

@@ -105,6 +105,13 @@ pub struct CellHeader {
     pub register: Option<Register>,
     #[serde(default)]
     pub description: String,
+    /// Drive strength: the characterisation's loads are the base grid's times this.
+    #[serde(default = "unit_drive")]
+    pub drive: u32,
+}
+
+fn unit_drive() -> u32 {
+    1
 }
 
 /// A register's state IQ takes `next_state` at the edge of `clocked_on`.  IQN takes the
@@ -444,6 +451,9 @@ impl CellSource {
         }
         if cell.sites == 0 {
             return Err("a cell is at least one site wide".into());
+        }
+        if cell.drive == 0 || (cell.drive != 1 && cell.kind != CellKind::Static) {
+            return Err(format!("drive {} is given, where a static cell's drive is 1 or more and other cells take none", cell.drive));
         }
 
         // nets

@@ -102,13 +102,40 @@ fn netlist_holds_the_planned_cells_and_every_output_is_read() {
 
 #[test]
 fn clock_tree_reaches_every_clocked_cell() {
-    let text = block::netlist(&adder(), CASE).text;
+    let netlist = block::netlist(&adder(), CASE);
+    let text = &netlist.text;
+    let mut loads: std::collections::BTreeMap<String, usize> = Default::default();
     for line in text.lines().filter(|l| l.contains(".CLK(")) {
         let net = line.split(".CLK(").nth(1).unwrap().split(')').next().unwrap();
-        assert_eq!(text.matches(&format!(".Y({net})")).count(), 1, "{net} has no single driver");
+        let drivers: Vec<&str> = text.lines().filter(|l| l.contains(&format!(".Y({net})"))).collect();
+        assert_eq!(drivers.len(), 1, "{net} has no single driver");
+        assert!(drivers[0].trim_start().starts_with("lu_buf_4 "), "{net} is driven by {}", drivers[0]);
+        *loads.entry(net.to_string()).or_default() += 1;
     }
-    // one pair at the root reads CLK
+    // eleven last buffers of three clocked cells each, under one root, behind the port's pair
+    assert_eq!(loads.len(), 11, "{loads:?}");
+    assert!(loads.values().all(|n| *n == 3), "{loads:?}");
+    assert_eq!((netlist.buffers, netlist.inverters), (12, 2));
+    assert_eq!(text.matches(".A(ck0_0)").count(), 11);
     assert_eq!(text.matches(".A(CLK)").count(), 1);
+    assert_eq!(text.matches("    lu_inv_1 ").count(), 2);
+}
+
+#[test]
+fn clock_fanout_must_reach_every_clocked_cell() {
+    let dir = run_folder("block_fanout");
+    for (fanout, expected) in [("[11, 2]", "reaches 22 clocked cells, and the adder has 33"), ("[12, 3]", "reaches 36"), ("[]", "one or more levels"), ("[33, 0]", "one or more levels")] {
+        let path = dir.join("add4.toml");
+        let text = std::fs::read_to_string(root().join(CASE)).unwrap().replace("fanout = [11, 3]", &format!("fanout = {fanout}"));
+        std::fs::write(&path, text).unwrap();
+        let error = Adder::read(&path, &root().join("cells")).unwrap_err();
+        assert!(error.contains(expected), "{fanout}: {error}");
+    }
+    // one level of 33 reads
+    let path = dir.join("add4.toml");
+    std::fs::write(&path, std::fs::read_to_string(root().join(CASE)).unwrap().replace("fanout = [11, 3]", "fanout = [33]")).unwrap();
+    let flat = block::netlist(&Adder::read(&path, &root().join("cells")).unwrap(), "flat");
+    assert_eq!((flat.buffers, flat.text.matches(".CLK(ck0_0)").count()), (1, 33));
 }
 
 // ----------------------------------------------------------------------------
@@ -138,7 +165,7 @@ fn icarus(name: &str, operands: &[block::Operands]) -> Vec<block::Sample> {
     std::fs::write(dir.join("add4.v"), &netlist.text).unwrap();
     std::fs::write(dir.join("bench.v"), block::testbench(&a, operands)).unwrap();
     let mut args: Vec<String> = vec!["-g2005".into(), "-gspecify".into(), "-o".into(), "bench.vvp".into(), "bench.v".into(), "add4.v".into()];
-    for cell in ["lu_dcvsmux2_1", "lu_rzdff_1", "lu_inv_1"] {
+    for cell in ["lu_dcvsmux2_1", "lu_rzdff_1", "lu_inv_1", "lu_buf_4"] {
         args.push(root().join("verilog").join(format!("{cell}.v")).display().to_string());
     }
     let compile = Command::new("iverilog").args(&args).current_dir(&dir).output().expect("iverilog is needed by this test");

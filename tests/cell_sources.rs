@@ -157,6 +157,11 @@ fn register_start_level_other_than_0_or_1_is_refused() {
 }
 
 #[test]
+fn drive_of_zero_is_refused() {
+    refused("bad_drive", &["drive 0 is given", "1 or more"]);
+}
+
+#[test]
 fn state_without_register_is_refused() {
     refused("bad_register_missing", &["function of 'Y'", "state 'IQ'", "no [cell.register]"]);
 }

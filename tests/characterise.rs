@@ -83,6 +83,15 @@ fn flip_flop_plan_has_edges_and_checks() {
     assert_eq!(plan.loads, table::REGISTER_LOADS.to_vec());
 }
 
+/// A static cell's loads are the base grid's times its drive: 4 for the buffer, 1 for the
+/// inverter.
+#[test]
+fn loads_follow_the_drive() {
+    let buffer = plan::plan(&source("lu_buf_4")).unwrap();
+    assert_eq!(buffer.loads, vec![2.0, 8.0, 28.0, 80.0, 240.0]);
+    assert_eq!(plan::plan(&source("lu_inv_1")).unwrap().loads, table::LOADS.to_vec());
+}
+
 #[test]
 fn register_without_master_nets_is_refused() {
     let mut s = source("lu_rzdff_1");
@@ -181,7 +190,7 @@ fn constraint_search_whose_safe_end_fails_has_no_value() {
     assert!(error.contains("safe end"), "{error}");
     // a found value, and the search's bound marked as one
     assert_eq!(constraint_value(&constraint("0.075e-9", "0", "1")).unwrap(), (0.075, false));
-    assert_eq!(constraint_value(&constraint("-0.3e-9", "1", "1")).unwrap(), (-0.3, true));
+    assert_eq!(constraint_value(&constraint("-1e-9", "1", "1")).unwrap(), (-1.0, true));
     // a flag that is neither 0 nor 1, or missing
     assert!(constraint_value(&constraint("0.075e-9", "0.5", "1")).is_err());
     let mut missing = constraint("0.075e-9", "0", "1");

@@ -163,7 +163,9 @@ fn flip_flop_setup_holds_in_a_second_simulation() {
     let d_ramp = 0.25 / deck::RAMP_SHARE;
     let clock_ramp = 0.02 / deck::RAMP_SHARE;
     let edge = 2.0;
-    let cases = [("early", 1.0, None), ("twice", 2.0 * setup, None), ("half", setup / 2.0, None), ("hold", 1.0, Some(hold))];
+    // the hold case rises 1.5 ns before the edge, 1.3 ns after the clock's rise, so that it
+    // can return to zero at the hold's bound of -1 ns
+    let cases = [("early", 1.0, None), ("twice", 2.0 * setup, None), ("half", setup / 2.0, None), ("hold", 1.5, Some(hold))];
     // results are kept in the const plot, since each run makes a new plot
     let mut control = String::from(".control\n");
     for (name, _, _) in cases {
@@ -174,6 +176,7 @@ fn flip_flop_setup_holds_in_a_second_simulation() {
         let mut d = format!("0 0 {rise}n 0 {}n 1.8", rise + d_ramp);
         if let Some(after) = fall {
             let down = edge + after - d_ramp / 2.0;
+            assert!(down > rise + d_ramp, "{name}: D would return to zero before it has risen");
             d += &format!(" {down}n 1.8 {}n 0", down + d_ramp);
         }
         control += &format!(

@@ -58,9 +58,9 @@ module lu_rzdff_1 (
         (CLK => Q) = (0.137, 0.189);
         (CLK => Q_N) = (0.137, 0.188);
         $setup(posedge D, negedge CLK, 0.031);
-        $hold(negedge CLK, negedge D, -0.300);
+        $hold(negedge CLK, negedge D, -1.000);
         $setup(posedge D_N, negedge CLK, 0.031);
-        $hold(negedge CLK, negedge D_N, -0.300);
+        $hold(negedge CLK, negedge D_N, -1.000);
     endspecify
 endmodule
 `endcelldefine

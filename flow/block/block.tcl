@@ -88,7 +88,7 @@ set core [$block getCoreArea]
 set die [$block getDieArea]
 puts [format "core area: %.2f um x %.2f um" [expr {[$core dx] / double($dbu)}] [expr {[$core dy] / double($dbu)}]]
 puts [format "die area: %.2f um x %.2f um" [expr {[$die dx] / double($dbu)}] [expr {[$die dy] / double($dbu)}]]
-foreach master {lu_dcvsmux2_1 lu_rzdff_1 lu_inv_1 lu_tap_1} {
+foreach master {lu_dcvsmux2_1 lu_rzdff_1 lu_inv_1 lu_buf_4 lu_tap_1} {
     set count 0
     foreach inst [$block getInsts] {
         if {[[$inst getMaster] getName] eq $master} {

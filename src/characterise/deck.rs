@@ -36,11 +36,13 @@ pub const LEAKAGE_TIME: f64 = 6.0;
 pub const PIN_TAIL: f64 = 0.2;
 
 // Constraint search over the pin's offset from the clock edge.  Where the offset at
-// SEARCH_LOW passes too, that end is the result: the true limit lies beyond it.
-pub const HIGH_PHASE: f64 = 0.9;
-pub const SEARCH_LOW: f64 = -0.3;
+// SEARCH_LOW passes too, that end is the result: the true limit lies beyond it.  The
+// high phase is the block's 2 ns less a ramp, so that a return to zero up to 1 ns before
+// the capturing edge, which the block's input registers meet, is searched.
+pub const HIGH_PHASE: f64 = 1.9;
+pub const SEARCH_LOW: f64 = -1.0;
 pub const SEARCH_HIGH: f64 = 0.5;
-pub const SEARCH_STEPS: u32 = 7;
+pub const SEARCH_STEPS: u32 = 8;
 /// Length of a search run after the clock edge.
 pub const SEARCH_TAIL: f64 = 0.9;
 // The searches run at ngspice's default trtol: on the flip-flop's grid it gave the same

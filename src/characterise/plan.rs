@@ -146,7 +146,10 @@ pub fn plan(source: &CellSource) -> Result<Plan, String> {
     }
     let funcs = functions(source)?;
     match (&cell.kind, &cell.register, &cell.clock) {
-        (CellKind::Static, None, None) => static_arcs(source, &funcs, &mut plan)?,
+        (CellKind::Static, None, None) => {
+            static_arcs(source, &funcs, &mut plan)?;
+            plan.loads = table::LOADS.iter().map(|l| l * cell.drive as f64).collect();
+        }
         (CellKind::Dcvs, None, Some(clock)) => dcvs_arcs(source, &funcs, clock, &mut plan)?,
         (CellKind::Dcvs, Some(_), Some(_)) => {
             register_arcs(source, &mut plan)?;

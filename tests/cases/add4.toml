@@ -16,6 +16,7 @@ latency = 3
 mux      = "lu_dcvsmux2_1"
 register = "lu_rzdff_1"
 inverter = "lu_inv_1"
+buffer   = "lu_buf_4"
 
 # ----------------------------------------------------------------------------
 # Full adder
@@ -32,8 +33,11 @@ carry = { s = "P", a0 = "A",  a1 = "CI" }
 # ----------------------------------------------------------------------------
 # Clock
 # ----------------------------------------------------------------------------
-# The clock reaches every register and MUX through a tree of inverter pairs,
-# each pair driving `fanout` pairs, and each last pair one clocked cell.
+# The clock port enters through a pair of inverters and drives the root of a tree
+# of buffers.  The root drives fanout[0] buffers, each of those fanout[1] more, and
+# each buffer of the last level fanout[n - 1] clocked cells, so that every buffer
+# of a level drives as many as its siblings.  The product must be the number of
+# clocked cells, here 21 registers and 12 MUXes.
 
 [clock]
-fanout = 3
+fanout = [11, 3]

@@ -16,6 +16,7 @@ latency = 3
 mux      = "lu_nothing_1"
 register = "lu_rzdff_1"
 inverter = "lu_inv_1"
+buffer   = "lu_buf_4"
 
 # ----------------------------------------------------------------------------
 # Full adder
@@ -32,8 +33,8 @@ carry = { s = "P", a0 = "A",  a1 = "CI" }
 # ----------------------------------------------------------------------------
 # Clock
 # ----------------------------------------------------------------------------
-# The clock reaches every register and MUX through a tree of inverter pairs,
-# each pair driving `fanout` pairs, and each last pair one clocked cell.
+# The clock port enters through a pair of inverters and drives the root of a tree
+# of buffers, whose levels drive these many buffers and, the last, clocked cells.
 
 [clock]
-fanout = 3
+fanout = [11, 3]
