@@ -648,3 +648,30 @@ off the macro, and the routed block's LVS counts 1314 devices instead of 1776. T
 redrawn cell's longest_evaluate at ff is found at 48.7 us instead of the search's bound of
 100 us, and its charge spread over 20 mismatch samples rose from 0.63 % to 2.27 %, both
 still within their rows.
+
+
+10. Status of the timed block
+=============================
+
+lu_buf_4 is drawn (specification 3.2) and the block's clock is a balanced tree of it
+behind a pair of lu_inv_1 at the port (specification 7.1). The SDC states every port
+(specification 7.3), and ``lutile blocksta`` times the routed block at tt, ss and ff with
+OpenRCX parasitics of the kit's rules for each corner (specification 7.4). On the block
+of commit f03fc83 the four block rows hold at every corner: setup slack 0.208 ns at ss,
+hold slack 0.404 ns at ff, skew 21.4 ps at ss, and no pin over a slew or load limit.
+
+- Row 22 is covered for its four rows by ``make blocksta``, not yet by signoff: signoff
+  voids the figures of a command bench that reads no cell netlist, so the four rows stay
+  in ``signoff/pending`` with a reason that starts with 'tool:', and ``make blocksta``
+  judges them in CI against the locked limits. The Icarus run with delays of the slow
+  and fast corners is not built, so that part of the row is open.
+- Row 27 is covered in the same way for slew and skew at ss. The tree was not repaired
+  with the ss Liberty loaded in OpenROAD; it was judged at ss after routing instead, where
+  its skew is 21.4 ps and no clock pin passes a limit.
+- Row 29: the block's timing rows now pass, and stay pending only for the tool's reason.
+- Row 25 waits for the delayed carry clock (step 5).
+
+The input registers see their inputs return to zero up to 0.46 ns before their own
+falling clock edge at ss. The flip-flop's hold search stopped at -0.3 ns, and OpenSTA
+reported -0.21 ns of hold slack there against a limit of the search rather than of the
+circuit; the search now runs to -1.0 ns (specification 6.4).

@@ -105,11 +105,13 @@ was set before the flip-flop was drawn.
 ========
 
 The cells drawn so far are listed in the following table. Areas are the figures
-``CELL.area_um2`` of the signoff run of commit 5d59508.
+``CELL.area_um2`` of the signoff runs of commit 5d59508 and, for lu_buf_4, of commit
+f03fc83.
 
 ===============  =====  ==========  =============================================
 cell             sites  area um2    function
 ===============  =====  ==========  =============================================
+lu_buf_4         11     12.043      Y = A, drive 4
 lu_dcvsmux2_1    29     31.749      X = S ? A1 : A0 while CLK = 1, X_N its complement
 lu_inv_1         3      3.2844      Y = !A
 lu_rzdff_1       40     43.792      D captured at the CLK fall, Q = CLK & D, Q_N likewise
@@ -122,12 +124,47 @@ own reader binds & first, so a source whose function has ^ beside & or | in one 
 without parentheses is refused when it is read.
 
 
-3. lu_inv_1
-===========
+3. lu_inv_1 and lu_buf_4
+========================
+
+3.1 lu_inv_1
+------------
 
 lu_inv_1 is a static inverter of one nfet_01v8 and one pfet_01v8 on a shared gate
 column, with the input contact between the diffusions and the output on li1 over both
 drains.
+
+3.2 lu_buf_4
+------------
+
+lu_buf_4 is a static buffer of drive 4 for the block's clock tree: a first inverter of
+two fingers drives the inner node X, and a second of four fingers drives Y. Every finger
+takes the widest diffusion of the row template, nfet_01v8 0.55 um and pfet_01v8 0.61 um,
+at L = 0.15 um. The cell is 11 sites (5.06 um) wide, 12.04 um2, with 12 transistors.
+
+One n strip and one p strip of thirteen columns at 0.34 um share every gate column: the
+first stage's two fingers stand around X's contact, and the second stage's four between
+supply and Y contacts. The gates of each stage are joined by poly between the
+diffusions, A with its pad at x = 0.69 um and X with its pad at 2.73 um, which met1 on the
+0.85 track reaches from X's contact column. Y's two contact columns are joined on met1 at
+1.87, and its pin stands on a li1 stub at x = 3.91 um, on the access grid.
+
+A first drawing with one finger in the first stage, 9 sites wide, rose in 86 ps and fell
+in 125 ps at tt (40 ps input slew, 2 fF), because X rose slowly into the eight gates of the
+second stage. The second finger brings the figures of ``make char`` at commit f03fc83 to
+the following, in ps at 40 ps and 2 fF. The fall is still later than the rise, because
+the second stage's pfets are weaker than its nfets, so a clock through the buffer has
+its high phase lengthened by about 21 ps at tt at each buffer.
+
+===========  ====  ====  ====
+arc          tt    ss    ff
+===========  ====  ====  ====
+A rise to Y  63    90    49
+A fall to Y  84    118   60
+===========  ====  ====  ====
+
+Its characterisation takes loads of 2 to 240 fF, the base grid times its drive (section
+6.1), so its Liberty gives 240 fF as max_capacitance.
 
 
 4. lu_dcvsmux2_1
@@ -609,7 +646,8 @@ ramps for s / 0.6. Delays run from 50 % of the input to 50 % of the output and s
 reltol=1e-3 trtol=0.15``, with the largest time step a quarter of the input ramp, between
 5 ps and 100 ps. Both outputs of a dual-rail cell carry the table's load.
 
-The base grid is given below. The flip-flop's grid stops at 0.5 ns of clock slew, below
+The base grid is given below. A static cell's loads are the base loads times the drive
+that its source gives (``drive``, 1 unless given), so lu_buf_4's reach 240 fF. The flip-flop's grid stops at 0.5 ns of clock slew, below
 the 0.7 ns at which its sweep loses Q with 60 fF at ss. The Liberty gives the last load
 and slew of every cell's grid as each output's ``max_capacitance`` and each input's
 ``max_transition``, and the setup and hold tables reach 0.5 ns of clock and pin slew.
@@ -618,6 +656,7 @@ and slew of every cell's grid as each output's ``max_capacitance`` and each inpu
 cells             input slew (ns)                         load (fF)
 ================  ======================================  ===================================
 lu_inv_1, MUX     0.01, 0.04, 0.15, 0.5, 1.5              0.5, 2, 7, 20, 60
+lu_buf_4          0.01, 0.04, 0.15, 0.5, 1.5              2, 8, 28, 80, 240
 lu_rzdff_1        0.01, 0.04, 0.15, 0.5                   0.5, 2, 7, 20, 60
 setup and hold    clock and pin: 0.02, 0.1, 0.25, 0.5
 ================  ======================================  ===================================
@@ -735,15 +774,20 @@ evaluates. Both are judged on the master's output: the pin is stored when M (M_N
 passes 50 % of VDD no later than 1.1 times its time with early data, while M_N stays
 below 10 % of VDD. Setup is the latest rise of the pin, the other rail low, that is
 stored. Hold is the earliest return to zero after the edge that is still stored. Each is
-found by bisection in seven steps over -0.3 ns to 0.5 ns, to 6 ps. The first run, at the
+found by bisection in eight steps over -1.0 ns to 0.5 ns, to 6 ps, in a high phase of
+1.9 ns. The first run, at the
 safe end (the pin rising 0.5 ns before the edge, or returning to zero 0.5 ns after it),
 gives the master's reference time and is judged as every trial is. A search whose safe end
 is not stored fails the characterisation, so no search can leave its start value in the
-Liberty as a measured figure. A pin that was still stored at -0.3 ns gives -0.3 ns, which
+Liberty as a measured figure. A pin that was still stored at -1.0 ns gives -1.0 ns, which
 is the search's bound and not a measured limit. The Liberty names such entries in a
 comment above each constraint table, and the datasheet marks them "(bound)". Every hold
 entry of the flip-flop is such a bound: the master stores the pin in SM once it has risen,
-and a later return to zero does not undo it.
+and a later return to zero does not undo it. The search stopped at -0.3 ns in a high phase
+of 0.9 ns until the block's timing (section 7): the block's input registers see their
+inputs return to zero up to 0.46 ns before their own falling clock edge at ss, because
+their clock arrives 0.73 ns after the port's, and OpenSTA then reported hold slack of
+-0.21 ns at ss against a bound that the circuit does not have.
 
 signoff does not simulate these constraints again. On the first drawing no input
 sequence of the flip-flop's ``legal`` and ``precharge`` settings moved D while CLK was
@@ -765,13 +809,35 @@ whose ``when`` is that state, as a missing arc.
 =================
 
 ``make block`` places and routes the 4-bit two-stage adder of ``tests/cases/add4.toml``
-from the first four cells. ``lutile block`` writes its structural netlist: three MUXes per
-bit (P = A xor B, the sum P xor CI and the carry P ? CI : A), a register rank on the
-inputs, one at the stage boundary and one on the outputs, 12 MUXes and 21 flip-flops in
-all. An input captured at the end of the high phase of cycle 0 gives its sum in the high
-phase of cycle 3. Until lu_buf_4 is drawn, the clock reaches each register and MUX
-through its own last pair of lu_inv_1, and each pair drives three pairs of the level
-below, 51 pairs in five levels.
+from the drawn cells. ``lutile block`` writes its structural netlist: three MUXes per bit
+(P = A xor B, the sum P xor CI and the carry P ? CI : A), a register rank on the inputs,
+one at the stage boundary and one on the outputs, 12 MUXes and 21 flip-flops in all. An
+input captured at the end of the high phase of cycle 0 gives its sum in the high phase of
+cycle 3.
+
+7.1 Clock tree
+--------------
+
+The clock port enters through a pair of lu_inv_1, which loads the port with one small
+input, and drives one lu_buf_4 at the root. The root drives 11 lu_buf_4, and each of those
+drives three clocked cells, so that every buffer of a level drives as many as its
+siblings. The description gives the tree as ``fanout = [11, 3]``, and ``lutile block``
+refuses fanouts whose product is not the number of clocked cells. Each last buffer takes
+three cells in the order the netlist writes them, which keeps a bit's registers or its
+MUXes together, and the placement draws each buffer toward its three cells. The root
+carries 11 inputs of lu_buf_4 and its wire, about 60 fF, which is why lu_buf_4's loads
+reach 240 fF (section 3.2).
+
+The tree is written by ``lutile block`` and not built by OpenROAD's
+``clock_tree_synthesis``. A one-off run of that command with ``-buf_list lu_buf_4`` after
+placement, on the netlist with every CLK pin on the port, which is not committed, split
+the sinks into a tree for the 12 MUXes, which it took as macros, and another for the 21
+flip-flops, and took the MUX outputs p0 to p3, c1 and c3 as clock nets of their own,
+because OpenSTA carries the clock through the MUX's CLK-to-X arcs. The first tree, 51
+pairs of lu_inv_1 in five levels with unequal fanouts, was replaced by this one.
+
+7.2 Flow
+--------
 
 ``flow/block/block.tcl`` runs in OpenROAD. It reads the kit's technology LEF
 (``sky130_fd_sc_hd__nom.tlef``), the site and cell LEFs and the typical Liberty, makes a
@@ -782,41 +848,85 @@ the gaps are filled with lu_tap_1, because lu_fill_1 is not drawn yet, and met1 
 routed. ``flow/block/stream.py`` streams the DEF to GDS in KLayout with the kit's layer
 map, each cell taking its own GDS.
 
-The figures of the ``make block`` run on the tree of commit 5d59508, with the redrawn
-flip-flop, are given below, beside those of commit 1cfbd79 with the first drawing. The
-run of commit 1cfbd79 took about 33 s on one core, and CI's block stage at that commit
-took 37 s on 2 cores.
+The figures of the ``make block`` runs of three trees are given below: commit f03fc83
+with the lu_buf_4 tree, 5d59508 with the redrawn flip-flop and the inverter tree, and
+1cfbd79 with the first drawing. The run of commit 1cfbd79 took about 33 s on one core.
 
-=================================  ==================================  =====================================
-figure                             commit 5d59508                      commit 1cfbd79
-=================================  ==================================  =====================================
-die                                61.73 um x 61.73 um                 68.94 um x 68.94 um
-core                               51.52 um x 49.98 um (2575 um2)      58.88 um x 57.12 um (3363 um2)
-lu_dcvsmux2_1                      12                                  12
-lu_rzdff_1                         21                                  21
-lu_inv_1                           102 (51 clock pairs)                102 (51 clock pairs)
-lu_tap_1                           858 (34 in tap columns, 824 in      1137 (52 in tap columns, 1085 in
-                                   the gaps)                           the gaps)
-=================================  ==================================  =====================================
+=============  ==============================  ==============================  ==============================
+figure         commit f03fc83                  commit 5d59508                  commit 1cfbd79
+=============  ==============================  ==============================  ==============================
+die (um)       58.71 x 58.71                   61.73 x 61.73                   68.94 x 68.94
+core (um)      48.76 x 47.60                   51.52 x 49.98                   58.88 x 57.12
+MUX, DFF       12, 21                          12, 21                          12, 21
+lu_inv_1       2 (the port's pair)             102 (51 clock pairs)            102 (51 clock pairs)
+lu_buf_4       12                              0                               0
+lu_tap_1       794                             858                             1137
+=============  ==============================  ==============================  ==============================
 
-The block passes the DRC (Magic and KLayout) and LVS (1314 devices) of the routed check
-in the signoff run of commit 5d59508, as it passed them in that of commit 1cfbd79 with
-1776 devices. That check does not judge timing. ``make block``
-ends with OpenSTA on the routed block at the typical corner, with ``flow/block/add4.sdc``
-(250 MHz, inputs 150 ps after the clock port) and without wire parasitics, and writes
-``build/block/timing.rpt``. In the ``make block`` run of commit 5d59508 the worst hold
-slack was 0.44 ns (0.41 ns at commit 1cfbd79), at the stage-boundary registers that take
-the first stage's return to zero, and the worst setup slack of the half-cycle paths from
-the clock's rise to its fall was 1.08 ns (0.99 ns). The clock skew between launching and
-capturing registers was 0.15 ns in the first timed run, that of commit a0faa2d, and the
-records of the later runs do not give it. The slow and fast corners are not analysed,
-and the report gates nothing.
+The block passes the DRC (Magic and KLayout) and LVS of the routed check in the signoff
+runs of these commits, with 1314 devices at commit 5d59508 and 1776 at 1cfbd79.
+
+7.3 Constraints
+---------------
+
+``flow/block/add4.sdc`` clocks the block at 250 MHz with propagated clocks and 50 ps of
+uncertainty, and states its ports as a flip-flop of this library drives them and takes
+them, from lu_rzdff_1's datasheet: lu_buf_4 drives the clock port and lu_rzdff_1's Q the
+data ports; a rail rises 108 to 212 ps after the clock's rise and returns to zero 135 to
+266 ps after its fall (ff to ss, CLK to Q at 2 fF); each output carries 2 fF and is
+taken at the clock's fall with 94 ps of setup, the flip-flop's largest.
+
+7.4 Timing
+----------
+
+``lutile blocksta`` (``src/blocksta.rs``) runs ``flow/block/sta.tcl`` in OpenROAD on the
+routed database at one corner. The script extracts the wires with the kit's OpenRCX rules
+of the corner (``rules.openrcx.sky130A.nom.calibre`` at tt, ``max`` at ss and ``min`` at
+ff), reads the SPEF back, times the block in OpenSTA with the corner's Liberty and the
+SDC, and prints every setup and hold endpoint, each clocked cell's latest clock arrival
+at its CLK pin on the rise and on the fall, each flip-flop data input that a clocked cell
+drives directly, and the pins over a max_transition or max_capacitance. ``lutile
+blocksta`` reads those sections and prints setup_slack_ns and hold_slack_ns (the worst
+endpoint), skew_ps (the largest difference of clock arrival, on one edge, between a
+clocked cell and a flip-flop that it drives) and slew_violations (the pins over a
+limit). It fails on a missing corner line or section, an empty path report, an unread
+line within a section, a script that stopped early, and a feed of a cell without an
+arrival.
+
+signoff cannot run this bench: it voids the figures of a command bench that does not read
+the extracted netlist of a cell, and this one reads the routed block. The four block rows
+stay in ``signoff/pending`` with that reason, and ``make blocksta``, a stage of
+``make check``, judges them in CI in its place: ``lutile blocksta --limits
+signoff/lutile.limits.toml`` reads the rows whose figure is ``blocksta.NAME`` from the
+specification's locked limits and fails when one misses. Its figures on the block of
+commit f03fc83 are given below.
+
+======================  =====  =====  =====  ===========
+figure                  tt     ss     ff     limit
+======================  =====  =====  =====  ===========
+setup_slack_ns          0.848  0.208  1.166  min 0
+hold_slack_ns           0.572  0.487  0.404  min 0
+skew_ps                 15.3   21.4   10.7   max 50
+slew_violations         0      0      0      max 0
+======================  =====  =====  =====  ===========
+
+The worst setup endpoint is r2_s3/D_N at every corner, at the end of the second stage's
+carry chain, and the largest skew is between the MUX m_s2 and the register r2_s2, which
+hang on different last buffers, on the clock's rise. Before the tree of lu_buf_4, with the
+inverter tree and the first drawing, setup slack was -0.059 ns at ss in a run of OpenSTA
+with the same extraction rules that is not in the repository. The worst hold endpoints are the input
+registers at ss and the outputs at tt and ff. The test ``skew_agrees_with_a_hand_reading_of_two_arrivals``
+checks skew_ps on the fixture of the ss run against the two arrivals read from it by hand.
+
+7.5 Logic
+---------
 
 The netlist is also simulated in Icarus with the cells' Verilog views and their specify
 delays, against a behavioural adder over the 16-cycle sine and the 31-cycle PRBS
 operands of the charge benches (``tests/block.rs``). The bench holds each operand from
-150 ps after the clock port's rise to 1 ns after its fall, because the input registers
-see the clock five inverter pairs later.
+150 ps after the clock port's rise to 1 ns after its fall. The Verilog views carry the
+typical delays only, and the block is not simulated in Icarus with delays of the slow
+or fast corner.
 
 
 8. Dynamic margins

@@ -392,7 +392,8 @@ pub fn prbs() -> Vec<Operands> {
 
 // ns: 250 MHz, the data of a cycle valid from 150 ps after the clock port's rise to
 // 1 ns after its fall, and the outputs read 1.8 ns after the rise.  The input registers
-// see the clock through the inverter tree, so their data must stay past its delay.
+// see the clock through the port's inverter pair and two buffers, so their data must stay
+// past its delay.
 pub const PERIOD: f64 = 4.0;
 pub const DATA_RISE: f64 = 0.15;
 pub const DATA_FALL: f64 = 1.0;

@@ -17,7 +17,8 @@ On a fresh machine, from the repository's root:
 
 `make` builds the tool, writes every view into `build/` and characterises the cells at the
 three corners (`make char`). `make check` does the same, places and routes the adder block
-(`make block`), runs the unit tests and then `signoff run signoff/lutile.toml`. `.ci/run`
+(`make block`), times it at the three corners against the specification's block rows
+(`make blocksta`), runs the unit tests and then `signoff run signoff/lutile.toml`. `.ci/run`
 installs what is missing and runs `make check`.
 `make views` copies the generated LEF, Verilog, Liberty and datasheets into the repository.
 
@@ -31,7 +32,7 @@ The project needs the following on the machine.
 | cargo and rustc               | the lutile tool                                        |
 | Magic, Netgen, KLayout, ngspice | run by `signoff`                                     |
 | ngspice                       | the characterisation (`make char`)                     |
-| OpenROAD and KLayout          | the adder block (`make block`)                         |
+| OpenROAD and KLayout          | the adder block (`make block`) and its timing with OpenRCX and OpenSTA (`make blocksta`) |
 | Icarus Verilog and ngspice    | run by the unit tests on lu_rzdff_1                    |
 | Yosys                         | read by the unit test that compares function precedence with Liberty's |
 | the SKY130 kit in `$PDK_ROOT` | rules, device models and the comparison cells          |
@@ -51,9 +52,9 @@ The tool uses the crates `gds21` (GDS), `lef21` (LEF), `clap`, `serde`, `toml` a
 | `cells/`       | one source per cell: circuit and layout recipe                |
 | `lef/`, `verilog/`, `lib/` | committed views, written by `make views`          |
 | `benches/`     | ngspice decks: sizing runs, the flip-flop's load and clock-slew sweep (`make dffdrive`), and the charge and rzhold benches, which `lutile decks` writes |
-| `flow/block/`  | OpenROAD and KLayout scripts of the adder block               |
+| `flow/block/`  | OpenROAD and KLayout scripts of the adder block, its SDC and its timing script |
 | `signoff/`     | sign-off configuration, locked limits and the pending list    |
-| `tests/`       | unit tests, test inputs (`cases/`), fault patches (`faults/`) and the listed misses (`misses`) |
+| `tests/`       | unit tests, test inputs (`cases/`), tool output kept as test input (`fixtures/`), fault patches (`faults/`) and the listed misses (`misses`) |
 | `doc/`         | specification, sizing, design review and the cell datasheets (`doc/cells/`) |
 
 ## Commands
@@ -77,6 +78,10 @@ lutile decks [-o DIR]        the charge and rzhold bench decks, into benches/
 lutile sweep POINTS --slew S --load L
                              largest load and slowest clock slew at which the flip-flop's Q
                              rises at each corner, from the points that make dffdrive writes
+lutile blocksta [DIR] --corner C [--limits FILE]
+                             setup and hold slack, clock skew and limit violations of the
+                             routed block at one corner; with --limits, judged against the
+                             specification's block rows (make blocksta, in make check)
 ```
 
 `lutile --help` and `lutile COMMAND --help` give every option.
