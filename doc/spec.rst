@@ -147,11 +147,14 @@ first stage's two fingers stand around X's contact, and the second stage's four 
 supply and Y contacts. The gates of each stage are joined by poly between the
 diffusions, A with its pad at x = 0.69 um and X with its pad at 2.73 um, which met1 on the
 0.85 track reaches from X's contact column. Y's two contact columns are joined on met1 at
-1.87, and its pin stands on a li1 stub at x = 3.91 um, on the access grid.
+1.87, and its pin stands on a li1 stub at x = 3.91 um, on the access grid, where Y's
+mcon also stands. With that mcon on the contact column at 3.75 um, the router's mcon on
+the pin overlapped it by 10 nm in the block of commit f03fc83, and KLayout's deck found
+ten contacts longer than 0.17 um (ct.1_b) in the routed check.
 
 A first drawing with one finger in the first stage, 9 sites wide, rose in 86 ps and fell
 in 125 ps at tt (40 ps input slew, 2 fF), because X rose slowly into the eight gates of the
-second stage. The second finger brings the figures of ``make char`` at commit f03fc83 to
+second stage. The second finger brings the figures of ``make char`` at commit 96ecebc to
 the following, in ps at 40 ps and 2 fF. The fall is still later than the rise, because
 the second stage's pfets are weaker than its nfets, so a clock through the buffer has
 its high phase lengthened by about 21 ps at tt at each buffer.
@@ -848,12 +851,12 @@ the gaps are filled with lu_tap_1, because lu_fill_1 is not drawn yet, and met1 
 routed. ``flow/block/stream.py`` streams the DEF to GDS in KLayout with the kit's layer
 map, each cell taking its own GDS.
 
-The figures of the ``make block`` runs of three trees are given below: commit f03fc83
+The figures of the ``make block`` runs of three trees are given below: commit 96ecebc
 with the lu_buf_4 tree, 5d59508 with the redrawn flip-flop and the inverter tree, and
 1cfbd79 with the first drawing. The run of commit 1cfbd79 took about 33 s on one core.
 
 =============  ==============================  ==============================  ==============================
-figure         commit f03fc83                  commit 5d59508                  commit 1cfbd79
+figure         commit 96ecebc                  commit 5d59508                  commit 1cfbd79
 =============  ==============================  ==============================  ==============================
 die (um)       58.71 x 58.71                   61.73 x 61.73                   68.94 x 68.94
 core (um)      48.76 x 47.60                   51.52 x 49.98                   58.88 x 57.12
@@ -899,14 +902,16 @@ stay in ``signoff/pending`` with that reason, and ``make blocksta``, a stage of
 ``make check``, judges them in CI in its place: ``lutile blocksta --limits
 signoff/lutile.limits.toml`` reads the rows whose figure is ``blocksta.NAME`` from the
 specification's locked limits and fails when one misses. Its figures on the block of
-commit f03fc83 are given below.
+commit 96ecebc are given below; on the block of commit f03fc83, before lu_buf_4's Y
+contact moved, they were 0.848, 0.208 and 1.166 ns of setup slack and 15.3, 21.4 and
+10.7 ps of skew.
 
 ======================  =====  =====  =====  ===========
 figure                  tt     ss     ff     limit
 ======================  =====  =====  =====  ===========
-setup_slack_ns          0.848  0.208  1.166  min 0
-hold_slack_ns           0.572  0.487  0.404  min 0
-skew_ps                 15.3   21.4   10.7   max 50
+setup_slack_ns          0.842  0.200  1.164  min 0
+hold_slack_ns           0.571  0.487  0.404  min 0
+skew_ps                 14.8   20.9   10.0   max 50
 slew_violations         0      0      0      max 0
 ======================  =====  =====  =====  ===========
 
@@ -916,7 +921,8 @@ hang on different last buffers, on the clock's rise. Before the tree of lu_buf_4
 inverter tree and the first drawing, setup slack was -0.059 ns at ss in a run of OpenSTA
 with the same extraction rules that is not in the repository. The worst hold endpoints are the input
 registers at ss and the outputs at tt and ff. The test ``skew_agrees_with_a_hand_reading_of_two_arrivals``
-checks skew_ps on the fixture of the ss run against the two arrivals read from it by hand.
+checks skew_ps on a fixture kept from the ss run on the block of commit f03fc83 against
+the two arrivals read from it by hand.
 
 7.5 Logic
 ---------
