@@ -399,9 +399,23 @@ pub const DATA_RISE: f64 = 0.15;
 pub const DATA_FALL: f64 = 1.0;
 pub const SAMPLE: f64 = 1.8;
 
+/// When the bench's data rails move, in ns: the rise after the clock port's rise and the
+/// return to zero after its fall.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Drive {
+    pub rise: f64,
+    pub fall: f64,
+}
+
 /// A bench that drives the operands one cycle each, then `latency` cycles of no data, and
 /// prints a line "cycle K s = BITS s_n = BITS co = B co_n = B" in each cycle.
 pub fn testbench(adder: &Adder, operands: &[Operands]) -> String {
+    testbench_with(adder, operands, Drive { rise: DATA_RISE, fall: DATA_FALL }, None)
+}
+
+/// The same with the data moving at `drive`, and with the delays of an SDF file annotated
+/// onto the block where one is named.
+pub fn testbench_with(adder: &Adder, operands: &[Operands], drive: Drive, sdf: Option<&str>) -> String {
     let h = &adder.adder;
     let n = h.bits - 1;
     let half = PERIOD / 2.0;
@@ -410,12 +424,15 @@ pub fn testbench(adder: &Adder, operands: &[Operands]) -> String {
     let _ = writeln!(t, "    wire [{n}:0] S, S_N;\n    wire CO, CO_N;");
     let _ = writeln!(t, "    {} dut (.CLK(CLK), .A(A), .A_N(A_N), .B(B), .B_N(B_N), .CI(CI), .CI_N(CI_N), .S(S), .S_N(S_N), .CO(CO), .CO_N(CO_N));", h.name);
     let _ = writeln!(t, "    always #{half} CLK = ~CLK;");
+    if let Some(file) = sdf {
+        let _ = writeln!(t, "    initial $sdf_annotate(\"{file}\", dut);");
+    }
     let cycles = operands.len() + h.latency as usize;
     let mask = (1u32 << h.bits) - 1;
     t += "    initial begin\n";
     for (k, o) in operands.iter().enumerate() {
         let rise = half + k as f64 * PERIOD;
-        let _ = writeln!(t, "        #({:.3} - $realtime) ;", rise + DATA_RISE);
+        let _ = writeln!(t, "        #({:.3} - $realtime) ;", rise + drive.rise);
         let _ = writeln!(
             t,
             "        A = {bits}'d{}; A_N = {bits}'d{}; B = {bits}'d{}; B_N = {bits}'d{}; CI = {}; CI_N = {};",
@@ -427,7 +444,7 @@ pub fn testbench(adder: &Adder, operands: &[Operands]) -> String {
             1 - o.ci,
             bits = h.bits
         );
-        let _ = writeln!(t, "        #({:.3} - $realtime) ;", rise + half + DATA_FALL);
+        let _ = writeln!(t, "        #({:.3} - $realtime) ;", rise + half + drive.fall);
         t += "        A = 0; A_N = 0; B = 0; B_N = 0; CI = 0; CI_N = 0;\n";
     }
     t += "    end\n";

@@ -315,8 +315,11 @@ fn output_pin(r: &CellResult, output: &str) -> String {
                     // the rise is characterised with both rails at zero on the edge, as the
                     // input rule has them while the clock is low
                     head(&mut t, None, "rising_edge");
-                    let rails: Vec<String> = a.arc.states[0].values.keys().map(|k| format!("!{k}")).collect();
-                    t += &format!("{indent}when : \"{}\";\n{indent}sdf_cond : \"{}\";\n", rails.join(" & "), rails.join(" & "));
+                    // sdf_cond in the Verilog form that SDF readers take (Icarus refuses "!D & !D_N")
+                    let names: Vec<&String> = a.arc.states[0].values.keys().collect();
+                    let when: Vec<String> = names.iter().map(|k| format!("!{k}")).collect();
+                    let sdf: Vec<String> = names.iter().map(|k| format!("{k} == 1'b0")).collect();
+                    t += &format!("{indent}when : \"{}\";\n{indent}sdf_cond : \"{}\";\n", when.join(" & "), sdf.join(" && "));
                     t += &edge(indent, "rise", rise);
                     t += "            }\n";
                 }

@@ -463,6 +463,7 @@ fn blocksta(args: &BlockstaArgs) -> Result<(), String> {
                 .env("RCX_RULES", &rules)
                 .env("CORNER", corner.name)
                 .env("SPEF", dir.join("add4.spef"))
+                .env("SDF", dir.join("add4.sdf"))
                 .output()
                 .map_err(|e| format!("cannot run openroad: {e}"))?;
             let text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);

@@ -158,13 +158,52 @@ fn patterns_are_the_specified_ones() {
 // Icarus run
 // ----------------------------------------------------------------------------
 
+/// vvp's messages about an SDF that leave every delay read: the header's voltage and
+/// temperature, which OpenSTA writes as min::max without the typical value that vvp takes,
+/// and the timing checks, which Icarus does not simulate from the Verilog views either.
+fn harmless(message: &str, sdf: &str) -> bool {
+    if message.contains("TIMINGCHECK not supported") {
+        return true;
+    }
+    let Some((line, what)) = message.strip_prefix("SDF ERROR: add4.sdf:").and_then(|r| r.split_once(':')) else { return false };
+    let header = line.parse::<usize>().ok().and_then(|n| sdf.lines().nth(n - 1)).map(|l| l.trim_start()).unwrap_or("");
+    what.trim() == "Chosen value not defined." && (header.starts_with("(VOLTAGE") || header.starts_with("(TEMPERATURE"))
+}
+
+#[test]
+fn only_header_and_timing_check_messages_are_harmless() {
+    let sdf = "(DELAYFILE\n (SDFVERSION \"3.0\")\n (VOLTAGE 1.600::1.600)\n (IOPATH A Y (0.1::0.2))\n";
+    assert!(harmless("SDF ERROR: add4.sdf:3: Chosen value not defined.", sdf));
+    assert!(!harmless("SDF ERROR: add4.sdf:4: Chosen value not defined.", sdf));
+    assert!(!harmless("SDF ERROR: add4.sdf:3: Invalid/malformed COND", sdf));
+    assert!(harmless("SDF WARNING: add4.sdf:547: TIMINGCHECK not supported.", sdf));
+    assert!(!harmless("Error: Could not find net. Did you run iverilog with '-ginterconnect'?", sdf));
+}
+
 fn icarus(name: &str, operands: &[block::Operands]) -> Vec<block::Sample> {
+    icarus_with(name, operands, None)
+}
+
+/// The Icarus run, with the data moving at a drive and the delays of an SDF file where one
+/// is given.
+fn icarus_with(name: &str, operands: &[block::Operands], timed: Option<(block::Drive, &Path)>) -> Vec<block::Sample> {
     let a = adder();
     let dir = run_folder(name);
     let netlist = block::netlist(&a, CASE);
     std::fs::write(dir.join("add4.v"), &netlist.text).unwrap();
-    std::fs::write(dir.join("bench.v"), block::testbench(&a, operands)).unwrap();
+    let bench = match timed {
+        None => block::testbench(&a, operands),
+        Some((drive, sdf)) => {
+            std::fs::copy(sdf, dir.join("add4.sdf")).unwrap_or_else(|e| panic!("{}: {e} (make blocksta writes it)", sdf.display()));
+            block::testbench_with(&a, operands, drive, Some("add4.sdf"))
+        }
+    };
+    std::fs::write(dir.join("bench.v"), bench).unwrap();
     let mut args: Vec<String> = vec!["-g2005".into(), "-gspecify".into(), "-o".into(), "bench.vvp".into(), "bench.v".into(), "add4.v".into()];
+    if timed.is_some() {
+        // the SDF's INTERCONNECT delays need it
+        args.insert(2, "-ginterconnect".into());
+    }
     for cell in ["lu_dcvsmux2_1", "lu_rzdff_1", "lu_inv_1", "lu_buf_4"] {
         args.push(root().join("verilog").join(format!("{cell}.v")).display().to_string());
     }
@@ -172,7 +211,16 @@ fn icarus(name: &str, operands: &[block::Operands]) -> Vec<block::Sample> {
     assert!(compile.status.success(), "iverilog in {}: {}", dir.display(), String::from_utf8_lossy(&compile.stderr));
     let run = Command::new("vvp").args(["-n", "bench.vvp"]).current_dir(&dir).output().expect("vvp is needed by this test");
     let text = String::from_utf8_lossy(&run.stdout).into_owned();
-    assert!(run.status.success(), "vvp in {}: {text}", dir.display());
+    let errors = String::from_utf8_lossy(&run.stderr).into_owned();
+    assert!(run.status.success(), "vvp in {}: {text}{errors}", dir.display());
+    // an SDF that vvp cannot apply in full is a failed run, not a run without those delays
+    let sdf = std::fs::read_to_string(dir.join("add4.sdf")).unwrap_or_default();
+    let complaints: Vec<&str> = text
+        .lines()
+        .chain(errors.lines())
+        .filter(|l| (l.contains("Error") || l.contains("ERROR") || l.contains("SDF") || l.contains("Warning")) && !harmless(l, &sdf))
+        .collect();
+    assert!(complaints.is_empty(), "vvp in {}:\n{}", dir.display(), complaints.join("\n"));
     block::samples(&text).unwrap_or_else(|e| panic!("{}: {e}", dir.display()))
 }
 
@@ -186,6 +234,35 @@ fn block_adds_the_sine_and_the_prbs_with_its_latency() {
         // one cycle early or late must not pass
         for shifted in [latency - 1, latency + 1] {
             assert!(!block::mismatches(&operands, &found, 4, shifted).is_empty(), "{name} also passes with a latency of {shifted}");
+        }
+    }
+}
+
+/// The data rails' rise and return to zero after the port's edges at a corner, from the
+/// SDC's `set drive {CORNER {RISE FALL} ...}` line.
+fn sdc_drive(sdc: &str, corner: &str) -> block::Drive {
+    let line = sdc.lines().find(|l| l.starts_with("set drive {")).expect("the SDC has no 'set drive' line");
+    let at = line.find(&format!("{corner} {{")).unwrap_or_else(|| panic!("the SDC's drive names no {corner}"));
+    let rest = &line[at + corner.len() + 2..];
+    let values: Vec<f64> = rest[..rest.find('}').unwrap()].split_whitespace().map(|w| w.parse().unwrap()).collect();
+    assert_eq!(values.len(), 2, "{line}");
+    block::Drive { rise: values[0], fall: values[1] }
+}
+
+/// The routed block with the delays that OpenSTA writes from its extracted wires at ss and
+/// ff (make blocksta), the data moving as the SDC states at that corner: the sums come out
+/// with the latency at both corners.
+#[test]
+fn timed_block_adds_with_the_delays_of_ss_and_ff() {
+    let latency = adder().adder.latency as usize;
+    let sdc = std::fs::read_to_string(root().join("flow/block/add4.sdc")).unwrap();
+    for corner in ["ss_100C_1v60", "ff_100C_1v95"] {
+        let drive = sdc_drive(&sdc, corner);
+        let sdf = root().join("build/blocksta").join(corner).join("add4.sdf");
+        for (name, operands) in [("sine", block::sine()), ("prbs", block::prbs())] {
+            let found = icarus_with(&format!("block_{name}_{corner}"), &operands, Some((drive, &sdf)));
+            let errors = block::mismatches(&operands, &found, 4, latency);
+            assert!(errors.is_empty(), "{name} at {corner}: {}", errors.join("\n"));
         }
     }
 }

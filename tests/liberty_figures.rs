@@ -214,6 +214,16 @@ fn flip_flop_setup_holds_in_a_second_simulation() {
     assert!(delay(r[2]) > 1.1 * reference, "D half the setup ahead: M after {} s, within 10 % of {reference} s", delay(r[2]));
 }
 
+/// The rise of Q from the CLK rise holds for both rails at zero, as the input rule has them
+/// while CLK is low, and names that state to SDF in the Verilog form that Icarus reads.
+#[test]
+fn flip_flop_rise_names_its_state_for_sdf() {
+    let lib = read(&root().join(TYPICAL));
+    let rise = timing(&lib, "lu_rzdff_1", "Q", "CLK", "rising_edge");
+    assert!(rise.contains("when : \"!D & !D_N\";"), "{rise}");
+    assert!(rise.contains("sdf_cond : \"D == 1'b0 && D_N == 1'b0\";"), "{rise}");
+}
+
 // ----------------------------------------------------------------------------
 // Verilog specify delays
 // ----------------------------------------------------------------------------

@@ -15,6 +15,7 @@ set sdc     $::env(SDC)
 set rules   $::env(RCX_RULES)
 set corner  $::env(CORNER)
 set spef    $::env(SPEF)
+set sdf     $::env(SDF)
 
 read_db $odb
 read_liberty $lib
@@ -23,6 +24,7 @@ define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $rules
 write_spef $spef
 read_spef $spef
+write_sdf -digits 4 -include_typ $sdf
 
 puts "@@ corner $corner"
 
