@@ -663,15 +663,18 @@ hold slack 0.404 ns at ff, skew 20.9 ps at ss, and no pin over a slew or load li
 - Row 22 is covered for its four rows by ``make blocksta``, not yet by signoff: signoff
   voids the figures of a command bench that reads no cell netlist, so the four rows stay
   in ``signoff/pending`` with a reason that starts with 'tool:', and ``make blocksta``
-  judges them in CI against the locked limits. The Icarus run with delays of the slow
-  and fast corners is not built, so that part of the row is open.
+  judges them in CI against the locked limits. The Icarus runs with the SDF delays of ss
+  and ff add the sine and the PRBS with the block's latency (specification 7.5).
 - Row 27 is covered in the same way for slew and skew at ss. The tree was not repaired
   with the ss Liberty loaded in OpenROAD; it was judged at ss after routing instead, where
   its skew is 20.9 ps and no clock pin passes a limit.
 - Row 29: the block's timing rows now pass, and stay pending only for the tool's reason.
 - Row 25 waits for the delayed carry clock (step 5).
 
-The input registers see their inputs return to zero up to 0.46 ns before their own
-falling clock edge at ss. The flip-flop's hold search stopped at -0.3 ns, and OpenSTA
-reported -0.21 ns of hold slack there against a limit of the search rather than of the
-circuit; the search now runs to -1.0 ns (specification 6.4).
+Two findings came out of the timed block. The flip-flop's hold search stopped at -0.3 ns,
+and OpenSTA reported -0.21 ns of hold slack at ss against a limit of the search rather
+than of the circuit; the search now runs to -1.0 ns (specification 6.4). And the Liberty
+holds no check of a data rail's rise against the clock's rise, so OpenSTA passed an SDC
+whose inputs rose before the input registers' clock, while the Icarus run with SDF
+delays lost the sums at ff (specification 7.3). The SDC now states the inputs behind a
+tree like the block's; a Liberty check of that rise is not built.

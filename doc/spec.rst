@@ -873,11 +873,29 @@ runs of these commits, with 1314 devices at commit 5d59508 and 1776 at 1cfbd79.
 ---------------
 
 ``flow/block/add4.sdc`` clocks the block at 250 MHz with propagated clocks and 50 ps of
-uncertainty, and states its ports as a flip-flop of this library drives them and takes
-them, from lu_rzdff_1's datasheet: lu_buf_4 drives the clock port and lu_rzdff_1's Q the
-data ports; a rail rises 108 to 212 ps after the clock's rise and returns to zero 135 to
-266 ps after its fall (ff to ss, CLK to Q at 2 fF); each output carries 2 fF and is
-taken at the clock's fall with 94 ps of setup, the flip-flop's largest.
+uncertainty, drives the clock port with lu_buf_4 and the data ports with lu_rzdff_1's Q,
+loads each output with 2 fF and takes it at the clock's fall with 94 ps of setup, the
+flip-flop's largest. The data ports are stated as flip-flops of this library drive them
+from behind a clock tree like the block's: a rail rises the tree's insertion delay at the
+input registers plus the flip-flop's CLK to Q after the port's rise, and returns to zero
+the same after the port's fall. The SDC's ``drive`` line gives these per corner, from the
+input registers' clock arrivals of ``lutile blocksta`` on the block of commit 96ecebc and
+the flip-flop's datasheet; ``lutile blocksta`` passes the corner to it.
+
+======  ====================  =============================
+corner  rise after the rise   return to zero after the fall
+======  ====================  =============================
+tt      0.647 ns              0.609 ns
+ss      0.972 ns              0.906 ns
+ff      0.468 ns              0.445 ns
+======  ====================  =============================
+
+A first SDC stated the rails at the flip-flop's CLK to Q after the port's own edges (108
+to 212 ps after the rise). OpenSTA passed every row with it, hold after the search of
+section 6.4 had been widened, but the Icarus run of section 7.5 lost the sums at ff: a
+rail then reaches an input register while that register's clock, 0.36 ns behind the
+port's at ff, is still low, which the flip-flop's input rule forbids, and the Liberty
+holds no check of a rail's rise against the clock's rise that OpenSTA could report.
 
 7.4 Timing
 ----------
@@ -902,15 +920,15 @@ stay in ``signoff/pending`` with that reason, and ``make blocksta``, a stage of
 ``make check``, judges them in CI in its place: ``lutile blocksta --limits
 signoff/lutile.limits.toml`` reads the rows whose figure is ``blocksta.NAME`` from the
 specification's locked limits and fails when one misses. Its figures on the block of
-commit 96ecebc are given below; on the block of commit f03fc83, before lu_buf_4's Y
-contact moved, they were 0.848, 0.208 and 1.166 ns of setup slack and 15.3, 21.4 and
-10.7 ps of skew.
+commit 96ecebc with the SDC of section 7.3 are given below; on the block of commit
+f03fc83, before lu_buf_4's Y contact moved, they were 0.848, 0.208 and 1.166 ns of setup
+slack and 15.3, 21.4 and 10.7 ps of skew.
 
 ======================  =====  =====  =====  ===========
 figure                  tt     ss     ff     limit
 ======================  =====  =====  =====  ===========
 setup_slack_ns          0.842  0.200  1.164  min 0
-hold_slack_ns           0.571  0.487  0.404  min 0
+hold_slack_ns           0.571  0.885  0.404  min 0
 skew_ps                 14.8   20.9   10.0   max 50
 slew_violations         0      0      0      max 0
 ======================  =====  =====  =====  ===========
@@ -919,20 +937,30 @@ The worst setup endpoint is r2_s3/D_N at every corner, at the end of the second 
 carry chain, and the largest skew is between the MUX m_s2 and the register r2_s2, which
 hang on different last buffers, on the clock's rise. Before the tree of lu_buf_4, with the
 inverter tree and the first drawing, setup slack was -0.059 ns at ss in a run of OpenSTA
-with the same extraction rules that is not in the repository. The worst hold endpoints are the input
-registers at ss and the outputs at tt and ff. The test ``skew_agrees_with_a_hand_reading_of_two_arrivals``
+with the same extraction rules that is not in the repository. The worst hold endpoint is an output, S_N[3], at
+every corner. The test ``skew_agrees_with_a_hand_reading_of_two_arrivals``
 checks skew_ps on a fixture kept from the ss run on the block of commit f03fc83 against
 the two arrivals read from it by hand.
 
 7.5 Logic
 ---------
 
-The netlist is also simulated in Icarus with the cells' Verilog views and their specify
+The netlist is simulated in Icarus with the cells' Verilog views and their specify
 delays, against a behavioural adder over the 16-cycle sine and the 31-cycle PRBS
 operands of the charge benches (``tests/block.rs``). The bench holds each operand from
-150 ps after the clock port's rise to 1 ns after its fall. The Verilog views carry the
-typical delays only, and the block is not simulated in Icarus with delays of the slow
-or fast corner.
+150 ps after the clock port's rise to 1 ns after its fall.
+
+The same runs are made with the delays of the routed block at ss and at ff: ``lutile
+blocksta`` has OpenSTA write an SDF file of the corner from the extracted wires
+(``build/blocksta/CORNER/add4.sdf``), the bench annotates it onto the netlist and moves
+the data as the SDC's ``drive`` line states for that corner, and the sums must come out
+with the block's latency (``timed_block_adds_with_the_delays_of_ss_and_ff``). Icarus
+needs ``-ginterconnect`` for the SDF's wire delays. A message of vvp about the SDF fails
+the run, except two that leave every delay read: the header's voltage and temperature,
+which OpenSTA writes without a typical value, and the timing checks, which Icarus does
+not simulate. For Icarus the Liberty's ``sdf_cond`` of the flip-flop's rise is written
+``D == 1'b0 && D_N == 1'b0``; in the form of its ``when``, ``!D & !D_N``, vvp refused the
+condition.
 
 
 8. Dynamic margins
