@@ -17,7 +17,10 @@ foreach lef [lsort [glob $root/build/cells/lu_*.lef]] {
         read_lef $lef
     }
 }
-read_liberty $root/build/lib/lutile__tt_025C_1v80.lib
+# the slow corner beside the typical one, so that the clock nets are repaired for both
+define_corners tt ss
+read_liberty -corner tt $root/build/lib/lutile__tt_025C_1v80.lib
+read_liberty -corner ss $root/build/lib/lutile__ss_100C_1v60.lib
 read_verilog $out/$design.v
 link_design $design
 
@@ -62,6 +65,18 @@ pdngen
 
 global_placement -density 0.55 -skip_initial_place
 detailed_placement
+
+# The clock tree is the balanced one that lutile block writes.  Its nets are repaired
+# against the slew and load limits of both corners with wires estimated from the
+# placement; the data nets are left alone, because a buffer on one rail of a pair would
+# break the pair's symmetry.
+read_sdc $root/flow/block/$design.sdc
+set_wire_rc -clock -layer met3
+set_wire_rc -signal -layer met2
+estimate_parasitics -placement
+repair_clock_nets
+report_check_types -max_slew -max_capacitance -violators
+detailed_placement
 # lu_fill_1 is not drawn yet, and the one-site tap fills the gaps in its place
 filler_placement lu_tap_1
 check_placement -verbose
@@ -100,10 +115,9 @@ foreach master {lu_dcvsmux2_1 lu_rzdff_1 lu_inv_1 lu_buf_4 lu_tap_1} {
 report_design_area
 
 # ----------------------------------------------------------------------------
-# Timing at the typical corner, without wire parasitics
+# Timing at the typical and slow corners, with wires estimated from the placement
 # ----------------------------------------------------------------------------
 
-read_sdc $root/flow/block/$design.sdc
 report_checks -path_delay min -group_path_count 3 -format end > $out/timing.rpt
 report_checks -path_delay max -group_path_count 3 -format end >> $out/timing.rpt
 report_clock_skew >> $out/timing.rpt
