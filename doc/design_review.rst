@@ -657,17 +657,17 @@ lu_buf_4 is drawn (specification 3.2) and the block's clock is a balanced tree o
 behind a pair of lu_inv_1 at the port (specification 7.1). The SDC states every port
 (specification 7.3), and ``lutile blocksta`` times the routed block at tt, ss and ff with
 OpenRCX parasitics of the kit's rules for each corner (specification 7.4). On the block
-of commit 96ecebc the four block rows hold at every corner: setup slack 0.200 ns at ss,
-hold slack 0.404 ns at ff, skew 20.9 ps at ss, and no pin over a slew or load limit.
+of commit 20d5cda the four block rows hold at every corner: setup slack 0.222 ns at ss,
+hold slack 0.404 ns at ff, skew 15.0 ps at ss, and no pin over a slew or load limit.
 
 - Row 22 is covered for its four rows by ``make blocksta``, not yet by signoff: signoff
   voids the figures of a command bench that reads no cell netlist, so the four rows stay
   in ``signoff/pending`` with a reason that starts with 'tool:', and ``make blocksta``
   judges them in CI against the locked limits. The Icarus runs with the SDF delays of ss
   and ff add the sine and the PRBS with the block's latency (specification 7.5).
-- Row 27 is covered in the same way for slew and skew at ss. The tree was not repaired
-  with the ss Liberty loaded in OpenROAD; it was judged at ss after routing instead, where
-  its skew is 20.9 ps and no clock pin passes a limit.
+- Row 27 is covered in the same way for slew and skew at ss. OpenROAD repairs the clock
+  nets with the ss Liberty loaded beside the typical one, and inserted nothing; judged at
+  ss after routing, the tree's skew is 15.0 ps and no clock pin passes a limit.
 - Row 29: the block's timing rows now pass, and stay pending only for the tool's reason.
 - Row 25 waits for the delayed carry clock (step 5).
 

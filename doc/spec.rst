@@ -847,16 +847,19 @@ pairs of lu_inv_1 in five levels with unequal fanouts, was replaced by this one.
 floorplan on lu_site rows at 60 % utilisation, and inserts lu_tap_1 with a checkerboard
 distance of 14.26 um, which puts a tap every 62 sites in each row (section 1.5). The
 power grid follows the rails on met1 and adds met4 and met5 straps. The cells are placed,
-the gaps are filled with lu_tap_1, because lu_fill_1 is not drawn yet, and met1 to met4 are
+the clock nets are repaired against the slew and load limits of the typical and slow
+Liberty, both loaded, with wires estimated from the placement, and placed again; the data
+nets are not repaired, since a buffer on one rail of a pair would break the pair's
+symmetry. On this tree the repair inserts nothing. The gaps are filled with lu_tap_1, because lu_fill_1 is not drawn yet, and met1 to met4 are
 routed. ``flow/block/stream.py`` streams the DEF to GDS in KLayout with the kit's layer
 map, each cell taking its own GDS.
 
-The figures of the ``make block`` runs of three trees are given below: commit 96ecebc
+The figures of the ``make block`` runs of three trees are given below: commit 20d5cda
 with the lu_buf_4 tree, 5d59508 with the redrawn flip-flop and the inverter tree, and
 1cfbd79 with the first drawing. The run of commit 1cfbd79 took about 33 s on one core.
 
 =============  ==============================  ==============================  ==============================
-figure         commit 96ecebc                  commit 5d59508                  commit 1cfbd79
+figure         commit 20d5cda                  commit 5d59508                  commit 1cfbd79
 =============  ==============================  ==============================  ==============================
 die (um)       58.71 x 58.71                   61.73 x 61.73                   68.94 x 68.94
 core (um)      48.76 x 47.60                   51.52 x 49.98                   58.88 x 57.12
@@ -920,16 +923,18 @@ stay in ``signoff/pending`` with that reason, and ``make blocksta``, a stage of
 ``make check``, judges them in CI in its place: ``lutile blocksta --limits
 signoff/lutile.limits.toml`` reads the rows whose figure is ``blocksta.NAME`` from the
 specification's locked limits and fails when one misses. Its figures on the block of
-commit 96ecebc with the SDC of section 7.3 are given below; on the block of commit
-f03fc83, before lu_buf_4's Y contact moved, they were 0.848, 0.208 and 1.166 ns of setup
-slack and 15.3, 21.4 and 10.7 ps of skew.
+commit 20d5cda with the SDC of section 7.3 are given below. On the block of commit 96ecebc,
+before the clock nets were repaired in OpenROAD (the repair inserted nothing, and why the
+routed block's figures moved with the added steps was not traced), they were 0.842, 0.200 and 1.164 ns of setup slack and 14.8, 20.9 and
+10.0 ps of skew, and on that of commit f03fc83, before lu_buf_4's Y contact moved,
+0.848, 0.208 and 1.166 ns and 15.3, 21.4 and 10.7 ps.
 
 ======================  =====  =====  =====  ===========
 figure                  tt     ss     ff     limit
 ======================  =====  =====  =====  ===========
-setup_slack_ns          0.842  0.200  1.164  min 0
-hold_slack_ns           0.571  0.885  0.404  min 0
-skew_ps                 14.8   20.9   10.0   max 50
+setup_slack_ns          0.855  0.222  1.174  min 0
+hold_slack_ns           0.571  0.888  0.404  min 0
+skew_ps                 10.8   15.0   7.3    max 50
 slew_violations         0      0      0      max 0
 ======================  =====  =====  =====  ===========
 
