@@ -923,11 +923,12 @@ stay in ``signoff/pending`` with that reason, and ``make blocksta``, a stage of
 ``make check``, judges them in CI in its place: ``lutile blocksta --limits
 signoff/lutile.limits.toml`` reads the rows whose figure is ``blocksta.NAME`` from the
 specification's locked limits and fails when one misses. Its figures on the block of
-commit 20d5cda with the SDC of section 7.3 are given below. On the block of commit 96ecebc,
-before the clock nets were repaired in OpenROAD (the repair inserted nothing, and why the
-routed block's figures moved with the added steps was not traced), they were 0.842, 0.200 and 1.164 ns of setup slack and 14.8, 20.9 and
-10.0 ps of skew, and on that of commit f03fc83, before lu_buf_4's Y contact moved,
-0.848, 0.208 and 1.166 ns and 15.3, 21.4 and 10.7 ps.
+commit 20d5cda with the SDC of section 7.3 are given below. On the block of commit
+96ecebc, before the clock nets were repaired in OpenROAD (the repair inserted nothing,
+and why the routed block's figures moved with the added steps was not traced), they were
+0.842, 0.200 and 1.164 ns of setup slack and 14.8, 20.9 and 10.0 ps of skew, and on that
+of commit f03fc83, before lu_buf_4's Y contact moved, 0.848, 0.208 and 1.166 ns and
+15.3, 21.4 and 10.7 ps.
 
 ======================  =====  =====  =====  ===========
 figure                  tt     ss     ff     limit
