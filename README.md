@@ -33,7 +33,7 @@ The project needs the following on the machine.
 | Magic, Netgen, KLayout, ngspice | run by `signoff`                                     |
 | ngspice                       | the characterisation (`make char`)                     |
 | OpenROAD and KLayout          | the adder block (`make block`) and its timing with OpenRCX and OpenSTA (`make blocksta`) |
-| Icarus Verilog and ngspice    | run by the unit tests on lu_rzdff_1                    |
+| Icarus Verilog and ngspice    | run by the unit tests: lu_rzdff_1's model and schematic, and the adder block, also with the SDF delays of ss and ff that `make blocksta` writes |
 | Yosys                         | read by the unit test that compares function precedence with Liberty's |
 | the SKY130 kit in `$PDK_ROOT` | rules, device models and the comparison cells          |
 
