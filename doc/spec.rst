@@ -769,8 +769,8 @@ after a capture of D, and one rail is high in each state with CLK high. Every tr
 the flip-flop starts from the levels of its source's ``start`` (section 5.1), because its
 dynamic nodes have no operating point of their own.
 
-6.4 Setup and hold
-------------------
+6.4 Setup, hold and opening
+---------------------------
 
 Setup and hold of D and D_N are taken to the falling clock edge, on which the master
 evaluates. Both are judged on the master's output: the pin is stored when M (M_N for D_N)
@@ -791,6 +791,22 @@ of 0.9 ns until the block's timing (section 7): the block's input registers see 
 inputs return to zero up to 0.46 ns before their own falling clock edge at ss, because
 their clock arrives 0.73 ns after the port's, and OpenSTA then reported hold slack of
 -0.21 ns at ss against a bound that the circuit does not have.
+
+The opening check is taken to the rising edge before the capturing one: the earliest
+rise of D (D_N) against that edge that Q (Q_N) does not show in the high phase the edge
+opens. A rail that rises while the clock is still low is taken by the master at once and
+shown by the slave a cycle early, which breaks the input rule, and the Liberty gives the
+limit as ``hold_rising`` with a ``rise_constraint``, so that OpenSTA reports a rail that
+reaches a flip-flop too early as a hold violation. Each run holds a high phase without
+data, a low phase of 1.9 ns and the opening edge at the table's clock slew, starts from
+the register's start levels, and passes when the output stays below 10 % of VDD from the
+opening edge to the end of its high phase; the search runs over the same range and steps
+as setup and hold. At a clock and pin slew of 100 ps, the datasheets of ``make char``
+give -150, -203 and -92 ps at tt, ss and ff: D may rise that much before the clock. The
+test ``flip_flop_opening_holds_in_a_second_simulation`` runs the extracted flip-flop with
+D rising 30 ps after the table's limit, where Q stays low, and 100 ps before it, where Q
+rises in the opened phase. The check was added after the block's Icarus run of section
+7.5 lost its sums at ff while OpenSTA, without it, passed the same inputs.
 
 signoff does not simulate these constraints again. On the first drawing no input
 sequence of the flip-flop's ``legal`` and ``precharge`` settings moved D while CLK was
@@ -897,8 +913,10 @@ A first SDC stated the rails at the flip-flop's CLK to Q after the port's own ed
 to 212 ps after the rise). OpenSTA passed every row with it, hold after the search of
 section 6.4 had been widened, but the Icarus run of section 7.5 lost the sums at ff: a
 rail then reaches an input register while that register's clock, 0.36 ns behind the
-port's at ff, is still low, which the flip-flop's input rule forbids, and the Liberty
-holds no check of a rail's rise against the clock's rise that OpenSTA could report.
+port's at ff, is still low, which the flip-flop's input rule forbids. The Liberty held no
+check of a rail's rise against the clock's rise then; the opening check of section 6.4
+now gives one, and OpenSTA reports -0.198 ns of hold slack at ff on the input registers
+with that first SDC, in a one-off run of ``flow/block/sta.tcl`` that is not committed.
 
 7.4 Timing
 ----------

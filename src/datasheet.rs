@@ -165,7 +165,7 @@ pub fn render(source: &CellSource, results: &[(&Corner, Option<&CellResult>)], r
 
     if !first.constraints.is_empty() {
         t += &format!(
-            "Setup and hold are taken to the clock's falling edge, in ps, at a clock and pin slew of {:.0} ps. Setup is the latest rise of the pin that the master stores with at most 10 % more delay than early data. Hold is the earliest return to zero after the edge with the same result. An entry marked (bound) is the end of the searched range, {:.0} ps, where the pin was still stored, so the true limit lies beyond it.\n\n",
+            "Setup and hold are taken to the clock's falling edge, in ps, at a clock and pin slew of {:.0} ps. Setup is the latest rise of the pin that the master stores with at most 10 % more delay than early data. Hold is the earliest return to zero after the edge with the same result. Opening is taken to the clock's rising edge before it: the earliest rise of the pin that the outputs do not show in the high phase that the edge opens; a pin that rises earlier, while the clock is still low, is taken a cycle early. An entry marked (bound) is the end of the searched range, {:.0} ps, where the pin was still right, so the true limit lies beyond it.\n\n",
             SPECIFY_CHECK_SLEW * 1000.0,
             crate::characterise::deck::SEARCH_LOW * 1000.0
         );
@@ -173,7 +173,11 @@ pub fn render(source: &CellSource, results: &[(&Corner, Option<&CellResult>)], r
         head.extend(corners.iter().cloned());
         let mut rows = Vec::new();
         for (k, con) in first.constraints.iter().enumerate() {
-            let check = if con.constraint.check == Check::Setup { "setup (rise)" } else { "hold (fall)" };
+            let check = match con.constraint.check {
+                Check::Setup => "setup (rise)",
+                Check::Hold => "hold (fall)",
+                Check::Opening => "opening (rise)",
+            };
             let mut row = vec![con.constraint.pin.clone(), check.to_string()];
             for (_, r) in results {
                 row.push(r.and_then(|r| r.constraints.get(k)).map(constraint_entry).unwrap_or_else(|| "-".into()));

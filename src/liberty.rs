@@ -251,6 +251,8 @@ fn input_pin(r: &CellResult, pin: &str, clock: Option<&str>) -> String {
         let (kind, table_kind) = match c.constraint.check {
             Check::Setup => ("setup_falling", "rise_constraint"),
             Check::Hold => ("hold_falling", "fall_constraint"),
+            // the pin may rise no earlier than this after the clock's rise
+            Check::Opening => ("hold_rising", "rise_constraint"),
         };
         t += &format!("            timing () {{\n                related_pin : \"{clock}\";\n                timing_type : {kind};\n");
         t += &bound_comment(c);
@@ -275,10 +277,10 @@ pub fn bound_comment(c: &ConstraintResult) -> String {
     match entries.len() {
         0 => String::new(),
         n if n == t.index_1.len() * t.index_2.len() => {
-            format!("                /* Every entry is the search's bound of {end:.3} ns, where the pin was still stored: the true limit lies beyond it. */\n")
+            format!("                /* Every entry is the search's bound of {end:.3} ns, where the pin was still right: the true limit lies beyond it. */\n")
         }
         _ => format!(
-            "                /* Entries at the search's bound of {end:.3} ns, where the pin was still stored (clock slew, pin slew in ns): {}. */\n",
+            "                /* Entries at the search's bound of {end:.3} ns, where the pin was still right (clock slew, pin slew in ns): {}. */\n",
             entries.join(", ")
         ),
     }

@@ -32,6 +32,7 @@ pub fn specify(result: &CellResult, clock: &str) -> Result<String, String> {
         match c.constraint.check {
             Check::Setup => text += &format!("        $setup(posedge {pin}, negedge {clock}, {value:.3});\n"),
             Check::Hold => text += &format!("        $hold(negedge {clock}, negedge {pin}, {value:.3});\n"),
+            Check::Opening => text += &format!("        $hold(posedge {clock}, posedge {pin}, {value:.3});\n"),
         }
     }
     text += "    endspecify\n";

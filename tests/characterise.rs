@@ -79,7 +79,11 @@ fn flip_flop_plan_has_edges_and_checks() {
     let checks: Vec<(String, Check)> = plan.constraints.iter().map(|c| (c.pin.clone(), c.check)).collect();
     for pin in ["D", "D_N"] {
         assert!(checks.contains(&(pin.to_string(), Check::Setup)) && checks.contains(&(pin.to_string(), Check::Hold)), "{checks:?}");
+        assert!(checks.contains(&(pin.to_string(), Check::Opening)), "{checks:?}");
     }
+    // the opening check watches the output that shows the pin's rail
+    let watched: Vec<(&str, &str)> = plan.constraints.iter().filter(|c| c.check == Check::Opening).map(|c| (c.pin.as_str(), c.stores.as_str())).collect();
+    assert_eq!(watched, vec![("D", "Q"), ("D_N", "Q_N")]);
     assert_eq!(plan.loads, table::REGISTER_LOADS.to_vec());
 }
 

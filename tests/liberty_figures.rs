@@ -214,6 +214,54 @@ fn flip_flop_setup_holds_in_a_second_simulation() {
     assert!(delay(r[2]) > 1.1 * reference, "D half the setup ahead: M after {} s, within 10 % of {reference} s", delay(r[2]));
 }
 
+/// The opening check of D at a 20 ps clock slew and a 250 ps D slew, in a plain transient of
+/// the extracted flip-flop from the register's start levels: a first high phase without
+/// data, a low phase, then the opening rise of CLK.  With D's 50 % point 30 ps later than
+/// the table allows, Q stays below a tenth of VDD in the phase that the edge opens; 100 ps
+/// earlier than it allows, Q rises in that phase, a cycle early.
+#[test]
+fn flip_flop_opening_holds_in_a_second_simulation() {
+    let lib = read(&root().join(TYPICAL));
+    let opening = table_at(group(timing(&lib, "lu_rzdff_1", "D", "CLK", "hold_rising"), "rise_constraint"), 0.02, 0.25);
+    assert!(opening > -0.9, "opening {opening} ns lies at the search's bound");
+    let d_ramp = 0.25 / deck::RAMP_SHARE;
+    let clock_ramp = 0.02 / deck::RAMP_SHARE;
+    let open = 3.0; // 50 % point of the opening edge
+    let source = lutile::source::CellSource::read(&root().join("cells/lu_rzdff_1.toml")).unwrap_or_else(|e| panic!("{e}"));
+    let start = &source.cell.register.as_ref().expect("lu_rzdff_1 is a register").start;
+    let ic: String = start.iter().map(|(net, level)| format!(".ic v(xdut.{})={}\n", net.to_lowercase(), 1.8 * f64::from(*level))).collect();
+    let mut control = String::from(".control\n");
+    for (name, after) in [("late", opening + 0.03), ("early", opening - 0.1)] {
+        let rise = open + after - d_ramp / 2.0;
+        control += &format!(
+            "alter @vd[pwl] = [ 0 0 {:e} 0 {:e} 1.8 ]\ntran 2p 5n\nmeas tran q_{name} max v(q) from={:e} to={:e}\nlet const.s_{name} = q_{name}\n",
+            rise * 1e-9,
+            (rise + d_ramp) * 1e-9,
+            (open - clock_ramp / 2.0) * 1e-9,
+            (open + 0.95) * 1e-9
+        );
+    }
+    control += "echo \"@@ $&s_late $&s_early\"\n.endc\n.end\n";
+    let control = control.replacen(".control\n", ".control\nlet s_late = 0\nlet s_early = 0\n", 1);
+    let deck = format!(
+        "* opening of lu_rzdff_1\n{}.temp 25\n.include {}\n.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15\n\
+         xdut clk d d_n q q_n vpwr vgnd vpb vnb lu_rzdff_1\nvvpwr vpwr 0 1.8\nvvgnd vgnd 0 0\nvvpb vpb 0 1.8\nvvnb vnb 0 0\n{ic}\
+         vclk clk 0 pwl(0 0 0.2n 0 {}n 1.8 1.2n 1.8 {}n 0 {}n 0 {}n 1.8 {}n 1.8 {}n 0)\nvd d 0 pwl(0 0 1 0)\nvd_n d_n 0 0\ncq q 0 2f\ncqn q_n 0 2f\n{control}",
+        models(),
+        extracted("lu_rzdff_1").display(),
+        0.2 + clock_ramp,
+        1.2 + clock_ramp,
+        open - clock_ramp / 2.0,
+        open + clock_ramp / 2.0,
+        open + 1.0,
+        open + 1.0 + clock_ramp
+    );
+    let out = ngspice(&root().join("build/tests/dff_opening"), &deck);
+    let r = results(&out);
+    assert!(r[0] < 0.18, "D rising 30 ps after the opening limit: Q reached {} V in the opened phase", r[0]);
+    assert!(r[1] > 0.18, "D rising 100 ps before the opening limit: Q stayed at {} V, so the check cannot tell", r[1]);
+}
+
 /// The rise of Q from the CLK rise holds for both rails at zero, as the input rule has them
 /// while CLK is low, and names that state to SDF in the Verilog form that Icarus reads.
 #[test]

@@ -61,6 +61,8 @@ module lu_rzdff_1 (
         $hold(negedge CLK, negedge D, -1.000);
         $setup(posedge D_N, negedge CLK, 0.031);
         $hold(negedge CLK, negedge D_N, -1.000);
+        $hold(posedge CLK, posedge D, -0.150);
+        $hold(posedge CLK, posedge D_N, -0.150);
     endspecify
 endmodule
 `endcelldefine

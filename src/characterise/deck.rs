@@ -43,6 +43,9 @@ pub const HIGH_PHASE: f64 = 1.9;
 pub const SEARCH_LOW: f64 = -1.0;
 pub const SEARCH_HIGH: f64 = 0.5;
 pub const SEARCH_STEPS: u32 = 8;
+/// Low phase before the opening edge, long enough for a pin to rise the search's whole
+/// range before that edge.
+pub const OPENING_LOW: f64 = 1.9;
 /// Length of a search run after the clock edge.
 pub const SEARCH_TAIL: f64 = 0.9;
 // The searches run at ngspice's default trtol: on the flip-flop's grid it gave the same
@@ -124,6 +127,9 @@ pub struct Search {
     pub other: String,
     /// Times of the reference edge's 50 % point and of the reference measure's trigger.
     pub edge_mid: f64,
+    /// For the opening check, the end of the phase in which `net` must stay below a tenth
+    /// of the supply; a trial then passes on that alone.
+    pub quiet_until: Option<f64>,
 }
 
 #[derive(Debug, Clone)]
@@ -398,7 +404,11 @@ impl Builder<'_> {
         let what = match constraint.check {
             Check::Setup => "setup",
             Check::Hold => "hold",
+            Check::Opening => "opening",
         };
+        if constraint.check == Check::Opening {
+            return self.opening(index, constraint, clock_slew, pin_slew, &clock, point, what);
+        }
         let label = format!("{} {what} of {}, clock slew {clock_slew} ns, {} slew {pin_slew} ns", self.plan.cell, constraint.pin, constraint.pin);
         let (rc, rd) = (ramp(clock_slew), ramp(pin_slew));
         let fast = ramp(CLOCK_SLEW);
@@ -423,11 +433,35 @@ impl Builder<'_> {
                     ],
                 }
             }
+            Check::Opening => unreachable!("the opening check has its own runs"),
         };
         waves.insert(constraint.pin.clone(), wave);
         let id = format!("c{index}r{clock_slew}p{pin_slew}");
         let sign = if constraint.check == Check::Setup { 1.0 } else { -1.0 };
-        let search = Search { sign, net: format!("xdut.{}", spice(&constraint.stores)), other: format!("xdut.{}", spice(&constraint.other)), edge_mid: fall_mid };
+        let search = Search { sign, net: format!("xdut.{}", spice(&constraint.stores)), other: format!("xdut.{}", spice(&constraint.other)), edge_mid: fall_mid, quiet_until: None };
+        Run { id, label, point, waves, loads: self.loads(QUIET_LOAD), stop, step: max_step(clock_slew.min(pin_slew)), measures: Vec::new(), search: Some(search) }
+    }
+
+    /// Search for the earliest rise of a pin against the clock's opening edge.  A high phase
+    /// with both rails at zero and a low phase of OPENING_LOW ns come first; the opening edge
+    /// then rises at the clock slew, and the pin's 50 % point lies the searched offset after
+    /// it.  The output that shows the pin's rail must stay below a tenth of the supply from
+    /// the opening edge to the end of its high phase.
+    #[allow(clippy::too_many_arguments)]
+    fn opening(&self, index: usize, constraint: &Constraint, clock_slew: f64, pin_slew: f64, clock: &str, point: Point, what: &str) -> Run {
+        let label = format!("{} {what} of {}, clock slew {clock_slew} ns, {} slew {pin_slew} ns", self.plan.cell, constraint.pin, constraint.pin);
+        let (rc, rd) = (ramp(clock_slew), ramp(pin_slew));
+        let fast = ramp(CLOCK_SLEW);
+        let down = LEAD + fast + REGISTER_LOW;
+        let open = down + fast + OPENING_LOW;
+        let open_mid = open + rc / 2.0;
+        let close = open + rc + HIGH_PHASE;
+        let stop = close + fast + SEARCH_TAIL;
+        let mut waves = self.waves(&Values::new());
+        waves.insert(clock.to_string(), Wave::edges(false, &[(LEAD, fast, true), (down, fast, false), (open, rc, true), (close, fast, false)]));
+        waves.insert(constraint.pin.clone(), Wave { points: vec![(At::Fixed(0.0), 0.0), (At::Shifted(-rd / 2.0), 0.0), (At::Shifted(rd / 2.0), 1.0)] });
+        let id = format!("c{index}r{clock_slew}p{pin_slew}");
+        let search = Search { sign: -1.0, net: spice(&constraint.stores), other: spice(&constraint.other), edge_mid: open_mid, quiet_until: Some(close) };
         Run { id, label, point, waves, loads: self.loads(QUIET_LOAD), stop, step: max_step(clock_slew.min(pin_slew)), measures: Vec::new(), search: Some(search) }
     }
 }
@@ -618,36 +652,49 @@ fn search_text(run: &Run, search: &Search, vdd: f64) -> String {
     let search_low = number(SEARCH_LOW * 1e-9);
     let high = number(SEARCH_HIGH * 1e-9);
 
+    // a trial's measures and the condition under which it passes
+    let (measures, passes) = match search.quiet_until {
+        None => (
+            format!("meas tran stored find v({net}) at=$&limit\nmeas tran leaked max v({other}) from={edge} to=$&limit"),
+            format!("(stored gt {half}) and (leaked lt {low})"),
+        ),
+        Some(until) => (format!("meas tran shown max v({net}) from={edge} to={}", number(until * 1e-9)), format!("(shown lt {low})")),
+    };
     let _ = writeln!(t, "let const.sign = {}", search.sign);
     let _ = writeln!(t, "let const.offset = sign * {high}");
     alter(&mut t);
     let _ = writeln!(t, "{tran}");
-    let _ = writeln!(t, "meas tran reference trig at={edge} targ v({net}) val={half} rise=1 td={edge}");
-    let _ = writeln!(t, "let const.reference_time = reference");
-    let _ = writeln!(t, "let const.limit = {edge} + {PUSHOUT} * reference");
+    match search.quiet_until {
+        None => {
+            let _ = writeln!(t, "meas tran reference trig at={edge} targ v({net}) val={half} rise=1 td={edge}");
+            let _ = writeln!(t, "let const.reference_time = reference");
+            let _ = writeln!(t, "let const.limit = {edge} + {PUSHOUT} * reference");
+        }
+        // no reference: the opening check judges quiet outputs alone
+        Some(_) => t += "let const.reference_time = 0\n",
+    }
     // the safe end is judged as every trial is, so that a search in which nothing stores
     // fails rather than giving its start value
-    let _ = writeln!(t, "meas tran stored find v({net}) at=$&limit");
-    let _ = writeln!(t, "meas tran leaked max v({other}) from={edge} to=$&limit");
-    let _ = writeln!(t, "let const.safe_passes = (stored gt {half}) and (leaked lt {low})");
+    let _ = writeln!(t, "{measures}");
+    let _ = writeln!(t, "let const.safe_passes = {passes}");
     t += "destroy all\n";
     let _ = writeln!(t, "let const.lo = {search_low}");
     let _ = writeln!(t, "let const.hi = {high}");
     let _ = writeln!(t, "let const.offset = sign * lo");
     alter(&mut t);
     let _ = writeln!(t, "{tran}");
-    let _ = writeln!(t, "meas tran stored find v({net}) at=$&limit");
-    let _ = writeln!(t, "meas tran leaked max v({other}) from={edge} to=$&limit");
-    let _ = writeln!(t, "let const.low_passes = (stored gt {half}) and (leaked lt {low})");
+    let _ = writeln!(t, "{measures}");
+    let _ = writeln!(t, "let const.low_passes = {passes}");
     t += "if low_passes\n  let const.hi = lo\nend\n";
     t += "destroy all\n";
     let _ = writeln!(t, "let const.step = 0\nwhile (step lt {}) and (low_passes eq 0)", SEARCH_STEPS);
     t += "  let const.middle = (lo + hi) / 2\n  let const.offset = sign * middle\n";
     alter(&mut t);
     let _ = writeln!(t, "  {tran}");
-    let _ = writeln!(t, "  meas tran stored find v({net}) at=$&limit");
-    let _ = writeln!(t, "  meas tran leaked max v({other}) from={edge} to=$&limit");
-    let _ = writeln!(t, "  if (stored gt {half}) and (leaked lt {low})\n    let const.hi = middle\n  else\n    let const.lo = middle\n  end");
+    for line in measures.lines() {
+        let _ = writeln!(t, "  {line}");
+    }
+    let _ = writeln!(t, "  if {passes}\n    let const.hi = middle\n  else\n    let const.lo = middle\n  end");
     t += "  destroy all\n  let const.step = step + 1\nend\n";
     let _ = writeln!(t, "echo \"@@ {} value=$&hi reference=$&reference_time low_passes=$&low_passes safe_passes=$&safe_passes\"", run.id);
     t

@@ -487,7 +487,14 @@ fn assemble(job: &Job, collected: &Collected, slews: &[f64], loads: &[f64]) -> R
     // setup and hold
     let mut constraints = Vec::new();
     for (k, c) in plan.constraints.iter().enumerate() {
-        let what = || format!("{} of {}", if c.check == plan::Check::Setup { "setup" } else { "hold" }, c.pin);
+        let what = || {
+            let check = match c.check {
+                plan::Check::Setup => "setup",
+                plan::Check::Hold => "hold",
+                plan::Check::Opening => "opening",
+            };
+            format!("{check} of {}", c.pin)
+        };
         let mut samples = Vec::new();
         let mut bounds = vec![vec![false; table::CONSTRAINT_SLEWS.len()]; table::CONSTRAINT_SLEWS.len()];
         for (r, f) in collected.of(Purpose::Constraint, k) {

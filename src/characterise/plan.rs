@@ -70,6 +70,10 @@ pub enum Check {
     Setup,
     /// Earliest return to zero of the pin after the capturing edge that still stores it.
     Hold,
+    /// Earliest rise of the pin against the clock's opening edge, the one before the
+    /// capturing edge, that the outputs do not show in the phase that the edge opens.  A
+    /// rail that rises earlier, while the clock is low, is taken a cycle early.
+    Opening,
 }
 
 #[derive(Debug, Clone)]
@@ -285,6 +289,14 @@ fn register_arcs(source: &CellSource, plan: &mut Plan) -> Result<(), String> {
         for check in [Check::Setup, Check::Hold] {
             plan.constraints.push(Constraint { pin: pin.clone(), check, stores: stores.clone(), other: other.clone() });
         }
+    }
+    // the opening check watches the output that shows the pin's rail, and the other one
+    let shows = |rail: &String| cell.outputs.iter().find(|o| (cell.function[*o].contains("IQN")) == (rail == d_n)).cloned();
+    for (pin, rail_of_other) in [(d, d_n), (d_n, d)] {
+        let (Some(output), Some(other)) = (shows(pin), shows(rail_of_other)) else {
+            return Err(format!("{}: no output shows the rail {pin}", cell.name));
+        };
+        plan.constraints.push(Constraint { pin: pin.clone(), check: Check::Opening, stores: output, other });
     }
     // leakage states keep the input rule: both rails are 0 while the clock is low
     let rails = |clock_high: bool, level: bool| -> Values {
