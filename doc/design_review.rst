@@ -658,7 +658,8 @@ behind a pair of lu_inv_1 at the port (specification 7.1). The SDC states every 
 (specification 7.3), and ``lutile blocksta`` times the routed block at tt, ss and ff with
 OpenRCX parasitics of the kit's rules for each corner (specification 7.4). On the block
 of commit 20d5cda the four block rows hold at every corner: setup slack 0.222 ns at ss,
-hold slack 0.404 ns at ff, skew 15.0 ps at ss, and no pin over a slew or load limit.
+hold slack 0.146 ns at ff (with the flip-flop's opening check of commit 43915a0), skew
+15.0 ps at ss, and no pin over a slew or load limit.
 
 - Row 22 is covered for its four rows by ``make blocksta``, not yet by signoff: signoff
   voids the figures of a command bench that reads no cell netlist, so the four rows stay
@@ -677,4 +678,6 @@ than of the circuit; the search now runs to -1.0 ns (specification 6.4). And the
 holds no check of a data rail's rise against the clock's rise, so OpenSTA passed an SDC
 whose inputs rose before the input registers' clock, while the Icarus run with SDF
 delays lost the sums at ff (specification 7.3). The SDC now states the inputs behind a
-tree like the block's; a Liberty check of that rise is not built.
+tree like the block's, and the flip-flop's Liberty holds an opening check of that rise
+(``hold_rising``, specification 6.4), with which OpenSTA reports -0.198 ns of hold slack
+at ff on the first SDC.

@@ -941,7 +941,9 @@ stay in ``signoff/pending`` with that reason, and ``make blocksta``, a stage of
 ``make check``, judges them in CI in its place: ``lutile blocksta --limits
 signoff/lutile.limits.toml`` reads the rows whose figure is ``blocksta.NAME`` from the
 specification's locked limits and fails when one misses. Its figures on the block of
-commit 20d5cda with the SDC of section 7.3 are given below. On the block of commit
+commit 20d5cda with the SDC of section 7.3 and the Liberty of commit 43915a0, which holds
+the flip-flop's opening check, are given below; without that check the hold slack was
+0.571, 0.888 and 0.404 ns, set by the output S_N[3]. On the block of commit
 96ecebc, before the clock nets were repaired in OpenROAD (the repair inserted nothing,
 and why the routed block's figures moved with the added steps was not traced), they were
 0.842, 0.200 and 1.164 ns of setup slack and 14.8, 20.9 and 10.0 ps of skew, and on that
@@ -952,7 +954,7 @@ of commit f03fc83, before lu_buf_4's Y contact moved, 0.848, 0.208 and 1.166 ns 
 figure                  tt     ss     ff     limit
 ======================  =====  =====  =====  ===========
 setup_slack_ns          0.855  0.222  1.174  min 0
-hold_slack_ns           0.571  0.888  0.404  min 0
+hold_slack_ns           0.248  0.415  0.146  min 0
 skew_ps                 10.8   15.0   7.3    max 50
 slew_violations         0      0      0      max 0
 ======================  =====  =====  =====  ===========
@@ -961,8 +963,8 @@ The worst setup endpoint is r2_s3/D_N at every corner, at the end of the second 
 carry chain, and the largest skew is between the MUX m_s2 and the register r2_s2, which
 hang on different last buffers, on the clock's rise. Before the tree of lu_buf_4, with the
 inverter tree and the first drawing, setup slack was -0.059 ns at ss in a run of OpenSTA
-with the same extraction rules that is not in the repository. The worst hold endpoint is an output, S_N[3], at
-every corner. The test ``skew_agrees_with_a_hand_reading_of_two_arrivals``
+with the same extraction rules that is not in the repository. The worst hold endpoint is r2_s0/D at every corner: its
+opening check against r1_s0, which drives it directly. The test ``skew_agrees_with_a_hand_reading_of_two_arrivals``
 checks skew_ps on a fixture kept from the ss run on the block of commit f03fc83 against
 the two arrivals read from it by hand.
 
