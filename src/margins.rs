@@ -162,6 +162,8 @@ pub enum Arrival {
     Early,
     /// With the rise, after the other rail has risen and fallen in the low phase before.
     AfterPulse,
+    /// Neither rail rises: a cycle without data.
+    Never,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -212,30 +214,33 @@ impl<'a> Dut<'a> {
         self.source.cell.register.is_some()
     }
 
-    /// Values of the input rails in a cycle's high phase.
+    /// Values of the input rails in a cycle's high phase: both 0 for a pair without data.
     fn rails(&self, cycle: &Cycle) -> Values {
         let mut values = Values::new();
-        for ((t, c), bit) in self.pairs.iter().zip(&cycle.bits) {
-            values.insert(t.clone(), *bit);
-            values.insert(c.clone(), !*bit);
+        for (((t, c), bit), arrival) in self.pairs.iter().zip(&cycle.bits).zip(&cycle.arrival) {
+            let data = *arrival != Arrival::Never;
+            values.insert(t.clone(), data && *bit);
+            values.insert(c.clone(), data && !*bit);
         }
         values
     }
 
     /// The outputs' values in the high phase of each cycle, where they are known: a
-    /// register's state is the first pair's value of the cycle before.
+    /// register's state is the first pair's value of the cycle before, and neither IQ nor
+    /// IQN after a cycle without data on that pair.
     pub fn expected(&self, cycles: &[Cycle]) -> Result<Vec<Option<Values>>, String> {
         let mut out = Vec::new();
         for (k, cycle) in cycles.iter().enumerate() {
             let mut values = self.rails(cycle);
             values.insert(self.clock.clone(), true);
             if self.register() {
-                let Some(before) = k.checked_sub(1).map(|j| cycles[j].bits[0]) else {
+                let Some(before) = k.checked_sub(1).map(|j| &cycles[j]) else {
                     out.push(None);
                     continue;
                 };
-                values.insert("IQ".into(), before);
-                values.insert("IQN".into(), !before);
+                let data = before.arrival[0] != Arrival::Never;
+                values.insert("IQ".into(), data && before.bits[0]);
+                values.insert("IQN".into(), data && !before.bits[0]);
             }
             let mut outputs = Values::new();
             for (name, f) in &self.functions {
@@ -295,24 +300,33 @@ impl<'a> Dut<'a> {
         self.with_lead(cycles)
     }
 
-    /// Cycles of the longest-evaluate deck: every vector once, with the clock.
+    /// Cycles of the longest-evaluate deck: every vector once, with the clock.  A register
+    /// takes 1, 0, 1, then a cycle without data, 1, another cycle without data and 0, so
+    /// that each rail also rises with the clock in a high phase in which the slave holds
+    /// nothing from the cycle before.
     pub fn long_cycles(&self) -> Vec<Cycle> {
         let n = self.pairs.len();
+        let with_clock = |v: usize| Cycle { bits: bits_of(v, n), arrival: vec![Arrival::AtRise; n], order: "with the clock".into(), judged: true };
+        if self.register() && n == 1 {
+            let none = Cycle { bits: vec![false], arrival: vec![Arrival::Never], order: "without data".into(), judged: true };
+            let cycles = vec![with_clock(1), with_clock(0), with_clock(1), none.clone(), with_clock(1), none, with_clock(0)];
+            return self.with_lead(cycles);
+        }
         let vectors: Vec<usize> = if n == 1 { vec![1, 0, 1] } else { (0..1 << n).collect() };
-        let cycles = vectors
-            .iter()
-            .map(|&v| Cycle { bits: bits_of(v, n), arrival: vec![Arrival::AtRise; n], order: "with the clock".into(), judged: true })
-            .collect();
-        self.with_lead(cycles)
+        self.with_lead(vectors.into_iter().map(with_clock).collect())
     }
 
     /// Two unjudged cycles before, which repeat the sequence's last two, so that the first
     /// judged cycle starts from the state that a repeating sequence leaves; and after a
-    /// register's sequence one more cycle, whose outputs show its last value.
+    /// register's sequence one more cycle, whose outputs show its last value.  Those cycles
+    /// take their rails with the clock, and a pair without data stays without data.
     fn with_lead(&self, cycles: Vec<Cycle>) -> Vec<Cycle> {
+        let with_clock = |arrival: &[Arrival]| -> Vec<Arrival> {
+            arrival.iter().map(|a| if *a == Arrival::Never { Arrival::Never } else { Arrival::AtRise }).collect()
+        };
         let mut out: Vec<Cycle> = cycles.iter().rev().take(2).rev().cloned().map(|mut c| {
             c.judged = false;
-            c.arrival = vec![Arrival::AtRise; self.pairs.len()];
+            c.arrival = with_clock(&c.arrival);
             c.order = "lead-in".into();
             c
         }).collect();
@@ -320,7 +334,7 @@ impl<'a> Dut<'a> {
         out.extend(cycles);
         if self.register() {
             if let Some(mut c) = first {
-                c.arrival = vec![Arrival::AtRise; self.pairs.len()];
+                c.arrival = with_clock(&c.arrival);
                 c.order = "trailer".into();
                 out.push(c);
             }
@@ -375,6 +389,7 @@ pub fn changes(dut: &Dut, cycles: &[Cycle], schedule: &Schedule) -> Result<BTree
                 Arrival::AtRise | Arrival::AfterPulse => rise,
                 Arrival::Late => rise + LATE * schedule.high,
                 Arrival::Early => rise - schedule.low / 2.0,
+                Arrival::Never => continue,
             };
             if cycle.arrival[i] == Arrival::AfterPulse {
                 let pulse = out.get_mut(off).unwrap();

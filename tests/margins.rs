@@ -283,6 +283,37 @@ fn register_outputs_follow_the_cycle_before() {
     assert!(cycles[10].judged && !cycles[0].judged && !cycles[1].judged);
 }
 
+/// The flip-flop's long run holds a cycle without data before each value, whose next high
+/// phase must show neither output, and neither rail of that cycle rises.
+#[test]
+fn register_long_run_holds_cycles_without_data() {
+    let dff = source("lu_rzdff_1");
+    let dut = Dut::new(&dff).unwrap();
+    let cycles = dut.long_cycles();
+    let data = |c: &Cycle| if c.arrival[0] == Arrival::Never { None } else { Some(c.bits[0]) };
+    let sequence: Vec<Option<bool>> = cycles.iter().map(data).collect();
+    // lead-in (the last two), 1 0 1 - 1 - 0, trailer (the first)
+    let (t, f) = (Some(true), Some(false));
+    assert_eq!(sequence, vec![None, f, t, f, t, None, t, None, f, t]);
+    assert!(!cycles[0].judged && !cycles[1].judged && cycles[2..].iter().all(|c| c.judged));
+    let expected = dut.expected(&cycles).unwrap();
+    for k in 1..cycles.len() {
+        let out = expected[k].as_ref().unwrap();
+        let (q, q_n) = match sequence[k - 1] {
+            Some(b) => (b, !b),
+            None => (false, false),
+        };
+        assert_eq!((out["Q"], out["Q_N"]), (q, q_n), "cycle {k}");
+    }
+    // a rail rises with the clock in each cycle with data, and in no other
+    let schedule = Schedule { high: 2.0, low: 2.0, cycles: cycles.len() };
+    let changes = margins::changes(&dut, &cycles, &schedule).unwrap();
+    for (k, want) in sequence.iter().enumerate() {
+        let rises = |pin: &str| changes[pin].iter().any(|&(at, up)| up && (at - schedule.rise(k)).abs() < 1e-9);
+        assert_eq!((rises("D"), rises("D_N")), (*want == t, *want == f), "cycle {k}");
+    }
+}
+
 #[test]
 fn input_ramps_never_overlap_and_follow_the_clock() {
     let mux = source("lu_dcvsmux2_1");
@@ -523,14 +554,17 @@ fn dff_wrong_cycles(run: &str, high: f64, low: f64) -> Vec<usize> {
     dff_wrong_cycles_at(&TYPICAL, run, &[1, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0], high, low)
 }
 
+/// A cycle of `dff_wrong_cycles_at` in which neither D nor D_N rises.
+const NONE: u8 = 2;
+
 /// lu_rzdff_1 over the data `d`, the first two cycles not judged and each cycle's output
-/// showing the cycle before.
+/// showing the cycle before: Q and Q_N both 0 after a cycle without data (NONE).
 fn dff_wrong_cycles_at(at: &Plain, run: &str, d: &[u8], high: f64, low: f64) -> Vec<usize> {
-    let d: Vec<u8> = d.to_vec();
-    let q: Vec<Option<u8>> = (0..d.len()).map(|k| if k < 2 { None } else { Some(d[k - 1]) }).collect();
-    let q_n: Vec<Option<u8>> = q.iter().map(|b| b.map(|b| 1 - b)).collect();
-    let d_n: Vec<u8> = d.iter().map(|b| 1 - b).collect();
-    plain_wrong_cycles_at(at, run, "lu_rzdff_1", "clk d d_n q q_n vpwr vgnd vpwr vgnd", &[("d", d), ("d_n", d_n)], &[("q", q), ("q_n", q_n)], high, low)
+    let rail = |b: &u8, one: u8| if *b == one { 1 } else { 0 };
+    let (d_t, d_n): (Vec<u8>, Vec<u8>) = (d.iter().map(|b| rail(b, 1)).collect(), d.iter().map(|b| rail(b, 0)).collect());
+    let shown = |rails: &[u8]| (0..d.len()).map(|k| if k < 2 { None } else { Some(rails[k - 1]) }).collect::<Vec<Option<u8>>>();
+    let (q, q_n) = (shown(&d_t), shown(&d_n));
+    plain_wrong_cycles_at(at, run, "lu_rzdff_1", "clk d d_n q q_n vpwr vgnd vpwr vgnd", &[("d", d_t), ("d_n", d_n)], &[("q", q), ("q_n", q_n)], high, low)
 }
 
 /// lu_dcvsmux2_1 over its eight vectors of S, A0 and A1 in counting order after two cycles of
@@ -568,16 +602,17 @@ fn mux_shortest_high_phase_in_a_plain_transient() {
 }
 
 /// longest_evaluate_ns at ff, set by lu_rzdff_1 (the run named in doc/spec.rst 8).
-const LONGEST_EVALUATE_NS: f64 = 48748.0;
+const LONGEST_EVALUATE_NS: f64 = 293.0;
 
 /// The flip-flop at ff in a plain transient of its own, over the data of the bench's long
-/// run (D_N and D as lead-in, then 1 0 1 and one cycle to show the last bit), with every
-/// high phase a tenth shorter than the figure and a tenth longer.  The first run must be
-/// right in every judged cycle and the second wrong in one.  The largest step is a 200th
-/// of the high phase, as in the bench.
+/// run (lead-in of a cycle without data and 0, then 1 0 1, a cycle without data, 1, another
+/// without data, 0, and one cycle to show the last bit), with every high phase a tenth
+/// shorter than the figure and a tenth longer.  The first run must be right in every
+/// judged cycle and the second wrong in one.  The largest step is a 200th of the high
+/// phase, as in the bench.
 #[test]
 fn longest_high_phase_in_a_plain_transient() {
-    let data = [0, 1, 1, 0, 1, 1];
+    let data = [NONE, 0, 1, 0, 1, NONE, 1, NONE, 0, 1];
     let run = |name: &str, high: f64| {
         let fast = Plain { process: "ff", temp: 100.0, vdd: 1.95, step: high / 200.0 };
         dff_wrong_cycles_at(&fast, name, &data, high, 2.0)
