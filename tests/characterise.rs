@@ -225,7 +225,7 @@ fn level_at(wave: &deck::Wave, time: f64) -> f64 {
         .iter()
         .map(|(at, v)| match at {
             deck::At::Fixed(t) => (*t, *v),
-            deck::At::Shifted(_) => panic!("a register arc has no searched edge"),
+            deck::At::Shifted(_) | deck::At::NotBefore(_) | deck::At::After(_) => panic!("a register arc has no searched edge"),
         })
         .collect();
     let mut value = points[0].1;
@@ -247,9 +247,44 @@ fn rises(wave: &deck::Wave) -> Vec<f64> {
         .filter(|pair| pair[1].1 > pair[0].1)
         .map(|pair| match pair[0].0 {
             deck::At::Fixed(t) => t,
-            deck::At::Shifted(_) => panic!("a register arc has no searched edge"),
+            deck::At::Shifted(_) | deck::At::NotBefore(_) | deck::At::After(_) => panic!("a register arc has no searched edge"),
         })
         .collect()
+}
+
+/// A setup run starts to return the pin to zero at the 50 % point of the clock's falling
+/// edge, or just after the pin's own rise where that ends later, at the pin's slew; the
+/// deck computes that time from the searched offset in every run.
+#[test]
+fn setup_run_returns_the_pin_to_zero_after_the_edge() {
+    let source = source("lu_rzdff_1");
+    let plan = plan::plan(&source).unwrap();
+    let builder = Builder { plan: &plan, inputs: &source.cell.inputs, outputs: &source.cell.outputs, vdd: 1.8 };
+    let index = plan.constraints.iter().position(|c| c.check == Check::Setup).expect("a setup constraint");
+    let (clock_slew, pin_slew) = (0.1, 0.25);
+    let run = builder.constraint(index, &plan.constraints[index], clock_slew, pin_slew);
+    let clock = &run.waves["CLK"];
+    // the clock's last two points are the start and end of its falling edge
+    let n = clock.points.len();
+    let (deck::At::Fixed(fall), deck::At::Fixed(fall_end)) = (clock.points[n - 2].0, clock.points[n - 1].0) else { panic!("the clock has fixed points") };
+    let middle = (fall + fall_end) / 2.0;
+    let pin = &run.waves[&plan.constraints[index].pin];
+    let rd = deck::ramp(pin_slew);
+    let near = |a: f64, b: f64| (a - b).abs() < 1e-9;
+    match pin.points[3..] {
+        [(deck::At::NotBefore(at), 1.0), (deck::At::After(ramp), 0.0)] => {
+            assert!(near(at, middle) && near(ramp, rd), "{pin:?}: return at {at} ns over {ramp} ns, not at {middle} ns over {rd} ns")
+        }
+        _ => panic!("{pin:?} does not end in a return to zero that follows the clock"),
+    }
+    let corner = lutile::corner::named("tt").unwrap();
+    let ports = source.ports();
+    let setup = lutile::characterise::deck::Setup { cell: "lu_rzdff_1", ports: &ports, supplies: source.supplies(), netlist: "x.spice", models: "", corner, start: Vec::new() };
+    let text = lutile::characterise::deck::render(&setup, std::slice::from_ref(&run));
+    // one clamp and one return per alter: the safe end, the low end and the loop
+    let clamp = format!("if at3 lt {:.6e}", middle * 1e-9);
+    assert_eq!(text.matches(&clamp).count(), 3, "{text}");
+    assert_eq!(text.matches(&format!("let const.at4 = at3 + {:.6e}", rd * 1e-9)).count(), 3, "{text}");
 }
 
 /// The register's rails are 0 while the clock is low and rise at most once in each high

@@ -149,7 +149,9 @@ fn inverter_delay_matches_a_hand_estimate() {
 /// The setup of D at a 20 ps clock slew and a 250 ps D slew is checked in a plain transient
 /// of the extracted flip-flop: with D's 50 % point twice the setup before the clock's, the
 /// master's output M rises within 10 % of its time with early data, and with half the setup
-/// it does not.  The hold's bound, D returning to zero that long before the edge, stores too.
+/// it does not.  In these runs D starts to return to zero at the clock's 50 % point, or
+/// right after its own rise where that ends later, as in the characterisation's setup runs.  The hold's bound, D returning to zero that long before
+/// the edge, stores too.
 /// Every run starts from the register's start levels of the cell source, as the
 /// characterisation's runs do, since the operating point leaves SM and SM_N floating.
 #[test]
@@ -174,11 +176,14 @@ fn flip_flop_setup_holds_in_a_second_simulation() {
     for (name, before, fall) in cases {
         let rise = edge - before - d_ramp / 2.0;
         let mut d = format!("0 0 {rise}n 0 {}n 1.8", rise + d_ramp);
-        if let Some(after) = fall {
-            let down = edge + after - d_ramp / 2.0;
-            assert!(down > rise + d_ramp, "{name}: D would return to zero before it has risen");
-            d += &format!(" {down}n 1.8 {}n 0", down + d_ramp);
-        }
+        // as in the characterisation's setup runs, D starts to fall at the clock's 50 % point,
+        // or right after its own rise where that ends later
+        let down = match fall {
+            Some(after) => edge + after - d_ramp / 2.0,
+            None => edge.max(rise + d_ramp + deck::NOT_BEFORE_GAP),
+        };
+        assert!(down > rise + d_ramp, "{name}: D would return to zero before it has risen");
+        d += &format!(" {down}n 1.8 {}n 0", down + d_ramp);
         control += &format!(
             "alter @vd[pwl] = [ {} ]\ntran 2p 3.5n\nmeas tran t_{name} when v(xdut.m)=0.9 rise=1 td={}n\nmeas tran n_{name} max v(xdut.m_n) from={}n to=3.5n\n\
              let const.r_{name} = t_{name}\nlet const.s_{name} = n_{name}\n",
@@ -215,34 +220,45 @@ fn flip_flop_setup_holds_in_a_second_simulation() {
 }
 
 /// The opening check of D at a 20 ps clock slew and a 250 ps D slew, in a plain transient of
-/// the extracted flip-flop from the register's start levels: a first high phase without
-/// data, a low phase, then the opening rise of CLK.  With D's 50 % point 30 ps later than
-/// the table allows, Q stays below a tenth of VDD in the phase that the edge opens; 100 ps
-/// earlier than it allows, Q rises in that phase, a cycle early.
+/// the extracted flip-flop from the register's start levels: a first high phase, a low
+/// phase, then the opening rise of CLK.  The table gives the search's bound, -1.0 ns, since
+/// MHD holds the master's head low while a rail that rose in the low phase stays high.  With
+/// D's 50 % point at that bound, and 0.5 ns earlier, Q stays below a tenth of VDD in the
+/// phase that the edge opens; a control run whose D rises in the first high phase and
+/// returns to zero after its fall shows Q in that phase, so the run can tell.
 #[test]
 fn flip_flop_opening_holds_in_a_second_simulation() {
     let lib = read(&root().join(TYPICAL));
     let opening = table_at(group(timing(&lib, "lu_rzdff_1", "D", "CLK", "hold_rising"), "rise_constraint"), 0.02, 0.25);
-    assert!(opening > -0.9, "opening {opening} ns lies at the search's bound");
+    assert!((opening - deck::SEARCH_LOW).abs() < 1e-9, "opening {opening} ns is not the search's bound of {} ns", deck::SEARCH_LOW);
     let d_ramp = 0.25 / deck::RAMP_SHARE;
     let clock_ramp = 0.02 / deck::RAMP_SHARE;
     let open = 3.0; // 50 % point of the opening edge
     let source = lutile::source::CellSource::read(&root().join("cells/lu_rzdff_1.toml")).unwrap_or_else(|e| panic!("{e}"));
     let start = &source.cell.register.as_ref().expect("lu_rzdff_1 is a register").start;
     let ic: String = start.iter().map(|(net, level)| format!(".ic v(xdut.{})={}\n", net.to_lowercase(), 1.8 * f64::from(*level))).collect();
-    let mut control = String::from(".control\n");
-    for (name, after) in [("late", opening + 0.03), ("early", opening - 0.1)] {
-        let rise = open + after - d_ramp / 2.0;
+    // D's pwl points: the two runs at and before the bound rise in the low phase and stay
+    // high; the control rises in the first high phase and returns to zero 70 ps after its end
+    let rise_at = |mid: f64| (mid - d_ramp / 2.0, mid + d_ramp / 2.0);
+    let (b0, b1) = rise_at(open + opening);
+    let (e0, e1) = rise_at(open + opening - 0.5);
+    let (c0, c1) = rise_at(0.5);
+    let (c2, c3) = (1.2 + clock_ramp + 0.07, 1.2 + clock_ramp + 0.07 + d_ramp);
+    let cases = [
+        ("bound", format!("0 0 {:e} 0 {:e} 1.8", b0 * 1e-9, b1 * 1e-9)),
+        ("earlier", format!("0 0 {:e} 0 {:e} 1.8", e0 * 1e-9, e1 * 1e-9)),
+        ("control", format!("0 0 {:e} 0 {:e} 1.8 {:e} 1.8 {:e} 0", c0 * 1e-9, c1 * 1e-9, c2 * 1e-9, c3 * 1e-9)),
+    ];
+    assert!(e0 > 1.2 + clock_ramp, "the earlier run's D must rise after the first fall");
+    let mut control = String::from(".control\nlet s_bound = 0\nlet s_earlier = 0\nlet s_control = 0\n");
+    for (name, pwl) in &cases {
         control += &format!(
-            "alter @vd[pwl] = [ 0 0 {:e} 0 {:e} 1.8 ]\ntran 2p 5n\nmeas tran q_{name} max v(q) from={:e} to={:e}\nlet const.s_{name} = q_{name}\n",
-            rise * 1e-9,
-            (rise + d_ramp) * 1e-9,
+            "alter @vd[pwl] = [ {pwl} ]\ntran 2p 5n\nmeas tran q_{name} max v(q) from={:e} to={:e}\nlet const.s_{name} = q_{name}\n",
             (open - clock_ramp / 2.0) * 1e-9,
             (open + 0.95) * 1e-9
         );
     }
-    control += "echo \"@@ $&s_late $&s_early\"\n.endc\n.end\n";
-    let control = control.replacen(".control\n", ".control\nlet s_late = 0\nlet s_early = 0\n", 1);
+    control += "echo \"@@ $&s_bound $&s_earlier $&s_control\"\n.endc\n.end\n";
     let deck = format!(
         "* opening of lu_rzdff_1\n{}.temp 25\n.include {}\n.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15\n\
          xdut clk d d_n q q_n vpwr vgnd vpb vnb lu_rzdff_1\nvvpwr vpwr 0 1.8\nvvgnd vgnd 0 0\nvvpb vpb 0 1.8\nvvnb vnb 0 0\n{ic}\
@@ -258,8 +274,9 @@ fn flip_flop_opening_holds_in_a_second_simulation() {
     );
     let out = ngspice(&root().join("build/tests/dff_opening"), &deck);
     let r = results(&out);
-    assert!(r[0] < 0.18, "D rising 30 ps after the opening limit: Q reached {} V in the opened phase", r[0]);
-    assert!(r[1] > 0.18, "D rising 100 ps before the opening limit: Q stayed at {} V, so the check cannot tell", r[1]);
+    assert!(r[0] < 0.18, "D rising at the opening bound: Q reached {} V in the opened phase", r[0]);
+    assert!(r[1] < 0.18, "D rising 0.5 ns before the opening bound: Q reached {} V in the opened phase", r[1]);
+    assert!(r[2] > 0.9 * 1.8, "D captured in the first high phase: Q stayed at {} V in the opened phase, so the run cannot tell", r[2]);
 }
 
 /// The rise of Q from the CLK rise holds for both rails at zero, as the input rule has them

@@ -470,10 +470,10 @@ fn ngspice(run: &str, deck: &str) -> String {
 }
 
 /// Figures of the margins bench at tt_025C_1v80 (the signoff run named in doc/spec.rst 8):
-/// min_precharge_ps and min_evaluate_ps, both set by lu_rzdff_1, and lu_dcvsmux2_1's own
-/// min_evaluate, below the flip-flop's.
-const MIN_PRECHARGE_PS: f64 = 286.1;
-const MIN_EVALUATE_PS: f64 = 293.8;
+/// min_precharge_ps, set by lu_rzdff_1, and each cell's own min_evaluate, which is the same
+/// for both.
+const MIN_PRECHARGE_PS: f64 = 316.6;
+const MIN_EVALUATE_PS: f64 = 278.5;
 const MUX_MIN_EVALUATE_PS: f64 = 278.5;
 
 /// Corner of a plain transient: process, temperature in C, supply in V and the largest time
@@ -602,7 +602,7 @@ fn mux_shortest_high_phase_in_a_plain_transient() {
 }
 
 /// longest_evaluate_ns at ff, set by lu_rzdff_1 (the run named in doc/spec.rst 8).
-const LONGEST_EVALUATE_NS: f64 = 293.0;
+const LONGEST_EVALUATE_NS: f64 = 2996.0;
 
 /// The flip-flop at ff in a plain transient of its own, over the data of the bench's long
 /// run (lead-in of a cycle without data and 0, then 1 0 1, a cycle without data, 1, another

@@ -56,13 +56,13 @@ module lu_rzdff_1 (
 
     specify
         (CLK => Q) = (0.137, 0.189);
-        (CLK => Q_N) = (0.137, 0.188);
-        $setup(posedge D, negedge CLK, 0.031);
+        (CLK => Q_N) = (0.137, 0.189);
+        $setup(posedge D, negedge CLK, 0.049);
         $hold(negedge CLK, negedge D, -1.000);
-        $setup(posedge D_N, negedge CLK, 0.031);
+        $setup(posedge D_N, negedge CLK, 0.055);
         $hold(negedge CLK, negedge D_N, -1.000);
-        $hold(posedge CLK, posedge D, -0.150);
-        $hold(posedge CLK, posedge D_N, -0.150);
+        $hold(posedge CLK, posedge D, -1.000);
+        $hold(posedge CLK, posedge D_N, -1.000);
     endspecify
 endmodule
 `endcelldefine

@@ -34,6 +34,7 @@ XPDM   M      SM     HM    VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.
 XPKM   M      MB     VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.25 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMRM   M      ZS     VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XMRX   M      ZS_N   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XMHD   HM     D      VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.20 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XMOM   MB     M      VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XPOM   MB     M      VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XPFMN  HM_N   CLK    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
@@ -41,6 +42,7 @@ XPDMN  M_N    SM_N   HM_N  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.
 XPKMN  M_N    MB_N   VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.25 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 XMRMN  M_N    ZS_N   VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XMRXN  M_N    ZS     VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
+XMHDN  HM_N   D_N    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.20 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XMOMN  MB_N   M_N    VGND  VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 ad={area(0.55)} as={area(0.55)} pd={perimeter(0.55)} ps={perimeter(0.55)}
 XPOMN  MB_N   M_N    VPWR  VPB sky130_fd_pr__pfet_01v8 w=0.61 l=0.18 ad={area(0.61)} as={area(0.61)} pd={perimeter(0.61)} ps={perimeter(0.61)}
 

@@ -54,6 +54,8 @@ const SEARCH_OPTIONS: &str = "option trtol=7";
 const TABLE_OPTIONS: &str = "option trtol=0.15";
 /// A stored value is late once the master's output comes this much later than with early data.
 pub const PUSHOUT: f64 = 1.1;
+/// Least time, ns, between a point that follows a shifted one and the point before it.
+pub const NOT_BEFORE_GAP: f64 = 0.001;
 
 pub fn ramp(slew: f64) -> f64 {
     slew / RAMP_SHARE
@@ -67,11 +69,16 @@ pub fn settle(load: f64) -> f64 {
 // Runs
 // ----------------------------------------------------------------------------
 
-/// A time in ns, or a time shifted by the searched offset.
+/// A time in ns, a time shifted by the searched offset, or, after a shifted point, a time
+/// that follows the point before it.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum At {
     Fixed(f64),
     Shifted(f64),
+    /// This time, or just after the point before where that comes later.
+    NotBefore(f64),
+    /// This long after the point before.
+    After(f64),
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -418,8 +425,20 @@ impl Builder<'_> {
         let mut waves = self.waves(&Values::new());
         waves.insert(clock.clone(), Wave::edges(false, &[(LEAD, fast, true), (fall, rc, false)]));
         let wave = match constraint.check {
-            // the pin's 50 % point lies the searched offset before the clock's
-            Check::Setup => Wave { points: vec![(At::Fixed(0.0), 0.0), (At::Shifted(-rd / 2.0), 0.0), (At::Shifted(rd / 2.0), 1.0)] },
+            // the pin's 50 % point lies the searched offset before the clock's, and the pin
+            // starts to return to zero at the clock's 50 % point (or right after its own rise,
+            // when that ends later), since the input rule keeps the rails at zero while the
+            // clock is low: a rail that stays high holds lu_rzdff_1's master head low, and a
+            // later return would credit the cell with a rail that breaks the rule
+            Check::Setup => Wave {
+                points: vec![
+                    (At::Fixed(0.0), 0.0),
+                    (At::Shifted(-rd / 2.0), 0.0),
+                    (At::Shifted(rd / 2.0), 1.0),
+                    (At::NotBefore(fall_mid), 1.0),
+                    (At::After(rd), 0.0),
+                ],
+            },
             // the pin rises early and returns to zero the searched offset after the clock's
             Check::Hold => {
                 let up = LEAD + fast + 0.05;
@@ -488,7 +507,7 @@ fn number(x: f64) -> String {
 fn pwl_fixed(wave: &Wave, vdd: f64) -> Vec<String> {
     let mut out = Vec::new();
     for (at, level) in &wave.points {
-        let At::Fixed(t) = at else { unreachable!("shifted points are written by the search") };
+        let At::Fixed(t) = at else { unreachable!("points that move with the offset are written by the search") };
         out.push(format!("{} {}", number(t * 1e-9), level * vdd));
     }
     out.push(format!("1 {}", wave.points.last().map(|p| p.1).unwrap_or(0.0) * vdd));
@@ -636,6 +655,15 @@ fn search_text(run: &Run, search: &Search, vdd: f64) -> String {
                 At::Fixed(x) => words.push(format!("{} {}", number(x * 1e-9), level * vdd)),
                 At::Shifted(dx) => {
                     let _ = writeln!(t, "let const.at{k} = {} - offset + {}", number(search.edge_mid * 1e-9), number(dx * 1e-9));
+                    words.push(format!("$&at{k} {}", level * vdd));
+                }
+                At::NotBefore(x) => {
+                    let _ = writeln!(t, "let const.at{k} = at{} + {}", k - 1, number(NOT_BEFORE_GAP * 1e-9));
+                    let _ = writeln!(t, "if at{k} lt {}\nlet const.at{k} = {}\nend", number(x * 1e-9), number(x * 1e-9));
+                    words.push(format!("$&at{k} {}", level * vdd));
+                }
+                At::After(dx) => {
+                    let _ = writeln!(t, "let const.at{k} = at{} + {}", k - 1, number(dx * 1e-9));
                     words.push(format!("$&at{k} {}", level * vdd));
                 }
             }
