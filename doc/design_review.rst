@@ -493,6 +493,12 @@ The findings and cases are listed in the following table.
        block's timing rows stay pending with that reason until it lands.
      - The pending rows of the four block timing rows, dropped when
        blocksta passes (step 5).
+   * - 30
+     - lu_rzdff_1 showed a rail early after a cycle without data
+     - At ff, HM's charge and leakage raised M through a long high phase.
+     - high
+     - MHD discharges HM while D is high (specification 5.2).
+     - longest_evaluate at ff (specification 8).
 
 2. Status at the first landing
 ==============================
@@ -619,19 +625,21 @@ for the two-bit stage bench of step 5 and then for the macro. Row 24 has the tes
 9. Status of the redrawn flip-flop
 ==================================
 
-lu_rzdff_1 is redrawn with 38 transistors in 40 sites (specification 5). Its master
-stores each rail of D in SM while CLK is high and evaluates M after the CLK fall, and its
-slave's keepers are gated by the inner node ZS, which also resets M. The rows that bound
-the first drawing are covered again on the new cell as follows, each by the signoff run
-of commit 5d59508 unless named otherwise.
+lu_rzdff_1 is redrawn with 40 transistors in 40 sites (specification 5). Its master
+stores each rail of D in SM while CLK is high and evaluates M after the CLK fall, MHD
+discharges the master's head while D is high, and its slave's keepers are gated by the
+inner node ZS, which also resets M. The rows that bound the first drawing are covered
+again on the new cell as follows, each by the signoff run of commit 5d59508 on the cell
+without MHD and by the signoff run of commit 732e445 on the cell with it, unless named
+otherwise.
 
 - Row 11 is covered by dff_skew_tolerance: the rzhold bench captured every bit at every
   step from 100 ps early to 100 ps late on both of its paths at tt, ss and ff
   (specification 5.9). The routed block's hold report gave 0.44 ns of hold slack at tt
   in the ``make block`` run of the same commit; it gates nothing (specification 7).
 - Row 14 is covered by min_precharge and min_evaluate, which the flip-flop now sets at
-  every corner (min_evaluate at ff equally with the MUX): at tt and ss 286.1 and
-  392.8 ps of low phase and 293.8 and 468.9 ps of high phase, against 500 ps
+  every corner (min_evaluate at tt and ff equally with the MUX): at tt and ss 316.6 and
+  438.5 ps of low phase and 278.5 and 461.3 ps of high phase, against 500 ps
   (specification 8.2). The tests of ``tests/margins.rs`` run the flip-flop
   again in transients of their own at its tt figures and 20 ps under them.
 - Row 18 is covered by the same rzhold run, whose second path puts lu_dcvsmux2_1 between
@@ -643,11 +651,12 @@ of commit 5d59508 unless named otherwise.
   datasheet, in a comment of the Liberty, and in the Liberty's ``when`` of the CLK rise
   to Q and Q_N.
 
-The redraw also moves row 19: 21 flip-flops of 38 devices instead of 60 take 462 devices
-off the macro, and the routed block's LVS counts 1314 devices instead of 1776. The
-redrawn cell's longest_evaluate at ff is found at 48.7 us instead of the search's bound of
-100 us, and its charge spread over 20 mismatch samples rose from 0.63 % to 2.27 %, both
-still within their rows.
+The redraw also moves row 19: 21 flip-flops of 40 devices instead of 60 take 420 devices
+off the macro, and the routed block's LVS matched 1300 devices, with the clock tree of
+section 10 (1314 before MHD and that tree, 1776 on the first drawing). The
+cell's longest_evaluate at ff is 2996 ns, in a run that holds cycles without data (row
+30), and its charge spread over 20 mismatch samples is 1.99 %, against 0.63 % on the
+first drawing, both within their rows.
 
 
 10. Status of the timed block
@@ -657,9 +666,10 @@ lu_buf_4 is drawn (specification 3.2) and the block's clock is a balanced tree o
 behind a pair of lu_inv_1 at the port (specification 7.1). The SDC states every port
 (specification 7.3), and ``lutile blocksta`` times the routed block at tt, ss and ff with
 OpenRCX parasitics of the kit's rules for each corner (specification 7.4). On the block
-of commit 20d5cda the four block rows hold at every corner: setup slack 0.222 ns at ss,
-hold slack 0.146 ns at ff (with the flip-flop's opening check of commit 43915a0), skew
-15.0 ps at ss, and no pin over a slew or load limit.
+of commit 732e445 the four block rows hold at every corner: setup slack 0.177 ns at ss,
+hold slack 0.405 ns at ff, skew 15.1 ps at ss, and no pin over a slew or load limit. On
+that of commit 20d5cda, before MHD, setup slack was 0.222 ns at ss and hold slack
+0.146 ns at ff, with the flip-flop's opening check of commit 43915a0.
 
 - Row 22 is covered for its four rows by ``make blocksta``, not yet by signoff: signoff
   voids the figures of a command bench that reads no cell netlist, so the four rows stay
@@ -668,7 +678,7 @@ hold slack 0.146 ns at ff (with the flip-flop's opening check of commit 43915a0)
   and ff add the sine and the PRBS with the block's latency (specification 7.5).
 - Row 27 is covered in the same way for slew and skew at ss. OpenROAD repairs the clock
   nets with the ss Liberty loaded beside the typical one, and inserted nothing; judged at
-  ss after routing, the tree's skew is 15.0 ps and no clock pin passes a limit.
+  ss after routing, the tree's skew is 15.1 ps and no clock pin passes a limit.
 - Row 29: the block's timing rows now pass, and stay pending only for the tool's reason.
 - Row 25 waits for the delayed carry clock (step 5).
 

@@ -474,8 +474,9 @@ MN W (um)   tphl    tplh    skew (%)
 
 lu_rzdff_1 holds two return-to-zero latches on CLK (specification section 5). The
 master stores D in SM while CLK = 1 and evaluates M from its clocked head HM once CLK
-falls. The slave evaluates YS from M when CLK rises. Its inner inverter ZS holds YS low,
-turns the keeper PKS off and resets M through MRM and MRX. The circuit was sized on the
+falls, and MHD discharges HM while D is high. The slave evaluates YS from M when CLK
+rises. Its inner inverter ZS holds YS low, turns the keeper PKS off and resets M through
+MRM and MRX. The circuit was sized on the
 schematic in the scripts of ``study/rzdff/`` and then in ``benches/sizing/dff_sizing.sp``,
 whose subcircuit ``run.sh`` compares with ``cells/lu_rzdff_1.toml``.
 
@@ -495,7 +496,8 @@ margin from M above 50 % to SM above 50 % after the CLK fall.
 
 The figures of ``run.sh`` on the deck as committed are given below, times in ps, charge in
 fC and levels in % of VDD. Halving the deck's maximum step (5 ps to 2.5 ps, and 10 ns to
-5 ns in the stopped-clock run) moved no figure by more than 0.25 % of itself.
+5 ns in the stopped-clock run) moved no figure by more than 0.3 % of itself (M_N's level
+at ss and ff).
 
 ============================================================  ======  ======  ======
 figure                                                        tt      ss      ff
@@ -503,16 +505,16 @@ figure                                                        tt      ss      ff
 wrong bits                                                    0       0       0
 CLK rise to Q or Q_N rise                                     134     205     103
 CLK fall to Q or Q_N return to zero                           162     232     120
-capture margin                                                94      129     51
-master margin                                                 94      148     63
+capture margin                                                91      120     51
+master margin                                                 88      141     59
 highest level of the low output in a high phase               0.09    0.13    0.09
-charge per cycle from VPWR                                    64.6    60.5    73.3
-spread of the charge per cycle, cycles 3 to 16 (%)            0.27    1.25    1.21
+charge per cycle from VPWR                                    67.4    61.9    78.5
+spread of the charge per cycle, cycles 3 to 16 (%)            0.68    1.31    0.87
 CLK high for 1000 ns: YS (captured), highest level            0.00    0.00    0.00
 CLK high for 1000 ns: YS_N (not captured), lowest level       100     100     100
-CLK high for 1000 ns: SM_N (no data), lowest level            107     101     95
+CLK high for 1000 ns: SM_N (no data), lowest level            108     101     95
 CLK low for 1000 ns: M (data), lowest level                   100     100     100
-CLK low for 1000 ns: M_N (no data), highest level             -3.8    -1.2    28.8
+CLK low for 1000 ns: M_N (no data), highest level             -3.8    -1.3    28.8
 ============================================================  ======  ======  ======
 
 SM_N stays above VDD at tt and ss because MB's rise lifts the floating SM_N through
@@ -544,6 +546,14 @@ to the next capture.
   bits at tt and ss on the schematic (``sweep2.py``).
 - **MRX.** Without it the rail without data floats low in the high phase, the charge
   spread read 10.5 to 10.9 % and a 1000 ns high phase at ff lost bits (``longhigh.py``).
+- **MHD at 0.55 by 0.20 um.** It holds HM at 0 V while D is high, so that after a cycle
+  without data M cannot follow HM's charge and PFM's leakage up (specification 5.2). A
+  stronger MHD fights PKM harder when D rises again on the rail whose M waits for the
+  slave. Added with no parasitics of their own to the extracted netlist of the cell
+  without MHD, 0.42 by 1.0 um gave 408 ps of shortest low phase at ss in the margins
+  bench and 0.42 by 0.15 um 439 ps, and both held the rail for 2996 ns at ff. The drawn
+  0.55 by 0.20 um fits beside MIM without a step in the height of their shared VGND
+  contact's diffusion, and gives 438.5 ps (specification 8.2).
 
 6. Running the benches
 ======================

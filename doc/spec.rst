@@ -353,7 +353,9 @@ The Verilog model stores each rail on its own and stores nothing on an edge from
 
 The inputs must keep one rule, which the datasheet and a comment of the Liberty state:
 each of D and D_N rises at most once while CLK = 1, and both are 0 while CLK = 0. A
-dual-rail gate of the library never breaks it, but a user can. When D swaps from 1/0 to
+dual-rail gate of the library never breaks it, but a user can. A rail that stays high
+after the CLK fall holds the master's head low through MHD (section 5.2), so the master
+evaluates only once the rail has returned to zero. When D swaps from 1/0 to
 0/1 within a high phase without passing through 0/0, the master stores both rails,
 because MIM and MIMN each discharge their SM when their rail rises, and Q and Q_N both
 rise in the next high phase. The first drawing did the same. The test
@@ -367,7 +369,10 @@ because the locked pending list lets the project add only rows whose reason star
 
 A rail that rises while CLK = 0 breaks the same rule. The first drawing's master closed
 its input stage in that phase and ignored such a rail, while the redrawn master stores
-it and shows it in the next cycle. The sequence of ``tests/cases/rzdff_sequence.toml``
+it in SM; MHD then holds the master's head low until the rail returns to zero, and the
+master evaluates it in the next low phase if the rail stays high through the high phase
+between, or at once if it falls within the low phase, so that the slave shows it in the
+next cycle. The sequence of ``tests/cases/rzdff_sequence.toml``
 holds four such late rails: ``schematic_follows_the_table`` (``tests/rzdff.rs``) runs the
 schematic through the sequence with those cycles carrying no data, and
 ``late_rails_on_the_schematic`` runs it whole, where the late rails of cycles 14, 16, 24
@@ -408,10 +413,23 @@ returns to zero with the precharge.
 MFS and MFSN feed one foot node FS. Exactly one rail evaluates in a cycle, so that rail
 discharges YS through both feet, and FS is charged once per cycle whatever the data. MRX
 holds M of the rail without data low through the high phase once the other rail has
-captured, which keeps the charge per cycle independent of the data and the rail low for
-the 1000 ns of longest_evaluate. PRM is narrow and short because MB's rise couples PRM's
-channel charge into SM and HM, which float in the high phase, and a wider PRM made the
-charge per cycle follow the data (sizing section 5.3).
+captured, which keeps the charge per cycle independent of the data. PRM is narrow and
+short because MB's rise couples PRM's channel charge into SM and HM, which float in the
+high phase, and a wider PRM made the charge per cycle follow the data (sizing section
+5.3).
+
+MHD discharges the head HM while D is high. When D rises in a high phase, SM falls and
+PDM joins M to HM, which PFM has charged in the low phase before and which floats while
+CLK = 1. After a cycle with data, MRM or MRX holds M low and drains HM through PDM. After
+a cycle without data the slave holds nothing, so neither is on, and without MHD HM's
+charge and PFM's leakage would raise M until the slave showed the rail a cycle early. With
+MHD on, HM is held at 0 V, and M, joined to it by PDM whose gate SM is low, stays within
+about a threshold voltage of 0 V, below the switching point of MOM and POM.
+The rail without data in that high phase floats low with SM high and PDM off, and leaks
+up only through the off keeper PKM: that case sets longest_evaluate at ff (section 8.2).
+D returns to zero after the CLK fall, as a chain drives it, so MHD releases HM before the
+master evaluates. While D falls, PFM and MHD are on together, which adds to the charge of
+each cycle with data (section 5.8).
 
 5.3 Phases
 ----------
@@ -443,6 +461,7 @@ PFM    pfet   0.61  0.15  powers the master's head HM while CLK = 0
 PDM    pfet   0.61  0.18  raises M from HM, gate SM
 PRM    pfet   0.42  0.15  resets SM from HM, gate MB
 PKM    pfet   0.61  0.25  holds M high, gate MB
+MHD    nfet   0.55  0.20  discharges HM while D is high, gate D
 MOM    nfet   0.55  0.18  MB from M, with POM (W 0.61, L 0.18)
 MRM    nfet   0.55  0.15  resets M after the slave's capture, gate ZS
 MRX    nfet   0.55  0.15  holds M low after the other rail's capture, gate ZS_N
@@ -456,7 +475,7 @@ MOS    nfet   0.55  0.18  pull-down of Q
 POS    pfet   0.61  0.18  pull-up of Q, with POS2 of the same size
 =====  =====  ====  ====  ==============================================================
 
-The cell holds 38 transistors, 19 on each side, each drawn as one finger.
+The cell holds 40 transistors, 20 on each side, each drawn as one finger.
 
 5.5 Schematic figures
 ---------------------
@@ -478,9 +497,12 @@ allows there.
 The met1 tracks carry the following nets in each half: SM and FS at y = 0.51, MB and
 CLK at 0.85, the gate pads and YS at 1.19, M at 1.53, and HM and ZS at 1.87. A contact
 under an mcon keeps its licon below the mcon, which Magic's technology allows for every
-contact, so most gate pads reach met1 without a stub of li1. The two MB gates PRM and
-PKM are joined by poly with one pad, and ZS runs from its pad to the ZS contacts on li1
-in the gap between the diffusions.
+contact, so most gate pads reach met1 without a stub of li1. MHD stands beside MIM on
+their shared VGND contact: its gate joins MIM's gate D by poly at y = 0.985 um, and its
+HM contact rises on li1 to PRM's HM contact. The two MB gates PRM and PKM are joined by
+poly that runs from PRM down to y = 1.345 um, above MHD's gate, and across to PKM, with
+one pad at x = 1.88 um, and ZS runs from its pad to the ZS contacts on li1 in the gap
+between the diffusions.
 
 Three nets cross the centre, where every met1 track is taken. ZS reaches MRM through a
 via1 and a met2 drop across M's track and MRXN by li1 in the gap, while ZS_N joins MRX and
@@ -507,7 +529,7 @@ CLK stub and the met1 of the 0.85 track, each on the access grid of section 1.4.
 
 The cellpair bench (section 4.3) reads the flip-flop's pairs: the nets X with X_N and the
 nets that the mirror exchanges. The figures of the drawn cell, from the cellpair bench in
-the signoff run of commit 5d59508, are given below in fF.
+the signoff run of commit 732e445, are given below in fF.
 
 ==========  =====  =====  ==========
 pair        true   comp.  difference
@@ -516,10 +538,10 @@ ZS, ZS_N    2.39   2.40   0.36 %
 M, M_N      2.67   2.66   0.27 %
 YS, YS_N    1.50   1.50   0.17 %
 Q, Q_N      0.50   0.50   0.11 %
-D, D_N      0.25   0.25   under 0.1 %
-HM, HM_N    0.54   0.54   under 0.1 %
-MB, MB_N    1.28   1.28   under 0.1 %
-SM, SM_N    1.06   1.06   under 0.1 %
+D, D_N      0.37   0.37   under 0.1 %
+HM, HM_N    0.73   0.73   under 0.1 %
+MB, MB_N    1.27   1.27   under 0.1 %
+SM, SM_N    1.07   1.07   under 0.1 %
 ==========  =====  =====  ==========
 
 5.8 Charge per cycle
@@ -532,23 +554,25 @@ to zero after it falls as in a chain. D takes the sequence 0, 0, 1, 1 four times
 250 MHz, so each of the four transitions of D appears four times, after two cycles of
 lead-in. ``lutile charge`` integrates the current of the flip-flop's own VPWR source over
 each cycle, as for the MUX (section 4.4). The figures of the charge_dff bench in the
-signoff run of commit 5d59508, with 20 mismatch samples at tt, are given below in fC.
+signoff run of commit 732e445, with 20 mismatch samples at tt, are given below in fC.
 
 ====================================  ======  ======  ======
 figure                                tt      ss      ff
 ====================================  ======  ======  ======
-least charge per cycle                91.77   84.06   103.92
-greatest charge per cycle             92.01   84.33   104.09
-spread (limit 2.0 %)                  0.26    0.32    0.16
-spread of the worst mismatch sample   2.27
+least charge per cycle                98.49   90.37   110.62
+greatest charge per cycle             99.04   90.98   111.29
+spread (limit 2.0 %)                  0.56    0.68    0.60
+spread of the worst mismatch sample   1.99
 (limit 3.0 %, 20 samples)
 ====================================  ======  ======  ======
 
-The worst mismatch sample is sample 10, and three samples lie above 1.9 %. With the first
-drawing the worst sample was 0.63 % (signoff run of commit 1cfbd79). In the redrawn cell
-the rail without data keeps its SM floating high through the high phase, and the charge
-that the next cycle returns to it depends on the devices of that rail, which mismatch
-moves. The schematic sizing figures of the same circuit are in section 5 of the sizing
+The worst mismatch sample is sample 5, and three samples lie above 1.9 %. With the first
+drawing the worst sample was 0.63 % (signoff run of commit 1cfbd79), and before MHD the
+redrawn cell's was 2.27 % (signoff run of commit 5d59508). The rail without data keeps its
+SM floating high through the high phase, and the charge that the next cycle returns to it
+depends on the devices of that rail, which mismatch moves. Against the cell without MHD
+(91.77 to 92.01 fC at tt, spread 0.26 %, in the signoff run of commit 5d59508), MHD
+raises the charge per cycle by 7.3 % and the spread to 0.56 %. The schematic sizing figures of the same circuit are in section 5 of the sizing
 document.
 
 5.9 Skew tolerance
@@ -579,34 +603,36 @@ the driver's return to zero, where it loses the bits.
 5.10 The first drawing and the redrawn cell
 -------------------------------------------
 
-The first drawing of lu_rzdff_1 (commit eb03e54 and before) and the redrawn cell are
-compared below, at tt, ss and ff where a figure has corners. Delays, setup and energy
-are the datasheets' (``make char`` at commits eb03e54 and 5d59508), CLK to Q at 10 fF
-interpolated linearly in the typical table between its neighbouring loads (5 and 12 fF
-in the first drawing's grid, 7 and 20 fF in the new one). Charge, skew and margins are
-the signoff runs of commits 1cfbd79 and 5d59508, and the largest load and clock slew the
-``make dffdrive`` reports (section 6.1). The first drawing's figures of the load and
-slew sweep were taken with its second pull-up fingers.
+The first drawing of lu_rzdff_1 (commit eb03e54 and before) and the redrawn cell with
+MHD are compared below, at tt, ss and ff where a figure has corners. Delays, setup and
+energy are the datasheets' (``make char`` at commits eb03e54 and 732e445), CLK to Q at
+10 fF interpolated linearly in the typical table between its neighbouring loads (5 and
+12 fF in the first drawing's grid, 7 and 20 fF in the new one). Charge, skew and margins
+are the signoff runs of commits 1cfbd79 and 732e445, and the largest load and clock slew
+the ``make dffdrive`` reports (section 6.1), the redrawn cell's run at commit 732e445. The
+first drawing's figures of the load and slew sweep were taken with its second pull-up
+fingers. The redrawn cell's setup runs return D to zero at the clock's 50 % point
+(section 6.4), and the first drawing's kept D high.
 
 =========================================  ========================  ========================
-figure                                     first drawing             redrawn
+figure                                     first drawing             redrawn, with MHD
 =========================================  ========================  ========================
-transistors                                60                        38
+transistors                                60                        40
 sites, area (um2)                          61, 66.78                 40, 43.79
-CLK rise to Q rise at 2 fF (ps)            161, 250, 123             137, 212, 108
-CLK rise to Q rise at 10 fF (ps)           214, 324, 162             194, 293, 149
+CLK rise to Q rise at 2 fF (ps)            161, 250, 123             137, 211, 108
+CLK rise to Q rise at 10 fF (ps)           214, 324, 162             194, 292, 149
 CLK fall to Q fall at 2 fF (ps)            150, 213, 113             189, 266, 135
-charge per cycle, charge_dff (fC)          136.6, 124.7, 153.0       92.0, 84.3, 104.1
-charge spread (%)                          0.20, 0.16, 0.25          0.26, 0.32, 0.16
-charge spread, worst of 20 samples (%)     0.63                      2.27
-energy per cycle, Liberty (fJ)             230.2, 187.4, 280.2       147.0, 122.2, 184.7
-setup of D (ps)                            69, 119, 62               31, 50, 38
+charge per cycle, charge_dff (fC)          136.6, 124.7, 153.0       99.0, 91.0, 111.3
+charge spread (%)                          0.20, 0.16, 0.25          0.56, 0.68, 0.60
+charge spread, worst of 20 samples (%)     0.63                      1.99
+energy per cycle, Liberty (fJ)             230.2, 187.4, 280.2       161.4, 129.6, 210.0
+setup of D (ps)                            69, 119, 62               49, 37, 61
 skew tolerance (ps)                        100, 100, 100 (bound)     100, 100, 100 (bound)
-share_droop (% of VDD)                     4.96, 5.74, 4.67          2.75, 3.02, 3.08
-min_precharge (ps)                         232.8, 362.3, 179.5       286.1, 392.8, 202.3
-min_evaluate (ps)                          263.3, 392.8, 202.3       293.8, 468.9, 217.6
-longest_evaluate (ns)                      100000 (bound) at each    100000 (bound), 100000
-                                                                     (bound), 48748
+share_droop (% of VDD)                     4.96, 5.74, 4.67          2.75, 3.01, 3.08
+min_precharge (ps)                         232.8, 362.3, 179.5       316.6, 438.5, 232.8
+min_evaluate (ps)                          263.3, 392.8, 202.3       278.5, 461.3, 217.6
+longest_evaluate (ns)                      100000 (bound) at each    100000 (bound), 26976,
+                                                                     2996
 largest load at 0.04 ns of clock slew      60 (grid end), 40, 60     60 (grid end) at each
 (fF)                                       (grid end)
 slowest clock slew at 5 fF (ns)            0.85, 1.0 (grid end),     1.0 (grid end) at each
@@ -614,18 +640,20 @@ slowest clock slew at 5 fF (ns)            0.85, 1.0 (grid end),     1.0 (grid e
 Liberty max_capacitance, max_transition    12 fF, 0.25 ns            60 fF, 0.5 ns
 =========================================  ========================  ========================
 
-The redrawn cell is 34 % smaller, draws a third less charge and energy per cycle and
-rises 12 to 15 % sooner, and its Liberty takes five times the load and twice the clock
-slew. It returns Q to zero 19 to 26 % later, and it needs longer phases: min_evaluate at
-ss rose from 393 to 469 ps of the 500 ps that the row allows, and min_precharge from 362
-to 393 ps. Its charge spread over mismatch rose from 0.63 to 2.27 % of the 3 % that the
-row allows. longest_evaluate at ff is now found, at 48.7 us, instead of reaching the
-search's bound. SM of the rail without data floats high through the high phase: in the
-bench's failing run, with a high phase of 50.9 us at ff, SM_N had leaked from 1.95 to
-1.28 V at the end of a cycle with data on D, and Q and Q_N both rose in the next high
-phase (waveform of the margins run of commit 5d59508, read once). The row asks for
-1000 ns.
+The redrawn cell is 34 % smaller, draws 27 % less charge and 30 % less energy per cycle
+and rises 12 to 15 % sooner, and its Liberty takes five times the load and twice the
+clock slew. It returns Q to zero 19 to 26 % later, and it needs longer phases:
+min_evaluate at ss rose from 393 to 461 ps of the 500 ps that the row allows, and
+min_precharge from 362 to 439 ps. Its charge spread over mismatch rose from 0.63 to
+1.99 % of the 3 % that the row allows. longest_evaluate at ff is 2996 ns, in a run that
+the first drawing did not have: after a cycle without data the rail without data floats
+low and leaks up until the slave shows it (section 8.2). The row asks for 1000 ns.
 
+MHD cost the redrawn cell 7 to 14 % of its energy per cycle (147.0, 122.2 and 184.7 fJ
+before it, ``make char`` at commit 5d59508) and 7.3 % of its charge at tt, doubled the
+capacitance of D and D_N (1.14 to 2.20 fF at tt) and raised min_precharge at ss from
+392.8 ps. At 60 fF and ss, a clock slew of 0.6 ns now loses Q, and 0.5 ns is the slowest
+that keeps it (``make dffdrive``, section 6.1).
 
 6. Characterisation
 ===================
@@ -682,10 +710,11 @@ missing, repeated or garbled, and when a row or column of the grid has a hole. T
 report's limits and the datasheet's section "Load and clock slew" are both written from
 this reader.
 
-The run committed in ``benches/dffdrive/report.txt`` on the redrawn cell, made again on
-the netlist of commit 5d59508 with the same verdicts, passed at every point of tt and ff, and at every point of ss except three: 60 fF at 0.7, 0.85 and 1 ns,
-and 40 fF at 1 ns. Halving the step changed no entry, and moved no judged level by more
-than 0.05 % of VDD. Its figures are given in the following table. A figure marked "at
+The run committed in ``benches/dffdrive/report.txt`` on the cell with MHD (netlist of
+commit 732e445) passed at every point of tt and ff, and at every point of ss except five:
+60 fF at 0.6, 0.7, 0.85 and 1 ns, and 40 fF at 1 ns. Before MHD (netlist of commit
+5d59508) 60 fF at 0.6 ns passed too. Halving the step changed no entry, and moved no
+judged level by more than 0.05 % of VDD. Its figures are given in the following table. A figure marked "at
 least" is the end of the grid. The first drawing's run at commit 1cfbd79 lost Q from
 60 fF at ss and from a clock slew of 1 ns at tt and 0.7 ns at ff.
 
@@ -698,12 +727,12 @@ ss      at least 60                               at least 1
 ff      at least 60                               at least 1
 ======  ========================================  ========================================
 
-At 60 fF the slowest passing clock slew at ss is 0.6 ns, lost at 0.7 ns, and every point
+At 60 fF the slowest passing clock slew at ss is 0.5 ns, lost at 0.6 ns, and every point
 of the Liberty's grid lies inside the passing region at every corner. The tests
 ``load_limit_at_ss_holds_in_its_own_transient`` and
 ``slew_limit_at_ss_and_the_largest_load_holds_in_its_own_transient``
 (``tests/dffdrive.rs``) run the extracted flip-flop again in transients of their own at ss,
-at 60 fF with 0.04 ns, and at 60 fF with 0.6 and 0.7 ns.
+at 60 fF with 0.04 ns, and at 60 fF with 0.5 and 0.6 ns.
 
 Where a delay table bends sharply, the midpoint of the interval is added to its index. A
 bend is a midpoint at which the straight line between two neighbouring points misses the
@@ -776,7 +805,12 @@ Setup and hold of D and D_N are taken to the falling clock edge, on which the ma
 evaluates. Both are judged on the master's output: the pin is stored when M (M_N for D_N)
 passes 50 % of VDD no later than 1.1 times its time with early data, while M_N stays
 below 10 % of VDD. Setup is the latest rise of the pin, the other rail low, that is
-stored. Hold is the earliest return to zero after the edge that is still stored. Each is
+stored. In a setup run the pin starts to return to zero at the clock's 50 % point, or
+right after its own rise where that ends later, since the input rule keeps both rails at
+zero while CLK is low and a rail that stays high holds the master's head low through MHD
+(section 5.2); a later return, as a driver's 70 ps in the arcs, would credit the cell
+with a rail that breaks the rule. Before MHD the pin stayed high to the end of the run. Hold is the
+earliest return to zero after the edge that is still stored. Each is
 found by bisection in eight steps over -1.0 ns to 0.5 ns, to 6 ps, in a high phase of
 1.9 ns. The first run, at the
 safe end (the pin rising 0.5 ns before the edge, or returning to zero 0.5 ns after it),
@@ -801,12 +835,16 @@ reaches a flip-flop too early as a hold violation. Each run holds a high phase w
 data, a low phase of 1.9 ns and the opening edge at the table's clock slew, starts from
 the register's start levels, and passes when the output stays below 10 % of VDD from the
 opening edge to the end of its high phase; the search runs over the same range and steps
-as setup and hold. At a clock and pin slew of 100 ps, the datasheets of ``make char``
-give -150, -203 and -92 ps at tt, ss and ff: D may rise that much before the clock. The
-test ``flip_flop_opening_holds_in_a_second_simulation`` runs the extracted flip-flop with
-D rising 30 ps after the table's limit, where Q stays low, and 100 ps before it, where Q
-rises in the opened phase. The check was added after the block's Icarus run of section
-7.5 lost its sums at ff while OpenSTA, without it, passed the same inputs.
+as setup and hold. Every entry of the flip-flop with MHD is the search's bound of
+-1.0 ns: a rail that rises while CLK is low discharges SM, but MHD holds HM low as long as
+the rail stays high, so the master does not evaluate it in that low phase and the slave
+does not show it a cycle early. Before MHD, at a clock and pin slew of 100 ps, the
+datasheets of ``make char`` gave -150, -203 and -92 ps at tt, ss and ff (commit
+06ae842). The test ``flip_flop_opening_holds_in_a_second_simulation`` runs the extracted
+flip-flop with D rising at the table's bound and 0.5 ns before it, where Q stays low in
+the opened phase, and a control whose D rises in the first high phase, where Q rises in
+it. The check was added after the block's Icarus run of section 7.5 lost its sums at ff
+while OpenSTA, without it, passed the same inputs.
 
 signoff does not simulate these constraints again. On the first drawing no input
 sequence of the flip-flop's ``legal`` and ``precharge`` settings moved D while CLK was
@@ -886,7 +924,9 @@ lu_tap_1       794                             858                             1
 =============  ==============================  ==============================  ==============================
 
 The block passes the DRC (Magic and KLayout) and LVS of the routed check in the signoff
-runs of these commits, with 1314 devices at commit 5d59508 and 1776 at 1cfbd79.
+runs of these commits, with 1314 devices at commit 5d59508 and 1776 at 1cfbd79. The block
+of commit 732e445, whose flip-flop holds MHD, has the die, core and cell counts of
+commit 20d5cda, and its routed check passes with 1300 devices.
 
 7.3 Constraints
 ---------------
@@ -940,10 +980,12 @@ the extracted netlist of a cell, and this one reads the routed block. The four b
 stay in ``signoff/pending`` with that reason, and ``make blocksta``, a stage of
 ``make check``, judges them in CI in its place: ``lutile blocksta --limits
 signoff/lutile.limits.toml`` reads the rows whose figure is ``blocksta.NAME`` from the
-specification's locked limits and fails when one misses. Its figures on the block of
-commit 20d5cda with the SDC of section 7.3 and the Liberty of commit 43915a0, which holds
-the flip-flop's opening check, are given below; without that check the hold slack was
-0.571, 0.888 and 0.404 ns, set by the output S_N[3]. On the block of commit
+specification's locked limits and fails when one misses. Its figures on the block and
+Liberty of commit 732e445 with the SDC of section 7.3 are given below. On the block of
+commit 20d5cda with the Liberty of commit 43915a0, before MHD, setup slack was 0.855,
+0.222 and 1.174 ns and hold slack 0.248, 0.415 and 0.146 ns, set by the opening check of
+r2_s0/D against r1_s0, which drives it directly; without that check it was 0.571, 0.888
+and 0.404 ns, set by the output S_N[3]. On the block of commit
 96ecebc, before the clock nets were repaired in OpenROAD (the repair inserted nothing,
 and why the routed block's figures moved with the added steps was not traced), they were
 0.842, 0.200 and 1.164 ns of setup slack and 14.8, 20.9 and 10.0 ps of skew, and on that
@@ -953,9 +995,9 @@ of commit f03fc83, before lu_buf_4's Y contact moved, 0.848, 0.208 and 1.166 ns 
 ======================  =====  =====  =====  ===========
 figure                  tt     ss     ff     limit
 ======================  =====  =====  =====  ===========
-setup_slack_ns          0.855  0.222  1.174  min 0
-hold_slack_ns           0.248  0.415  0.146  min 0
-skew_ps                 10.8   15.0   7.3    max 50
+setup_slack_ns          0.820  0.177  1.152  min 0
+hold_slack_ns           0.573  0.889  0.405  min 0
+skew_ps                 10.8   15.1   7.3    max 50
 slew_violations         0      0      0      max 0
 ======================  =====  =====  =====  ===========
 
@@ -963,8 +1005,11 @@ The worst setup endpoint is r2_s3/D_N at every corner, at the end of the second 
 carry chain, and the largest skew is between the MUX m_s2 and the register r2_s2, which
 hang on different last buffers, on the clock's rise. Before the tree of lu_buf_4, with the
 inverter tree and the first drawing, setup slack was -0.059 ns at ss in a run of OpenSTA
-with the same extraction rules that is not in the repository. The worst hold endpoint is r2_s0/D at every corner: its
-opening check against r1_s0, which drives it directly. The test ``skew_agrees_with_a_hand_reading_of_two_arrivals``
+with the same extraction rules that is not in the repository. The worst hold endpoint is
+the output S_N[3] at every corner: the flip-flop's opening check is at its bound of
+-1.0 ns (section 6.4). The setup slack at ss fell from 0.222 to 0.177 ns; the
+flip-flop's D capacitance and setup both rose with MHD, and which of them moved it was
+not traced. The test ``skew_agrees_with_a_hand_reading_of_two_arrivals``
 checks skew_ps on a fixture kept from the ss run on the block of commit f03fc83 against
 the two arrivals read from it by hand.
 
@@ -1041,24 +1086,29 @@ the whole high phase, and both must be below 10 % at the end of the low phase.
   2000 ps in 8 steps of 7.6 ps. It fails unless 2000 ps passes and 50 ps fails, and it
   gives the shortest value that passed.
 - longest_evaluate_ns makes every high phase of a run as long as the value tried, over
-  each vector of the MUX once and D = 1, 0, 1 for the flip-flop. The upper bound of
-  100 us is judged first. Where it passes, the figure is that bound and no search runs;
-  otherwise the search bisects the logarithm of the phase from 2 ns to 100 us in 8 steps.
+  each vector of the MUX once, and for the flip-flop over D = 1, 0, 1, a cycle without
+  data, 1, another cycle without data and 0, so that each rail also rises with the clock
+  in a high phase in which the slave holds nothing. The lead-in is the cycle without data
+  and 0, and the last cycle shows 1. The upper bound of 100 us is judged first. Where it
+  passes, the figure is that bound and no search runs; otherwise the search bisects the
+  logarithm of the phase from 2 ns to 100 us in 8 steps.
 
 The bench prints each cell's figure with the node and the order of the worst droop and
 every value that each search tried, and then the worst over the cells with the cell that
 set it. The tests in ``tests/margins.rs`` check the bisection against functions with
 known thresholds, the choice of the worst cell in either order, the output and droop
 judgements just inside and just past each limit, the held nodes of a source, and
-unreadable runs, and ``register_droop_cycles_keep_the_input_rule`` that the flip-flop's
-droop run keeps both rails at zero while CLK is low. Six of them check the figures in
-simulations written by the test alone, on the extracted netlists. At tt the flip-flop at
-286.1 ps of low phase and at 293.8 ps of high phase, and the MUX at its own 278.5 ps of
-high phase, are right in every cycle, and 20 ps shorter each is wrong
+unreadable runs, ``register_droop_cycles_keep_the_input_rule`` that the flip-flop's
+droop run keeps both rails at zero while CLK is low, and
+``register_long_run_holds_cycles_without_data`` the long run's cycles, the outputs that
+it expects after a cycle without data and the rails that rise in it. Six of them check
+the figures in simulations written by the test alone, on the extracted netlists. At tt
+the flip-flop at 316.6 ps of low phase and at 278.5 ps of high phase, and the MUX at its
+own 278.5 ps of high phase, are right in every cycle, and 20 ps shorter each is wrong
 (``shortest_low_phase_in_a_plain_transient``, ``shortest_high_phase_in_a_plain_transient``
-and ``mux_shortest_high_phase_in_a_plain_transient``). At ff the flip-flop over D = 1, 0,
-1 is right with every high phase a tenth shorter than its longest_evaluate of 48748 ns
-and wrong with every high phase a tenth longer
+and ``mux_shortest_high_phase_in_a_plain_transient``). At ff the flip-flop over the long
+run's data is right with every high phase a tenth shorter than its longest_evaluate of
+2996 ns and wrong with every high phase a tenth longer
 (``longest_high_phase_in_a_plain_transient``). The MUX's worst droop at tt, 5.81 % on
 D_N, comes out at 5.32 % in a transient of the same three cycles after a shorter lead-in
 (``worst_droop_in_a_plain_transient``, within its 10 %, in the run recorded with
@@ -1070,9 +1120,9 @@ not the duration of a phase.
 8.2 Figures
 -----------
 
-The figures below come from the margins bench in the signoff run of commit 5d59508, on
-the redrawn flip-flop and the MUX with two pull-up fingers (section 8.3). The row's figure
-is the worse of the two cells, the greater for the first three figures. The first
+The figures below come from the margins bench in the signoff run of commit 732e445, on
+the flip-flop with MHD and the MUX with two pull-up fingers (section 8.3). The row's
+figure is the worse of the two cells, the greater for the first three figures. The first
 drawing's figures, from the signoff run of commit 1cfbd79, are in section 5.10; the MUX's
 figures are the same in both runs.
 
@@ -1080,23 +1130,23 @@ figures are the same in both runs.
 figure                corner  lu_dcvsmux2_1   lu_rzdff_1      set by         limit
 ====================  ======  ==============  ==============  =============  =========
 share_droop_pct       tt      5.81 (D_N)      2.75 (YS)       lu_dcvsmux2_1  max 15
-share_droop_pct       ss      5.98 (D_N)      3.02 (YS)       lu_dcvsmux2_1  max 15
+share_droop_pct       ss      5.98 (D_N)      3.01 (YS)       lu_dcvsmux2_1  max 15
 share_droop_pct       ff      5.73 (D_N)      3.08 (YS)       lu_dcvsmux2_1  max 15
-min_precharge_ps      tt      202.3           286.1           lu_rzdff_1     max 500
-min_precharge_ps      ss      286.1           392.8           lu_rzdff_1     max 500
-min_precharge_ps      ff      156.6           202.3           lu_rzdff_1     max 500
-min_evaluate_ps       tt      278.5           293.8           lu_rzdff_1     max 500
-min_evaluate_ps       ss      430.9           468.9           lu_rzdff_1     max 500
+min_precharge_ps      tt      202.3           316.6           lu_rzdff_1     max 500
+min_precharge_ps      ss      286.1           438.5           lu_rzdff_1     max 500
+min_precharge_ps      ff      156.6           232.8           lu_rzdff_1     max 500
+min_evaluate_ps       tt      278.5           278.5           both           max 500
+min_evaluate_ps       ss      430.9           461.3           lu_rzdff_1     max 500
 min_evaluate_ps       ff      217.6           217.6           both           max 500
 longest_evaluate_ns   tt      100000          100000          both, bound
-longest_evaluate_ns   ss      100000          100000          both, bound
-longest_evaluate_ns   ff      100000          48748           lu_rzdff_1     min 1000
+longest_evaluate_ns   ss      100000          26976           lu_rzdff_1
+longest_evaluate_ns   ff      100000          2996            lu_rzdff_1     min 1000
 ====================  ======  ==============  ==============  =============  =========
 
 The MUX's worst droop falls on D_N while A1 arrives with the clock and S and A0 later
-(S late and the rest with the clock at ff), and the flip-flop's on YS, with the clock at
-tt and late at ss and ff. No held node of either cell fell by more than 6 % of VDD in any
-order.
+(S late and the rest with the clock at ff), and the flip-flop's on YS, late at tt and
+with the clock at ss and ff. No held node of either cell fell by more than 6 % of VDD in
+any order.
 
 longest_evaluate is a bound for the MUX. It evaluated nothing falsely in a high phase of
 100 us, the upper bound of the search, at tt, ss or ff, so no search ran for it and its
@@ -1104,16 +1154,24 @@ figure is that bound. Nothing is claimed for a longer high phase. Its nodes that
 stay high through a high phase are held by its cross-coupled keepers, which are fully on.
 The search's bounds do not bracket an answer there, and the bench reports the bound
 rather than failing. Every other search fails when its bounds do not bracket. The
-flip-flop at ff failed at 100 us, and the search found 48748 ns, the last bracket
-2104 ns wide: SM of its rail without data is held by nothing through the high phase and
-leaks down until the master stores that rail too (section 5.10). At tt and ss it held
-for 100 us. The row asks for 1000 ns at ff.
+flip-flop at ff failed at 100 us, and the search found 2996 ns, the last bracket 129 ns
+wide. The first wrong output at 3125 ns is Q_N in the high phase after the first cycle
+without data, in which D rises: MHD holds D's rail, and the rail without data floats low
+with SM_N high and leaks up through the off keeper PKMN until the slave shows it
+(section 5.2). Before MHD, the same run found 293 ns at ff (the margins bench with
+lu_rzdff_1 alone, on the netlist of commit 06ae842): Q_N rose at 305.7 ns and Q at
+447.2 ns, both after a cycle without data, with the rail that rose with the clock. At ss
+the flip-flop held for 26976 ns and at tt for 100 us. The row asks for 1000 ns at ff.
 
 min_precharge is set by the flip-flop's master, which evaluates while CLK is low: at ss
-its low phase must last 393 ps, longer than the MUX's 286 ps, which is the time its
-outputs take to return to zero. min_evaluate is set by the flip-flop at tt and ss, whose
-slave must discharge YS, raise ZS and Q and reset M within the high phase, and the MUX
-reaches the same figure at ff.
+its low phase must last 439 ps, longer than the MUX's 286 ps, which is the time its
+outputs take to return to zero. MHD took it from 392.8 ps (signoff run of commit
+5d59508): in the run at 430.9 ps, M_N had reached 0.87 V when D_N rose again with the
+clock, MHDN drained it through PDMN, whose gate SM_N was still low, before MB_N had
+fallen and PKMN could hold it, and the slave did not take the rail (waveform of that run
+of the margins bench at ss, read once).
+min_evaluate is set by the flip-flop at ss, whose slave must discharge YS, raise ZS and
+Q and reset M within the high phase, and the MUX reaches the same figure at tt and ff.
 
 8.3 Output pull-ups
 -------------------

@@ -299,3 +299,8 @@ capacitance of that crossing (specification 5.6). The sizes are those of section
 except PKS, drawn at 0.61/0.50 as in the fragment, and MRM and MRX, at L 0.15 for the
 centre's width; the schematic figures of the drawn
 circuit are in sizing section 5.
+
+The drawn cell has since gained MHD and MHDN (40 transistors), which discharge the
+master's head HM while D (D_N) is high, so that after a cycle without data HM's charge
+and PFM's leakage no longer raise the rail that rises (specification 5.2). No script of
+this folder has that device.
