@@ -424,9 +424,9 @@ CLK = 1. After a cycle with data, MRM or MRX holds M low and drains HM through P
 a cycle without data the slave holds nothing, so neither is on, and without MHD HM's
 charge and PFM's leakage would raise M until the slave showed the rail a cycle early. With
 MHD on, HM is held at 0 V, and M, joined to it by PDM whose gate SM is low, stays within
-about a threshold voltage of 0 V, below the switching point of MOM and POM.
-The rail without data in that high phase floats low with SM high and PDM off, and leaks
-up only through the off keeper PKM: that case sets longest_evaluate at ff (section 8.2).
+about a threshold voltage of 0 V, below the switching point of MOM and POM. The rail
+without data in that high phase floats low with SM high and PDM off, held by no device,
+and leakage raises it: that case sets longest_evaluate at ff (section 8.2).
 D returns to zero after the CLK fall, as a chain drives it, so MHD releases HM before the
 master evaluates. While D falls, PFM and MHD are on together, which adds to the charge of
 each cycle with data (section 5.8).
@@ -1157,7 +1157,7 @@ rather than failing. Every other search fails when its bounds do not bracket. Th
 flip-flop at ff failed at 100 us, and the search found 2996 ns, the last bracket 129 ns
 wide. The first wrong output at 3125 ns is Q_N in the high phase after the first cycle
 without data, in which D rises: MHD holds D's rail, and the rail without data floats low
-with SM_N high and leaks up through the off keeper PKMN until the slave shows it
+with SM_N high, held by no device, until leakage raises it and the slave shows it
 (section 5.2). Before MHD, the same run found 293 ns at ff (the margins bench with
 lu_rzdff_1 alone, on the netlist of commit 06ae842): Q_N rose at 305.7 ns and Q at
 447.2 ns, both after a cycle without data, with the rail that rose with the clock. At ss
