@@ -287,6 +287,24 @@ fn setup_run_returns_the_pin_to_zero_after_the_edge() {
     assert_eq!(text.matches(&format!("let const.at4 = at3 + {:.6e}", rd * 1e-9)).count(), 3, "{text}");
 }
 
+/// A point that follows the one before must come after a point that moves with the offset;
+/// after a fixed point, or first, the deck would read a time that no run wrote.
+#[test]
+#[should_panic(expected = "follows no point that moves with the offset")]
+fn following_point_after_a_fixed_one_is_refused() {
+    let source = source("lu_rzdff_1");
+    let plan = plan::plan(&source).unwrap();
+    let builder = Builder { plan: &plan, inputs: &source.cell.inputs, outputs: &source.cell.outputs, vdd: 1.8 };
+    let index = plan.constraints.iter().position(|c| c.check == Check::Setup).expect("a setup constraint");
+    let mut run = builder.constraint(index, &plan.constraints[index], 0.1, 0.1);
+    let pin = plan.constraints[index].pin.clone();
+    run.waves.get_mut(&pin).unwrap().points = vec![(deck::At::Fixed(0.0), 0.0), (deck::At::After(0.1), 0.0), (deck::At::Shifted(0.0), 1.0)];
+    let corner = lutile::corner::named("tt").unwrap();
+    let ports = source.ports();
+    let setup = lutile::characterise::deck::Setup { cell: "lu_rzdff_1", ports: &ports, supplies: source.supplies(), netlist: "x.spice", models: "", corner, start: Vec::new() };
+    let _ = lutile::characterise::deck::render(&setup, std::slice::from_ref(&run));
+}
+
 /// The register's rails are 0 while the clock is low and rise at most once in each high
 /// phase, the other rail in the measured phase when the state changes.
 #[test]

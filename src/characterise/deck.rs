@@ -647,6 +647,13 @@ pub fn leakage_deck(setup: &Setup, states: &[(String, Values, BTreeMap<String, f
 /// the supply by PUSHOUT times that time and the other net stayed below a tenth.
 fn search_text(run: &Run, search: &Search, vdd: f64) -> String {
     let (pin, wave) = run.waves.iter().find(|(_, w)| w.points.iter().any(|(a, _)| matches!(a, At::Shifted(_)))).expect("a search shifts one pin");
+    // a point that follows the one before reads that point's time from the deck, which only
+    // a point that moves with the offset writes
+    for (k, (at, _)) in wave.points.iter().enumerate() {
+        if matches!(at, At::NotBefore(_) | At::After(_)) {
+            assert!(k > 0 && !matches!(wave.points[k - 1].0, At::Fixed(_)), "{}: point {k} of {pin} follows no point that moves with the offset", run.id);
+        }
+    }
     let mut t = String::new();
     let alter = |t: &mut String| {
         let mut words = Vec::new();
